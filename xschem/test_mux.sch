@@ -18,6 +18,7 @@ C {devices/iopin.sym} -900 -600 0 0 {name=p11 lab=VBP_TAIL}
 C {devices/iopin.sym} -900 -560 0 0 {name=p12 lab=ITN}
 C {devices/iopin.sym} -900 -520 0 0 {name=p13 lab=ITP}
 C {devices/iopin.sym} -900 -480 0 0 {name=p14 lab=ATEST}
+C {devices/iopin.sym} -900 -440 0 0 {name=p15 lab=P_ENABLE}
 T {TM1 pull-down} -60 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1000 0 0 {name=M1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -297,7 +298,7 @@ C {devices/lab_pin.sym} 2060 -200 0 0 {name=l121 sig_type=std_logic lab=tm1_b}
 N 2100 -230 2100 -250 {}
 C {devices/lab_pin.sym} 2100 -250 0 1 {name=l122 sig_type=std_logic lab=VDD}
 N 2100 -170 2100 -150 {}
-C {devices/lab_pin.sym} 2100 -150 0 1 {name=l123 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 2100 -150 0 1 {name=l123 sig_type=std_logic lab=P_ENABLE}
 N 2100 -200 2180 -200 {}
 C {devices/lab_pin.sym} 2180 -200 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {parallel leg, same as the inverter} 2250 -208 0 0 0.2 0.2 {}
@@ -306,14 +307,14 @@ C {devices/lab_pin.sym} 2060 -40 0 0 {name=l125 sig_type=std_logic lab=tm0_buf}
 N 2100 -70 2100 -90 {}
 C {devices/lab_pin.sym} 2100 -90 0 1 {name=l126 sig_type=std_logic lab=VDD}
 N 2100 -10 2100 10 {}
-C {devices/lab_pin.sym} 2100 10 0 1 {name=l127 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 2100 10 0 1 {name=l127 sig_type=std_logic lab=P_ENABLE}
 N 2100 -40 2180 -40 {}
 C {devices/lab_pin.sym} 2180 -40 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {parallel leg, same as the inverter} 2250 -48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 120 0 0 {name=M33 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 120 0 0 {name=l129 sig_type=std_logic lab=tm1_b}
 N 2100 90 2100 70 {}
-C {devices/lab_pin.sym} 2100 70 0 1 {name=l130 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 2100 70 0 1 {name=l130 sig_type=std_logic lab=P_ENABLE}
 N 2100 150 2100 170 {}
 C {devices/lab_pin.sym} 2100 170 0 1 {name=l131 sig_type=std_logic lab=p_enable_mid}
 N 2100 120 2180 120 {}
@@ -329,7 +330,7 @@ N 2100 280 2180 280 {}
 C {devices/lab_pin.sym} 2180 280 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {series pair, 2 um matches the inverter drive} 2250 272 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -200 0 0 {name=M35 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2580 -200 0 0 {name=l137 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 2580 -200 0 0 {name=l137 sig_type=std_logic lab=P_ENABLE}
 N 2620 -230 2620 -250 {}
 C {devices/lab_pin.sym} 2620 -250 0 1 {name=l138 sig_type=std_logic lab=VDD}
 N 2620 -170 2620 -150 {}
@@ -338,7 +339,7 @@ N 2620 -200 2700 -200 {}
 C {devices/lab_pin.sym} 2700 -200 0 1 {name=l140 sig_type=std_logic lab=VDD}
 T {2 um puts the trip point near mid-rail} 2770 -208 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -40 0 0 {name=M36 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2580 -40 0 0 {name=l141 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 2580 -40 0 0 {name=l141 sig_type=std_logic lab=P_ENABLE}
 N 2620 -70 2620 -90 {}
 C {devices/lab_pin.sym} 2620 -90 0 1 {name=l142 sig_type=std_logic lab=p_disable}
 N 2620 -10 2620 10 {}
@@ -466,7 +467,7 @@ N 3240 120 3320 120 {}
 C {devices/lab_pin.sym} 3320 120 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {holds the idle gate line at VSS, no dc load} 3390 112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 280 0 0 {name=M50 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3200 280 0 0 {name=l197 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 3200 280 0 0 {name=l197 sig_type=std_logic lab=P_ENABLE}
 N 3240 250 3240 230 {}
 C {devices/lab_pin.sym} 3240 230 0 1 {name=l198 sig_type=std_logic lab=VBP_TAIL}
 N 3240 310 3240 330 {}
@@ -484,7 +485,7 @@ N 3240 440 3320 440 {}
 C {devices/lab_pin.sym} 3320 440 0 1 {name=l204 sig_type=std_logic lab=VDD}
 T {2 um, the tail gate line is capacitive only} 3390 432 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 600 0 0 {name=M52 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3200 600 0 0 {name=l205 sig_type=std_logic lab=p_enable}
+C {devices/lab_pin.sym} 3200 600 0 0 {name=l205 sig_type=std_logic lab=P_ENABLE}
 N 3240 570 3240 550 {}
 C {devices/lab_pin.sym} 3240 550 0 1 {name=l206 sig_type=std_logic lab=VDD}
 N 3240 630 3240 650 {}
@@ -529,65 +530,83 @@ C {devices/lab_pin.sym} 3860 -470 0 1 {name=l223 sig_type=std_logic lab=ATEST}
 N 3860 -520 3940 -520 {}
 C {devices/lab_pin.sym} 3940 -520 0 1 {name=l224 sig_type=std_logic lab=VDD}
 T {32 um, twice n for the lower hole mobility} 4010 -528 0 0 0.2 0.2 {}
-T {wire loads} 3780 -320 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3840 -200 0 0 {name=C1 m=1 value=5f lvs_ignore=open}
-N 3840 -230 3840 -250 {}
-C {devices/lab_pin.sym} 3840 -250 0 1 {name=l225 sig_type=std_logic lab=tm1_b}
-N 3840 -170 3840 -150 {}
-C {devices/lab_pin.sym} 3840 -150 0 1 {name=l226 sig_type=std_logic lab=VSS}
-T {decoder local} 3910 -208 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 -200 0 0 {name=C2 m=1 value=10f lvs_ignore=open}
-N 4360 -230 4360 -250 {}
-C {devices/lab_pin.sym} 4360 -250 0 1 {name=l227 sig_type=std_logic lab=tm1_buf}
-N 4360 -170 4360 -150 {}
-C {devices/lab_pin.sym} 4360 -150 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {runs to both decode rows} 4430 -208 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3840 0 0 0 {name=C3 m=1 value=15f lvs_ignore=open}
-N 3840 -30 3840 -50 {}
-C {devices/lab_pin.sym} 3840 -50 0 1 {name=l229 sig_type=std_logic lab=tm0_b}
-N 3840 30 3840 50 {}
-C {devices/lab_pin.sym} 3840 50 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {runs to decode and test-pin gates} 3910 -8 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 0 0 0 {name=C4 m=1 value=15f lvs_ignore=open}
-N 4360 -30 4360 -50 {}
-C {devices/lab_pin.sym} 4360 -50 0 1 {name=l231 sig_type=std_logic lab=tm0_buf}
-N 4360 30 4360 50 {}
-C {devices/lab_pin.sym} 4360 50 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {runs to decode and test-pin gates} 4430 -8 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3840 200 0 0 {name=C5 m=1 value=10f lvs_ignore=open}
-N 3840 170 3840 150 {}
-C {devices/lab_pin.sym} 3840 150 0 1 {name=l233 sig_type=std_logic lab=normal}
-N 3840 230 3840 250 {}
-C {devices/lab_pin.sym} 3840 250 0 1 {name=l234 sig_type=std_logic lab=VSS}
-T {runs to the feedback gates} 3910 192 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 200 0 0 {name=C6 m=1 value=10f lvs_ignore=open}
-N 4360 170 4360 150 {}
-C {devices/lab_pin.sym} 4360 150 0 1 {name=l235 sig_type=std_logic lab=normal_b}
-N 4360 230 4360 250 {}
-C {devices/lab_pin.sym} 4360 250 0 1 {name=l236 sig_type=std_logic lab=VSS}
-T {runs to the feedback gates} 4430 192 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3840 400 0 0 {name=C7 m=1 value=10f lvs_ignore=open}
-N 3840 370 3840 350 {}
-C {devices/lab_pin.sym} 3840 350 0 1 {name=l237 sig_type=std_logic lab=p_enable}
-N 3840 430 3840 450 {}
-C {devices/lab_pin.sym} 3840 450 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {runs to the p tail switches} 3910 392 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 400 0 0 {name=C8 m=1 value=10f lvs_ignore=open}
-N 4360 370 4360 350 {}
-C {devices/lab_pin.sym} 4360 350 0 1 {name=l239 sig_type=std_logic lab=p_disable}
-N 4360 430 4360 450 {}
-C {devices/lab_pin.sym} 4360 450 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {runs to the p tail switches} 4430 392 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3840 600 0 0 {name=C9 m=1 value=15f lvs_ignore=open}
-N 3840 570 3840 550 {}
-C {devices/lab_pin.sym} 3840 550 0 1 {name=l241 sig_type=std_logic lab=n_enable}
-N 3840 630 3840 650 {}
-C {devices/lab_pin.sym} 3840 650 0 1 {name=l242 sig_type=std_logic lab=VSS}
-T {runs to the n tail and test-pin gates} 3910 592 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 600 0 0 {name=C10 m=1 value=15f lvs_ignore=open}
-N 4360 570 4360 550 {}
-C {devices/lab_pin.sym} 4360 550 0 1 {name=l243 sig_type=std_logic lab=n_disable}
-N 4360 630 4360 650 {}
-C {devices/lab_pin.sym} 4360 650 0 1 {name=l244 sig_type=std_logic lab=VSS}
-T {runs to the n tail and test-pin gates} 4430 592 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -360 0 0 {name=M57 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -360 0 0 {name=l225 sig_type=std_logic lab=tm0_b}
+N 3860 -390 3860 -410 {}
+C {devices/lab_pin.sym} 3860 -410 0 1 {name=l226 sig_type=std_logic lab=ITN}
+N 3860 -330 3860 -310 {}
+C {devices/lab_pin.sym} 3860 -310 0 1 {name=l227 sig_type=std_logic lab=VSS}
+N 3860 -360 3940 -360 {}
+C {devices/lab_pin.sym} 3940 -360 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {holds the unselected n copy at VSS} 4010 -368 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -200 0 0 {name=M58 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -200 0 0 {name=l229 sig_type=std_logic lab=n_disable}
+N 3860 -230 3860 -250 {}
+C {devices/lab_pin.sym} 3860 -250 0 1 {name=l230 sig_type=std_logic lab=VDD}
+N 3860 -170 3860 -150 {}
+C {devices/lab_pin.sym} 3860 -150 0 1 {name=l231 sig_type=std_logic lab=ITP}
+N 3860 -200 3940 -200 {}
+C {devices/lab_pin.sym} 3940 -200 0 1 {name=l232 sig_type=std_logic lab=VDD}
+T {holds the unselected p copy at VDD} 4010 -208 0 0 0.2 0.2 {}
+T {wire loads} 3780 0 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3840 120 0 0 {name=C1 m=1 value=5f lvs_ignore=open}
+N 3840 90 3840 70 {}
+C {devices/lab_pin.sym} 3840 70 0 1 {name=l233 sig_type=std_logic lab=tm1_b}
+N 3840 150 3840 170 {}
+C {devices/lab_pin.sym} 3840 170 0 1 {name=l234 sig_type=std_logic lab=VSS}
+T {decoder local} 3910 112 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4360 120 0 0 {name=C2 m=1 value=10f lvs_ignore=open}
+N 4360 90 4360 70 {}
+C {devices/lab_pin.sym} 4360 70 0 1 {name=l235 sig_type=std_logic lab=tm1_buf}
+N 4360 150 4360 170 {}
+C {devices/lab_pin.sym} 4360 170 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {runs to both decode rows} 4430 112 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3840 320 0 0 {name=C3 m=1 value=15f lvs_ignore=open}
+N 3840 290 3840 270 {}
+C {devices/lab_pin.sym} 3840 270 0 1 {name=l237 sig_type=std_logic lab=tm0_b}
+N 3840 350 3840 370 {}
+C {devices/lab_pin.sym} 3840 370 0 1 {name=l238 sig_type=std_logic lab=VSS}
+T {runs to decode and test-pin gates} 3910 312 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4360 320 0 0 {name=C4 m=1 value=15f lvs_ignore=open}
+N 4360 290 4360 270 {}
+C {devices/lab_pin.sym} 4360 270 0 1 {name=l239 sig_type=std_logic lab=tm0_buf}
+N 4360 350 4360 370 {}
+C {devices/lab_pin.sym} 4360 370 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {runs to decode and test-pin gates} 4430 312 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3840 520 0 0 {name=C5 m=1 value=10f lvs_ignore=open}
+N 3840 490 3840 470 {}
+C {devices/lab_pin.sym} 3840 470 0 1 {name=l241 sig_type=std_logic lab=normal}
+N 3840 550 3840 570 {}
+C {devices/lab_pin.sym} 3840 570 0 1 {name=l242 sig_type=std_logic lab=VSS}
+T {runs to the feedback gates} 3910 512 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4360 520 0 0 {name=C6 m=1 value=10f lvs_ignore=open}
+N 4360 490 4360 470 {}
+C {devices/lab_pin.sym} 4360 470 0 1 {name=l243 sig_type=std_logic lab=normal_b}
+N 4360 550 4360 570 {}
+C {devices/lab_pin.sym} 4360 570 0 1 {name=l244 sig_type=std_logic lab=VSS}
+T {runs to the feedback gates} 4430 512 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3840 720 0 0 {name=C7 m=1 value=10f lvs_ignore=open}
+N 3840 690 3840 670 {}
+C {devices/lab_pin.sym} 3840 670 0 1 {name=l245 sig_type=std_logic lab=P_ENABLE}
+N 3840 750 3840 770 {}
+C {devices/lab_pin.sym} 3840 770 0 1 {name=l246 sig_type=std_logic lab=VSS}
+T {runs to the p tail switches} 3910 712 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4360 720 0 0 {name=C8 m=1 value=10f lvs_ignore=open}
+N 4360 690 4360 670 {}
+C {devices/lab_pin.sym} 4360 670 0 1 {name=l247 sig_type=std_logic lab=p_disable}
+N 4360 750 4360 770 {}
+C {devices/lab_pin.sym} 4360 770 0 1 {name=l248 sig_type=std_logic lab=VSS}
+T {runs to the p tail switches} 4430 712 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3840 920 0 0 {name=C9 m=1 value=15f lvs_ignore=open}
+N 3840 890 3840 870 {}
+C {devices/lab_pin.sym} 3840 870 0 1 {name=l249 sig_type=std_logic lab=n_enable}
+N 3840 950 3840 970 {}
+C {devices/lab_pin.sym} 3840 970 0 1 {name=l250 sig_type=std_logic lab=VSS}
+T {runs to the n tail and test-pin gates} 3910 912 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4360 920 0 0 {name=C10 m=1 value=15f lvs_ignore=open}
+N 4360 890 4360 870 {}
+C {devices/lab_pin.sym} 4360 870 0 1 {name=l251 sig_type=std_logic lab=n_disable}
+N 4360 950 4360 970 {}
+C {devices/lab_pin.sym} 4360 970 0 1 {name=l252 sig_type=std_logic lab=VSS}
+T {runs to the n tail and test-pin gates} 4430 912 0 0 0.2 0.2 {}
 T {written by xschem/draw_mux_network.py, change the script and run it again} -900 -1300 0 0 0.3 0.3 {}
