@@ -1,9 +1,9 @@
 * span_amp with zero-volt probes in the four pair outputs and a loop probe at the op-amp output
 * keep it equal to span_opamp and span_amp but for the probes (tests/test_probe_netlist.py)
 
-.subckt span_opamp_probe VDD VSS IP IM OUT IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE
+.subckt span_opamp_probe VDD VSS IP IM OUT IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE P_DISABLE
 xbias VDD VSS IBIAS VBN VBP VBP1 VBPC VBNC VBNCI VABP VABN bias
-xinput VDD VSS IP IM TL_PAIR TR_PAIR BL_PAIR BR_PAIR VBN_TAIL VBP_TAIL VBPC VBNCI ITN ITP P_ENABLE input_stage
+xinput VDD VSS IP IM TL_PAIR TR_PAIR BL_PAIR BR_PAIR VBN_TAIL VBP_TAIL VBPC VBNCI ITN ITP P_ENABLE P_DISABLE input_stage
 xsumming VDD VSS TL TR BL BR VBP1 VBPC VBNC VABP VABN GP GN summing_stage
 xoutput VDD VSS GP GN TR BR OUT VABP VABN output_stage
 
@@ -23,13 +23,13 @@ cwire_gn GN VSS 20f
 .ends span_opamp_probe
 
 .subckt span_probe VDD VSS INP INN REF OUT IBIAS TM1 TM0 ATEST
-xopamp VDD VSS IP IM OUT_OPAMP IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE span_opamp_probe
+xopamp VDD VSS IP IM OUT_OPAMP IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE P_DISABLE span_opamp_probe
 
 * loop probe at the op-amp output, inert unless a bench sets its AC drive
 vloop OUT_OPAMP OUT dc 0 ac 0
 iloop VSS OUT dc 0 ac 0
 
-xmux VDD VSS TM1 TM0 TAP OUT IM VBN VBP VBN_TAIL VBP_TAIL ITN ITP ATEST P_ENABLE test_mux
+xmux VDD VSS TM1 TM0 TAP OUT IM VBN VBP VBN_TAIL VBP_TAIL ITN ITP ATEST P_ENABLE P_DISABLE test_mux
 xnetwork INP INN REF OUT TAP IP VSS gain_network
 
 * wire loads between blocks

@@ -1,9 +1,9 @@
 * span_opamp: bias, input stage, summing stage and output stage
 * the tail gate lines leave the cell so that test_mux can cut and pull them
 
-.subckt span_opamp VDD VSS IP IM OUT IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE
+.subckt span_opamp VDD VSS IP IM OUT IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE P_DISABLE
 xbias VDD VSS IBIAS VBN VBP VBP1 VBPC VBNC VBNCI VABP VABN bias
-xinput VDD VSS IP IM TL TR BL BR VBN_TAIL VBP_TAIL VBPC VBNCI ITN ITP P_ENABLE input_stage
+xinput VDD VSS IP IM TL TR BL BR VBN_TAIL VBP_TAIL VBPC VBNCI ITN ITP P_ENABLE P_DISABLE input_stage
 xsumming VDD VSS TL TR BL BR VBP1 VBPC VBNC VABP VABN GP GN summing_stage
 xoutput VDD VSS GP GN TR BR OUT VABP VABN output_stage
 

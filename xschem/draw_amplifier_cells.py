@@ -87,8 +87,8 @@ PAIR_P = ("34u", "3u", 2)
 inp = [
  ("M1", N, ("TR", "IP", "SN", "VSS"), PAIR_N, "n pair, 0.2 V overdrive at 5 uA"),
  ("M2", N, ("TL", "IM", "SN", "VSS"), PAIR_N, "n pair, 120 um2 for 0.9 mV offset"),
- ("M3", P, ("BR", "IP", "SP", "SP"), PAIR_P, "p pair, beta near the n pair's"),
- ("M4", P, ("BL", "IM", "SP", "SP"), PAIR_P, "p pair, well on its source, no body effect over the common mode"),
+ ("M3", P, ("BR", "IP", "SP", "WP"), PAIR_P, "p pair, beta near the n pair's"),
+ ("M4", P, ("BL", "IM", "SP", "WP"), PAIR_P, "p pair, well on its source, no body effect over the common mode"),
  ("M5", N, ("SN", "VBN", "VSS", "VSS"), U_N, "n tail, 0.24 V Vdsat at 10 uA spreads the hand-over"),
  ("M6", N, ("SN", "A", "VSS", "VSS"), U_N, "3:1 unit, 108 um2 for 1 % match"),
  ("M7", N, ("SN", "A", "VSS", "VSS"), U_N, "3:1 unit"),
@@ -100,8 +100,8 @@ inp = [
  ("M13", N, ("NREP", "IP", "SNR", "VSS"), PAIR_N, "n replica, copy of M1"),
  ("M14", N, ("NREP", "IM", "SNR", "VSS"), PAIR_N, "n replica, copy of M2"),
  ("M15", N, ("SNR", "VBN", "VSS", "VSS"), U_N, "replica tail, exact copy of M5"),
- ("M16", P, ("PREP", "IP", "SPR", "SPR"), PAIR_P, "p replica, copy of M3"),
- ("M17", P, ("PREP", "IM", "SPR", "SPR"), PAIR_P, "p replica, copy of M4"),
+ ("M16", P, ("PREP", "IP", "SPR", "WP"), PAIR_P, "p replica, copy of M3, shares the pair's well"),
+ ("M17", P, ("PREP", "IM", "SPR", "WP"), PAIR_P, "p replica, copy of M4"),
  ("M18", P, ("SPR", "VBP", "VDD", "VDD"), U_P, "replica tail, exact copy of M9"),
  ("M19", P, ("XN", "NREP", "VDD", "VDD"), ("20u", "3u", 2), "IBn* diode, 60 um2"),
  ("M20", P, ("NREP", "VBPC", "XN", "VDD"), ("20u", "1u", 2), "diode cascode, matches copy Vds"),
@@ -125,8 +125,8 @@ inp = [
  ("M38", P, ("ITP", "B", "VDD", "VDD"), U_P, "test copy of a 3:1 unit"),
  ("M39", P, ("ITP", "B", "VDD", "VDD"), U_P, "test copy of a 3:1 unit"),
  ("M40", P, ("ITP", "B", "VDD", "VDD"), U_P, "test copy of a 3:1 unit"),
- ("M41", P, ("SP", "P_ENABLE", "VDD", "VDD"), ("2u", "0.5u", 1), "holds the idle p pair's source and well at VDD"),
- ("M42", P, ("SPR", "P_ENABLE", "VDD", "VDD"), ("2u", "0.5u", 1), "holds the idle p replica's source and well at VDD"),
+ ("M41", P, ("WP", "P_DISABLE", "SP", "WP"), ("2u", "0.5u", 1), "ties the well to the source while the p tail runs"),
+ ("M42", P, ("WP", "P_ENABLE", "VDD", "VDD"), ("2u", "0.5u", 1), "holds the idle pair's well at VDD, the source floats off"),
 ]
 inp_caps = [("SN", "30f"), ("SP", "40f"), ("SNR", "20f"), ("SPR", "20f"), ("NREP", "20f"), ("PREP", "20f"), ("A", "40f"), ("B", "40f"), ("TL", "20f"), ("TR", "20f"), ("BL", "20f"), ("BR", "20f"), ("ITN", "30f"), ("ITP", "30f")]
 
@@ -186,13 +186,13 @@ def symbol(path, left, right, order):
 
 PORTS = {
     "bias": ["VDD", "VSS", "IBIAS", "VBN", "VBP", "VBP1", "VBPC", "VBNC", "VBNCI", "VABP", "VABN"],
-    "input_stage": ["VDD", "VSS", "IP", "IM", "TL", "TR", "BL", "BR", "VBN", "VBP", "VBPC", "VBNC", "ITN", "ITP", "P_ENABLE"],
+    "input_stage": ["VDD", "VSS", "IP", "IM", "TL", "TR", "BL", "BR", "VBN", "VBP", "VBPC", "VBNC", "ITN", "ITP", "P_ENABLE", "P_DISABLE"],
     "summing_stage": ["VDD", "VSS", "TL", "TR", "BL", "BR", "VBP1", "VBPC", "VBNC", "VABP", "VABN", "GP", "GN"],
     "output_stage": ["VDD", "VSS", "GP", "GN", "TR", "BR", "OUT", "VABP", "VABN"],
 }
 SIDES = {
     "bias": (["IBIAS", "VDD", "VSS"], ["VBN", "VBP", "VBP1", "VBPC", "VBNC", "VBNCI", "VABP", "VABN"]),
-    "input_stage": (["IP", "IM", "VBN", "VBP", "VBPC", "VBNC", "P_ENABLE", "VDD", "VSS"], ["TL", "TR", "BL", "BR", "ITN", "ITP"]),
+    "input_stage": (["IP", "IM", "VBN", "VBP", "VBPC", "VBNC", "P_ENABLE", "P_DISABLE", "VDD", "VSS"], ["TL", "TR", "BL", "BR", "ITN", "ITP"]),
     "summing_stage": (["TL", "TR", "BL", "BR", "VBP1", "VBPC", "VBNC", "VABP", "VABN", "VDD", "VSS"], ["GP", "GN"]),
     "output_stage": (["GP", "GN", "TR", "BR", "VABP", "VABN", "VDD", "VSS"], ["OUT"]),
 }

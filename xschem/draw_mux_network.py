@@ -124,7 +124,7 @@ def gain_network(folder):
 def test_mux(folder):
     sheet = Sheet()
     order = ["VDD", "VSS", "TM1", "TM0", "TAP", "OUT", "IM", "VBN_IN", "VBP_IN", "VBN_TAIL",
-             "VBP_TAIL", "ITN", "ITP", "ATEST", "P_ENABLE"]
+             "VBP_TAIL", "ITN", "ITP", "ATEST", "P_ENABLE", "P_DISABLE"]
     ports(sheet, order, -900, -1000)
     count = [0]
 
@@ -184,7 +184,7 @@ def test_mux(folder):
     pmos(x1, y2 + pitch, "2u", "0.5u", "P_ENABLE", "tm0_buf", "VDD", parallel_note)
     nmos(x1, y2 + 2 * pitch, "2u", "0.6u", "P_ENABLE", "tm1_b", "p_enable_mid", series_note)
     nmos(x1, y2 + 3 * pitch, "2u", "0.6u", "p_enable_mid", "tm0_buf", "VSS", series_note)
-    inverter(x1 + column, y2, "P_ENABLE", "p_disable")
+    inverter(x1 + column, y2, "P_ENABLE", "P_DISABLE")
     # n_enable = nand(tm1, tm0_b), low in p-only
     y3 = y0 + 10 * pitch
     pmos(x1, y3, "2u", "0.5u", "n_enable", "tm1_buf", "VDD", parallel_note)
@@ -211,7 +211,7 @@ def test_mux(folder):
     pmos(x2, y4 + pitch, "2u", "0.5u", "VBN_TAIL", "n_disable", "VBN_IN", tail_p)
     nmos(x2, y4 + 2 * pitch, "1u", "0.6u", "VBN_TAIL", "n_disable", "VSS", "holds the idle gate line at VSS, no dc load")
     nmos(x2, y4 + 3 * pitch, "2u", "0.6u", "VBP_TAIL", "P_ENABLE", "VBP_IN", tail_n)
-    pmos(x2, y4 + 4 * pitch, "2u", "0.5u", "VBP_TAIL", "p_disable", "VBP_IN", tail_p)
+    pmos(x2, y4 + 4 * pitch, "2u", "0.5u", "VBP_TAIL", "P_DISABLE", "VBP_IN", tail_p)
     pmos(x2, y4 + 5 * pitch, "1u", "0.5u", "VBP_TAIL", "P_ENABLE", "VDD", "holds the idle gate line at VDD, no dc load")
 
     x3 = x2 + column + 100
@@ -231,18 +231,18 @@ def test_mux(folder):
              ("tm0_b", "15f", "runs to decode and test-pin gates"),
              ("tm0_buf", "15f", "runs to decode and test-pin gates"),
              ("normal", "10f", "runs to the feedback gates"), ("normal_b", "10f", "runs to the feedback gates"),
-             ("P_ENABLE", "10f", "runs to the p tail switches"), ("p_disable", "10f", "runs to the p tail switches"),
+             ("P_ENABLE", "10f", "runs to the p tail switches"), ("P_DISABLE", "10f", "runs to the p tail switches"),
              ("n_enable", "15f", "runs to the n tail and test-pin gates"),
              ("n_disable", "15f", "runs to the n tail and test-pin gates")]
     for i, (net, value, note) in enumerate(loads):
         sheet.cap(f"C{i + 1}", x3 + (i % 2) * column, y0 + 7 * pitch + (i // 2) * 200, net, value, note)
     sheet.write(folder / "test_mux.sch")
     left = ["VDD", "VSS", "TM1", "TM0", "TAP", "OUT", "VBN_IN", "VBP_IN", "ITN", "ITP"]
-    right = ["IM", "VBN_TAIL", "VBP_TAIL", "ATEST", "P_ENABLE"]
+    right = ["IM", "VBN_TAIL", "VBP_TAIL", "ATEST", "P_ENABLE", "P_DISABLE"]
     directions = {p: "in" for p in left}
     directions.update({"VDD": "inout", "VSS": "inout", "ITN": "inout", "ITP": "inout",
                        "IM": "out", "VBN_TAIL": "out", "VBP_TAIL": "out", "ATEST": "inout",
-                       "P_ENABLE": "out"})
+                       "P_ENABLE": "out", "P_DISABLE": "out"})
     symbol(folder / "test_mux.sym", left, right, order, directions, 260)
 
 

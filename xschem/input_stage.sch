@@ -21,6 +21,7 @@ C {iopin.sym} -300 20 0 0 {name=p12 lab=VBNC}
 C {iopin.sym} -300 40 0 0 {name=p13 lab=ITN}
 C {iopin.sym} -300 60 0 0 {name=p14 lab=ITP}
 C {iopin.sym} -300 80 0 0 {name=p15 lab=P_ENABLE}
+C {iopin.sym} -300 100 0 0 {name=p16 lab=P_DISABLE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_d lab=TR}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=IP}
@@ -37,13 +38,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=M3 l=3u w=34u ng=2 m=1 model=sg13
 C {lab_pin.sym} 660 30 0 1 {name=l_M3_d lab=BR}
 C {lab_pin.sym} 620 0 0 0 {name=l_M3_g lab=IP}
 C {lab_pin.sym} 660 -30 0 1 {name=l_M3_s lab=SP}
-C {lab_pin.sym} 660 0 0 1 {name=l_M3_b lab=SP}
+C {lab_pin.sym} 660 0 0 1 {name=l_M3_b lab=WP}
 T {p pair, beta near the n pair's} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=3u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l_M4_d lab=BL}
 C {lab_pin.sym} 940 0 0 0 {name=l_M4_g lab=IM}
 C {lab_pin.sym} 980 -30 0 1 {name=l_M4_s lab=SP}
-C {lab_pin.sym} 980 0 0 1 {name=l_M4_b lab=SP}
+C {lab_pin.sym} 980 0 0 1 {name=l_M4_b lab=WP}
 T {p pair, well on its source, no body effect over the common mode} 900 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M5 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l_M5_d lab=SN}
@@ -115,13 +116,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 960 520 0 0 {name=M16 l=3u w=34u ng=2 m=1 model=s
 C {lab_pin.sym} 980 550 0 1 {name=l_M16_d lab=PREP}
 C {lab_pin.sym} 940 520 0 0 {name=l_M16_g lab=IP}
 C {lab_pin.sym} 980 490 0 1 {name=l_M16_s lab=SPR}
-C {lab_pin.sym} 980 520 0 1 {name=l_M16_b lab=SPR}
-T {p replica, copy of M3} 900 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 520 0 1 {name=l_M16_b lab=WP}
+T {p replica, copy of M3, shares the pair's well} 900 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=M17 l=3u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 550 0 1 {name=l_M17_d lab=PREP}
 C {lab_pin.sym} 1260 520 0 0 {name=l_M17_g lab=IM}
 C {lab_pin.sym} 1300 490 0 1 {name=l_M17_s lab=SPR}
-C {lab_pin.sym} 1300 520 0 1 {name=l_M17_b lab=SPR}
+C {lab_pin.sym} 1300 520 0 1 {name=l_M17_b lab=WP}
 T {p replica, copy of M4} 1220 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 520 0 0 {name=M18 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 1 {name=l_M18_d lab=SPR}
@@ -262,17 +263,17 @@ C {lab_pin.sym} 980 1530 0 1 {name=l_M40_s lab=VDD}
 C {lab_pin.sym} 980 1560 0 1 {name=l_M40_b lab=VDD}
 T {test copy of a 3:1 unit} 900 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1560 0 0 {name=M41 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1590 0 1 {name=l_M41_d lab=SP}
-C {lab_pin.sym} 1260 1560 0 0 {name=l_M41_g lab=P_ENABLE}
-C {lab_pin.sym} 1300 1530 0 1 {name=l_M41_s lab=VDD}
-C {lab_pin.sym} 1300 1560 0 1 {name=l_M41_b lab=VDD}
-T {holds the idle p pair's source and well at VDD} 1220 1610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 1590 0 1 {name=l_M41_d lab=WP}
+C {lab_pin.sym} 1260 1560 0 0 {name=l_M41_g lab=P_DISABLE}
+C {lab_pin.sym} 1300 1530 0 1 {name=l_M41_s lab=SP}
+C {lab_pin.sym} 1300 1560 0 1 {name=l_M41_b lab=WP}
+T {ties the well to the source while the p tail runs} 1220 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=M42 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1590 0 1 {name=l_M42_d lab=SPR}
+C {lab_pin.sym} 1620 1590 0 1 {name=l_M42_d lab=WP}
 C {lab_pin.sym} 1580 1560 0 0 {name=l_M42_g lab=P_ENABLE}
 C {lab_pin.sym} 1620 1530 0 1 {name=l_M42_s lab=VDD}
 C {lab_pin.sym} 1620 1560 0 1 {name=l_M42_b lab=VDD}
-T {holds the idle p replica's source and well at VDD} 1540 1610 0 0 0.2 0.2 {}
+T {holds the idle pair's well at VDD, the source floats off} 1540 1610 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 1820 0 0 0.3 0.3 {}
 C {capa.sym} 0 1880 0 0 {name=CW1 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} 0 1850 0 1 {name=l_cw1_p lab=SN}

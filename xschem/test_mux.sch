@@ -19,6 +19,7 @@ C {devices/iopin.sym} -900 -560 0 0 {name=p12 lab=ITN}
 C {devices/iopin.sym} -900 -520 0 0 {name=p13 lab=ITP}
 C {devices/iopin.sym} -900 -480 0 0 {name=p14 lab=ATEST}
 C {devices/iopin.sym} -900 -440 0 0 {name=p15 lab=P_ENABLE}
+C {devices/iopin.sym} -900 -400 0 0 {name=p16 lab=P_DISABLE}
 T {TM1 pull-down} -60 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1000 0 0 {name=M1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -334,14 +335,14 @@ C {devices/lab_pin.sym} 2580 -200 0 0 {name=l137 sig_type=std_logic lab=P_ENABLE
 N 2620 -230 2620 -250 {}
 C {devices/lab_pin.sym} 2620 -250 0 1 {name=l138 sig_type=std_logic lab=VDD}
 N 2620 -170 2620 -150 {}
-C {devices/lab_pin.sym} 2620 -150 0 1 {name=l139 sig_type=std_logic lab=p_disable}
+C {devices/lab_pin.sym} 2620 -150 0 1 {name=l139 sig_type=std_logic lab=P_DISABLE}
 N 2620 -200 2700 -200 {}
 C {devices/lab_pin.sym} 2700 -200 0 1 {name=l140 sig_type=std_logic lab=VDD}
 T {2 um puts the trip point near mid-rail} 2770 -208 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -40 0 0 {name=M36 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -40 0 0 {name=l141 sig_type=std_logic lab=P_ENABLE}
 N 2620 -70 2620 -90 {}
-C {devices/lab_pin.sym} 2620 -90 0 1 {name=l142 sig_type=std_logic lab=p_disable}
+C {devices/lab_pin.sym} 2620 -90 0 1 {name=l142 sig_type=std_logic lab=P_DISABLE}
 N 2620 -10 2620 10 {}
 C {devices/lab_pin.sym} 2620 10 0 1 {name=l143 sig_type=std_logic lab=VSS}
 N 2620 -40 2700 -40 {}
@@ -476,7 +477,7 @@ N 3240 280 3320 280 {}
 C {devices/lab_pin.sym} 3320 280 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {2 um, the tail gate line is capacitive only} 3390 272 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 440 0 0 {name=M51 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3200 440 0 0 {name=l201 sig_type=std_logic lab=p_disable}
+C {devices/lab_pin.sym} 3200 440 0 0 {name=l201 sig_type=std_logic lab=P_DISABLE}
 N 3240 410 3240 390 {}
 C {devices/lab_pin.sym} 3240 390 0 1 {name=l202 sig_type=std_logic lab=VBP_IN}
 N 3240 470 3240 490 {}
@@ -593,7 +594,7 @@ C {devices/lab_pin.sym} 3840 770 0 1 {name=l246 sig_type=std_logic lab=VSS}
 T {runs to the p tail switches} 3910 712 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4360 720 0 0 {name=C8 m=1 value=10f lvs_ignore=open}
 N 4360 690 4360 670 {}
-C {devices/lab_pin.sym} 4360 670 0 1 {name=l247 sig_type=std_logic lab=p_disable}
+C {devices/lab_pin.sym} 4360 670 0 1 {name=l247 sig_type=std_logic lab=P_DISABLE}
 N 4360 750 4360 770 {}
 C {devices/lab_pin.sym} 4360 770 0 1 {name=l248 sig_type=std_logic lab=VSS}
 T {runs to the p tail switches} 4430 712 0 0 0.2 0.2 {}

@@ -53,5 +53,8 @@ T {ATEST} 120 -68 0 1 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=P_ENABLE dir=inout}
 L 4 150 -20 130 -20 {}
 T {P_ENABLE} 120 -28 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=P_DISABLE dir=inout}
+L 4 150 20 130 20 {}
+T {P_DISABLE} 120 12 0 1 0.2 0.2 {}
 T {@symname} -130 -270 0 0 0.3 0.3 {}
 T {@name} -130 -245 0 0 0.25 0.25 {}
