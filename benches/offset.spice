@@ -9,7 +9,8 @@ vrefsrc ref_raw 0 {vdd/2}
 rref ref_raw REF 10
 vcm_src cm 0 0
 rinp cm INP 10
-rinn cm INN 10
+vinn_ac cm inn_raw dc 0 ac 0
+rinn inn_raw INN 10
 
 rtm1 TM1 0 1k
 rtm0 TM0 0 1k
@@ -33,5 +34,6 @@ let ref = v(REF)
 let ibn = i(v.xdut.xopamp.vprobe_tl) + i(v.xdut.xopamp.vprobe_tr)
 let ibp = i(v.xdut.xopamp.vprobe_bl) + i(v.xdut.xopamp.vprobe_br)
 wrdata offset.dat vcm out ref ibn ibp
+source $ROOT/benches/pair_share.ngs
 .endc
 .end

@@ -6,4 +6,4 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bench, offset
 
-bench.run(lambda: offset.cmrr_table_figures(bench.table("offset.dat")))
+bench.run(lambda: offset.cmrr_table_figures(bench.table("offset.dat"), bench.table("share.dat")))
