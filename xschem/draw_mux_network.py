@@ -222,8 +222,8 @@ def test_mux(folder):
     pmos(x3, y0 + pitch, "32u", "0.5u", "ATEST", "tm0_b", "ITN", atest_p)
     nmos(x3, y0 + 2 * pitch, "16u", "0.6u", "ATEST", "n_disable", "ITP", atest_n)
     pmos(x3, y0 + 3 * pitch, "32u", "0.5u", "ATEST", "n_enable", "ITP", atest_p)
-    nmos(x3, y0 + 4 * pitch, "2u", "0.6u", "ITN", "tm0_b", "VSS", "holds the unselected n copy at VSS")
-    pmos(x3, y0 + 5 * pitch, "2u", "0.5u", "ITP", "n_disable", "VDD", "holds the unselected p copy at VDD")
+    nmos(x3, y0 + 4 * pitch, "8u", "0.6u", "ITN", "tm0_b", "VSS", "holds the unselected n copy at VSS")
+    pmos(x3, y0 + 5 * pitch, "16u", "0.5u", "ITP", "n_disable", "VDD", "holds the unselected p copy at VDD")
 
     # wire loads
     sheet.text(x3 - 60, y0 + 6 * pitch + 40, "wire loads", 0.3)

@@ -531,7 +531,7 @@ C {devices/lab_pin.sym} 3860 -470 0 1 {name=l223 sig_type=std_logic lab=ATEST}
 N 3860 -520 3940 -520 {}
 C {devices/lab_pin.sym} 3940 -520 0 1 {name=l224 sig_type=std_logic lab=VDD}
 T {32 um, twice n for the lower hole mobility} 4010 -528 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -360 0 0 {name=M57 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -360 0 0 {name=M57 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 -360 0 0 {name=l225 sig_type=std_logic lab=tm0_b}
 N 3860 -390 3860 -410 {}
 C {devices/lab_pin.sym} 3860 -410 0 1 {name=l226 sig_type=std_logic lab=ITN}
@@ -540,7 +540,7 @@ C {devices/lab_pin.sym} 3860 -310 0 1 {name=l227 sig_type=std_logic lab=VSS}
 N 3860 -360 3940 -360 {}
 C {devices/lab_pin.sym} 3940 -360 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {holds the unselected n copy at VSS} 4010 -368 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -200 0 0 {name=M58 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -200 0 0 {name=M58 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 -200 0 0 {name=l229 sig_type=std_logic lab=n_disable}
 N 3860 -230 3860 -250 {}
 C {devices/lab_pin.sym} 3860 -250 0 1 {name=l230 sig_type=std_logic lab=VDD}
