@@ -1,180 +1,336 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {bias} 0 -260 0 0 0.4 0.4 {}
-T {written by xschem/draw_amplifier_cells.py, change the script and run it again} 0 -320 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 -160 0 0 {name=p3 lab=IBIAS}
-C {iopin.sym} -300 -140 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -300 -120 0 0 {name=p5 lab=VBP}
-C {iopin.sym} -300 -100 0 0 {name=p6 lab=VBP1}
-C {iopin.sym} -300 -80 0 0 {name=p7 lab=VBPC}
-C {iopin.sym} -300 -60 0 0 {name=p8 lab=VBNC}
-C {iopin.sym} -300 -40 0 0 {name=p9 lab=VBNCI}
-C {iopin.sym} -300 -20 0 0 {name=p10 lab=VABP}
-C {iopin.sym} -300 0 0 0 {name=p11 lab=VABN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l_M1_d lab=VBN}
-C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=VBN}
-C {lab_pin.sym} 20 30 0 1 {name=l_M1_s lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=VSS}
-T {tail unit as diode, VBN for 10 uA} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l_M2_d lab=IBIAS}
-C {lab_pin.sym} 300 0 0 0 {name=l_M2_g lab=IBIAS}
-C {lab_pin.sym} 340 30 0 1 {name=l_M2_s lab=VBN}
-C {lab_pin.sym} 340 0 0 1 {name=l_M2_b lab=VSS}
-T {wide cascode diode on M1, the sinks' cascode bias} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=M3 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l_M3_d lab=Y1}
-C {lab_pin.sym} 620 0 0 0 {name=l_M3_g lab=VBN}
-C {lab_pin.sym} 660 30 0 1 {name=l_M3_s lab=VSS}
-C {lab_pin.sym} 660 0 0 1 {name=l_M3_b lab=VSS}
-T {unit copy, 10 uA for VBP} 580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=M4 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l_M4_d lab=VBP}
-C {lab_pin.sym} 940 0 0 0 {name=l_M4_g lab=IBIAS}
-C {lab_pin.sym} 980 30 0 1 {name=l_M4_s lab=Y1}
-C {lab_pin.sym} 980 0 0 1 {name=l_M4_b lab=VSS}
-T {same as M2, so M3 sees M1's Vds} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=M5 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 1 {name=l_M5_d lab=VBP}
-C {lab_pin.sym} 1260 0 0 0 {name=l_M5_g lab=VBP}
-C {lab_pin.sym} 1300 -30 0 1 {name=l_M5_s lab=VDD}
-C {lab_pin.sym} 1300 0 0 1 {name=l_M5_b lab=VDD}
-T {p tail unit as diode, VBP} 1220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l_M6_d lab=Y2}
-C {lab_pin.sym} 1580 0 0 0 {name=l_M6_g lab=VBN}
-C {lab_pin.sym} 1620 30 0 1 {name=l_M6_s lab=VSS}
-C {lab_pin.sym} 1620 0 0 1 {name=l_M6_b lab=VSS}
-T {unit copy, 10 uA for VBP1} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M7 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l_M7_d lab=VBP1}
-C {lab_pin.sym} -20 260 0 0 {name=l_M7_g lab=IBIAS}
-C {lab_pin.sym} 20 290 0 1 {name=l_M7_s lab=Y2}
-C {lab_pin.sym} 20 260 0 1 {name=l_M7_b lab=VSS}
-T {cascode like M4} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 290 0 1 {name=l_M8_d lab=VBP1}
-C {lab_pin.sym} 300 260 0 0 {name=l_M8_g lab=VBP1}
-C {lab_pin.sym} 340 230 0 1 {name=l_M8_s lab=VDD}
-C {lab_pin.sym} 340 260 0 1 {name=l_M8_b lab=VDD}
-T {quarter of a top source, 40 uA there} 260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=M9 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l_M9_d lab=Y3}
-C {lab_pin.sym} 620 260 0 0 {name=l_M9_g lab=VBN}
-C {lab_pin.sym} 660 290 0 1 {name=l_M9_s lab=VSS}
-C {lab_pin.sym} 660 260 0 1 {name=l_M9_b lab=VSS}
-T {unit copy, 10 uA for VBPC} 580 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=M10 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l_M10_d lab=VBPC}
-C {lab_pin.sym} 940 260 0 0 {name=l_M10_g lab=IBIAS}
-C {lab_pin.sym} 980 290 0 1 {name=l_M10_s lab=Y3}
-C {lab_pin.sym} 980 260 0 1 {name=l_M10_b lab=VSS}
-T {cascode like M4} 900 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 260 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 290 0 1 {name=l_M11_d lab=VBPC}
-C {lab_pin.sym} 1260 260 0 0 {name=l_M11_g lab=VBPC}
-C {lab_pin.sym} 1300 230 0 1 {name=l_M11_s lab=VDD}
-C {lab_pin.sym} 1300 260 0 1 {name=l_M11_b lab=VDD}
-T {weak diode, top sources keep 0.4 V} 1220 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 260 0 0 {name=M12 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 290 0 1 {name=l_M12_d lab=VBNC}
-C {lab_pin.sym} 1580 260 0 0 {name=l_M12_g lab=VBP}
-C {lab_pin.sym} 1620 230 0 1 {name=l_M12_s lab=VDD}
-C {lab_pin.sym} 1620 260 0 1 {name=l_M12_b lab=VDD}
-T {p unit copy, 10 uA for VBNC} 1540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M13 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l_M13_d lab=VBNC}
-C {lab_pin.sym} -20 520 0 0 {name=l_M13_g lab=VBNC}
-C {lab_pin.sym} 20 550 0 1 {name=l_M13_s lab=YB}
-C {lab_pin.sym} 20 520 0 1 {name=l_M13_b lab=VSS}
-T {bottom cascode at its own current density} -60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R1 w=1u l=192u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 490 0 1 {name=l_R1_a lab=YB}
-C {lab_pin.sym} 320 550 0 1 {name=l_R1_c lab=VSS}
-T {50 kOhm at 10 uA, the bottom nodes sit 0.44 to 0.58 V up at every corner} 260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 520 0 0 {name=M21 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 550 0 1 {name=l_M21_d lab=VBNCI}
-C {lab_pin.sym} 620 520 0 0 {name=l_M21_g lab=VBP}
-C {lab_pin.sym} 660 490 0 1 {name=l_M21_s lab=VDD}
-C {lab_pin.sym} 660 520 0 1 {name=l_M21_b lab=VDD}
-T {p unit copy, 10 uA for VBNCI} 580 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 520 0 0 {name=M22 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l_M22_d lab=VBNCI}
-C {lab_pin.sym} 940 520 0 0 {name=l_M22_g lab=VBNCI}
-C {lab_pin.sym} 980 550 0 1 {name=l_M22_s lab=VSS}
-C {lab_pin.sym} 980 520 0 1 {name=l_M22_b lab=VSS}
-T {weak diode, copy cascodes clear of node A at 0.7 V} 900 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=M14 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 1 {name=l_M14_d lab=Y5}
-C {lab_pin.sym} 1260 520 0 0 {name=l_M14_g lab=VBN}
-C {lab_pin.sym} 1300 550 0 1 {name=l_M14_s lab=VSS}
-C {lab_pin.sym} 1300 520 0 1 {name=l_M14_b lab=VSS}
-T {unit copy, 10 uA for VABP} 1220 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=M15 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l_M15_d lab=VABP}
-C {lab_pin.sym} 1580 520 0 0 {name=l_M15_g lab=IBIAS}
-C {lab_pin.sym} 1620 550 0 1 {name=l_M15_s lab=Y5}
-C {lab_pin.sym} 1620 520 0 1 {name=l_M15_b lab=VSS}
-T {cascode like M4} 1540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M16 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l_M16_d lab=VABP}
-C {lab_pin.sym} -20 780 0 0 {name=l_M16_g lab=VABP}
-C {lab_pin.sym} 20 750 0 1 {name=l_M16_s lab=X1}
-C {lab_pin.sym} 20 780 0 1 {name=l_M16_b lab=VDD}
-T {class-AB p device at 10 uA} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 780 0 0 {name=M17 l=0.5u w=8.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 810 0 1 {name=l_M17_d lab=X1}
-C {lab_pin.sym} 300 780 0 0 {name=l_M17_g lab=X1}
-C {lab_pin.sym} 340 750 0 1 {name=l_M17_s lab=VDD}
-C {lab_pin.sym} 340 780 0 1 {name=l_M17_b lab=VDD}
-T {output pMOS over 24, sets its idle current} 260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 780 0 0 {name=M18 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 810 0 1 {name=l_M18_d lab=VABN}
-C {lab_pin.sym} 620 780 0 0 {name=l_M18_g lab=VBP}
-C {lab_pin.sym} 660 750 0 1 {name=l_M18_s lab=VDD}
-C {lab_pin.sym} 660 780 0 1 {name=l_M18_b lab=VDD}
-T {p unit copy, 10 uA for VABN} 580 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 780 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 1 {name=l_M19_d lab=VABN}
-C {lab_pin.sym} 940 780 0 0 {name=l_M19_g lab=VABN}
-C {lab_pin.sym} 980 810 0 1 {name=l_M19_s lab=X2}
-C {lab_pin.sym} 980 780 0 1 {name=l_M19_b lab=VSS}
-T {class-AB n device at 10 uA} 900 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 780 0 0 {name=M20 l=0.6u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 1 {name=l_M20_d lab=X2}
-C {lab_pin.sym} 1260 780 0 0 {name=l_M20_g lab=X2}
-C {lab_pin.sym} 1300 810 0 1 {name=l_M20_s lab=VSS}
-C {lab_pin.sym} 1300 780 0 1 {name=l_M20_b lab=VSS}
-T {output nMOS over 24, sets its idle current} 1220 830 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1040 0 0 0.3 0.3 {}
-C {capa.sym} 0 1100 0 0 {name=CW1 m=1 value=50f lvs_ignore=open}
-C {lab_pin.sym} 0 1070 0 1 {name=l_cw1_p lab=VBN}
-C {lab_pin.sym} 0 1130 0 1 {name=l_cw1_m lab=VSS}
-C {capa.sym} 120 1100 0 0 {name=CW2 m=1 value=50f lvs_ignore=open}
-C {lab_pin.sym} 120 1070 0 1 {name=l_cw2_p lab=VBP}
-C {lab_pin.sym} 120 1130 0 1 {name=l_cw2_m lab=VSS}
-C {capa.sym} 240 1100 0 0 {name=CW3 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 240 1070 0 1 {name=l_cw3_p lab=VBP1}
-C {lab_pin.sym} 240 1130 0 1 {name=l_cw3_m lab=VSS}
-C {capa.sym} 360 1100 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 360 1070 0 1 {name=l_cw4_p lab=VBPC}
-C {lab_pin.sym} 360 1130 0 1 {name=l_cw4_m lab=VSS}
-C {capa.sym} 480 1100 0 0 {name=CW5 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 480 1070 0 1 {name=l_cw5_p lab=VBNC}
-C {lab_pin.sym} 480 1130 0 1 {name=l_cw5_m lab=VSS}
-C {capa.sym} 600 1100 0 0 {name=CW6 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 600 1070 0 1 {name=l_cw6_p lab=VBNCI}
-C {lab_pin.sym} 600 1130 0 1 {name=l_cw6_m lab=VSS}
-C {capa.sym} 720 1100 0 0 {name=CW7 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 720 1070 0 1 {name=l_cw7_p lab=VABP}
-C {lab_pin.sym} 720 1130 0 1 {name=l_cw7_m lab=VSS}
-C {capa.sym} 840 1100 0 0 {name=CW8 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 840 1070 0 1 {name=l_cw8_p lab=VABN}
-C {lab_pin.sym} 840 1130 0 1 {name=l_cw8_m lab=VSS}
+T {reference} -40 -760 0 0 0.3 0.3 {}
+T {n sink copies, VBP and the p diodes} 320 -760 0 0 0.3 0.3 {}
+T {p source copies, n diodes} 1760 -760 0 0 0.3 0.3 {}
+T {wire loads} 1760 50 0 0 0.3 0.3 {}
+T {tail unit as diode,
+VBN for 10 uA} 100 -105 0 0 0.2 0.2 {}
+T {wide cascode diode on M1,
+the sinks' cascode bias} 100 -225 0 0 0.2 0.2 {}
+T {unit copy,
+10 uA for VBP} 460 -105 0 0 0.2 0.2 {}
+T {same as M2,
+so M3 sees M1's Vds} 460 -225 0 0 0.2 0.2 {}
+T {p tail unit as diode} 460 -605 0 0 0.2 0.2 {}
+T {unit copy,
+10 uA for VBP1} 820 -105 0 0 0.2 0.2 {}
+T {cascode like M4} 820 -225 0 0 0.2 0.2 {}
+T {quarter of a top source,
+40 uA there} 820 -605 0 0 0.2 0.2 {}
+T {unit copy,
+10 uA for VBPC} 1180 -105 0 0 0.2 0.2 {}
+T {cascode like M4} 1180 -225 0 0 0.2 0.2 {}
+T {weak diode,
+top sources keep 0.4 V} 1180 -605 0 0 0.2 0.2 {}
+T {p unit copy,
+10 uA for VBNC} 2620 -605 0 0 0.2 0.2 {}
+T {bottom cascode at its
+own current density} 2650 -250 0 0 0.2 0.2 {}
+T {50 kOhm at 10 uA, bottom nodes
+0.44 to 0.58 V up at every corner} 2650 -125 0 0 0.2 0.2 {}
+T {unit copy,
+10 uA for VABP} 1540 -105 0 0 0.2 0.2 {}
+T {cascode like M4} 1540 -225 0 0 0.2 0.2 {}
+T {class-AB p device
+at 10 uA} 1540 -485 0 0 0.2 0.2 {}
+T {output pMOS over 24,
+sets its idle current} 1540 -605 0 0 0.2 0.2 {}
+T {p unit copy,
+10 uA for VABN} 2260 -605 0 0 0.2 0.2 {}
+T {class-AB n device
+at 10 uA} 2260 -225 0 0 0.2 0.2 {}
+T {output nMOS over 24,
+sets its idle current} 2260 -105 0 0 0.2 0.2 {}
+T {p unit copy,
+10 uA for VBNCI} 1900 -605 0 0 0.2 0.2 {}
+T {weak diode, copy cascodes
+clear of node A at 0.7 V} 1900 -105 0 0 0.2 0.2 {}
+N -40 -260 20 -260 {}
+N 20 -260 20 -230 {}
+N -40 -260 -40 -200 {}
+N -40 -200 -20 -200 {}
+N 20 -140 20 -110 {}
+N -40 -140 20 -140 {}
+N -40 -140 -40 -80 {}
+N -40 -80 -20 -80 {}
+N 20 -50 20 0 {}
+N 20 -200 40 -200 {}
+N 40 -80 40 0 {}
+N 20 -80 40 -80 {}
+N 380 -640 380 -610 {}
+N 380 -580 400 -580 {}
+N 400 -640 400 -580 {}
+N 380 -380 380 -230 {}
+N 320 -520 380 -520 {}
+N 320 -580 320 -520 {}
+N 320 -580 340 -580 {}
+N 380 -380 420 -380 {}
+N 320 -200 340 -200 {}
+N 380 -140 380 -110 {}
+N 340 -140 380 -140 {}
+N 320 -80 340 -80 {}
+N 380 -50 380 0 {}
+N 380 -200 400 -200 {}
+N 400 -80 400 0 {}
+N 380 -80 400 -80 {}
+N 740 -640 740 -610 {}
+N 740 -580 760 -580 {}
+N 760 -640 760 -580 {}
+N 740 -380 740 -230 {}
+N 680 -520 740 -520 {}
+N 680 -580 680 -520 {}
+N 680 -580 700 -580 {}
+N 740 -380 780 -380 {}
+N 680 -200 700 -200 {}
+N 740 -140 740 -110 {}
+N 700 -140 740 -140 {}
+N 680 -80 700 -80 {}
+N 740 -50 740 0 {}
+N 740 -200 760 -200 {}
+N 760 -80 760 0 {}
+N 740 -80 760 -80 {}
+N 1100 -640 1100 -610 {}
+N 1100 -580 1120 -580 {}
+N 1120 -640 1120 -580 {}
+N 1100 -380 1100 -230 {}
+N 1040 -520 1100 -520 {}
+N 1040 -580 1040 -520 {}
+N 1040 -580 1060 -580 {}
+N 1100 -380 1140 -380 {}
+N 1040 -200 1060 -200 {}
+N 1100 -140 1100 -110 {}
+N 1060 -140 1100 -140 {}
+N 1040 -80 1060 -80 {}
+N 1100 -50 1100 0 {}
+N 1100 -200 1120 -200 {}
+N 1120 -80 1120 0 {}
+N 1100 -80 1120 -80 {}
+N 1460 -640 1460 -610 {}
+N 1460 -520 1460 -490 {}
+N 1400 -520 1460 -520 {}
+N 1400 -580 1400 -520 {}
+N 1400 -580 1420 -580 {}
+N 1460 -320 1460 -230 {}
+N 1400 -400 1460 -400 {}
+N 1400 -460 1400 -400 {}
+N 1400 -460 1420 -460 {}
+N 1460 -320 1500 -320 {}
+N 1460 -460 1480 -460 {}
+N 1480 -580 1480 -460 {}
+N 1460 -580 1480 -580 {}
+N 1400 -200 1420 -200 {}
+N 1460 -140 1460 -110 {}
+N 1420 -140 1460 -140 {}
+N 1400 -80 1420 -80 {}
+N 1460 -50 1460 0 {}
+N 1460 -200 1480 -200 {}
+N 1480 -80 1480 0 {}
+N 1460 -80 1480 -80 {}
+N 1760 -580 1780 -580 {}
+N 1820 -640 1820 -610 {}
+N 1820 -580 1840 -580 {}
+N 1840 -640 1840 -580 {}
+N 1820 -140 1820 -110 {}
+N 1760 -140 1820 -140 {}
+N 1760 -140 1760 -80 {}
+N 1760 -80 1780 -80 {}
+N 1820 -380 1860 -380 {}
+N 1820 -50 1820 0 {}
+N 1820 -80 1840 -80 {}
+N 1840 -80 1840 0 {}
+N 2120 -580 2140 -580 {}
+N 2180 -640 2180 -610 {}
+N 2180 -580 2200 -580 {}
+N 2200 -640 2200 -580 {}
+N 2180 -260 2180 -230 {}
+N 2120 -260 2180 -260 {}
+N 2120 -260 2120 -200 {}
+N 2120 -200 2140 -200 {}
+N 2180 -380 2220 -380 {}
+N 2180 -140 2180 -110 {}
+N 2120 -140 2180 -140 {}
+N 2120 -140 2120 -80 {}
+N 2120 -80 2140 -80 {}
+N 2180 -50 2180 0 {}
+N 2180 -200 2200 -200 {}
+N 2200 -80 2200 0 {}
+N 2180 -80 2200 -80 {}
+N 2480 -580 2500 -580 {}
+N 2540 -640 2540 -610 {}
+N 2540 -580 2560 -580 {}
+N 2560 -640 2560 -580 {}
+N 2540 -260 2540 -230 {}
+N 2480 -260 2540 -260 {}
+N 2480 -260 2480 -200 {}
+N 2480 -200 2500 -200 {}
+N 2540 -380 2580 -380 {}
+N 2540 -140 2540 -110 {}
+N 2500 -140 2540 -140 {}
+N 2540 -50 2540 0 {}
+N 2540 -200 2600 -200 {}
+N 1800 80 1800 110 {}
+N 1920 80 1920 110 {}
+N 2040 80 2040 110 {}
+N 2160 80 2160 110 {}
+N 2280 80 2280 110 {}
+N 2400 80 2400 110 {}
+N 2520 80 2520 110 {}
+N 2640 80 2640 110 {}
+N 1800 170 1800 200 {}
+N 1920 170 1920 200 {}
+N 2040 170 2040 200 {}
+N 2160 170 2160 200 {}
+N 2280 170 2280 200 {}
+N 2400 170 2400 200 {}
+N 2520 170 2520 200 {}
+N 2640 170 2640 200 {}
+N 2520 200 2640 200 {}
+N -200 -260 -40 -260 {}
+N 20 -170 20 -140 {}
+N -200 0 20 0 {}
+N 20 0 40 0 {}
+N 40 -200 40 -80 {}
+N -200 -640 380 -640 {}
+N 380 -640 400 -640 {}
+N 380 -550 380 -520 {}
+N 380 -520 380 -380 {}
+N 380 -170 380 -140 {}
+N 40 0 380 0 {}
+N 380 0 400 0 {}
+N 400 -200 400 -80 {}
+N 400 -640 740 -640 {}
+N 740 -640 760 -640 {}
+N 740 -550 740 -520 {}
+N 740 -520 740 -380 {}
+N 740 -170 740 -140 {}
+N 400 0 740 0 {}
+N 740 0 760 0 {}
+N 760 -200 760 -80 {}
+N 760 -640 1100 -640 {}
+N 1100 -640 1120 -640 {}
+N 1100 -550 1100 -520 {}
+N 1100 -520 1100 -380 {}
+N 1100 -170 1100 -140 {}
+N 760 0 1100 0 {}
+N 1100 0 1120 0 {}
+N 1120 -200 1120 -80 {}
+N 1120 -640 1460 -640 {}
+N 1460 -550 1460 -520 {}
+N 1460 -430 1460 -400 {}
+N 1460 -400 1460 -320 {}
+N 1460 -640 1480 -640 {}
+N 1480 -640 1480 -580 {}
+N 1460 -170 1460 -140 {}
+N 1120 0 1460 0 {}
+N 1460 0 1480 0 {}
+N 1480 -200 1480 -80 {}
+N 1480 -640 1820 -640 {}
+N 1820 -640 1840 -640 {}
+N 1820 -380 1820 -140 {}
+N 1820 -550 1820 -380 {}
+N 1480 0 1820 0 {}
+N 1820 0 1840 0 {}
+N 1840 -640 2180 -640 {}
+N 2180 -640 2200 -640 {}
+N 2180 -380 2180 -260 {}
+N 2180 -550 2180 -380 {}
+N 2180 -170 2180 -140 {}
+N 1840 0 2180 0 {}
+N 2180 0 2200 0 {}
+N 2200 -200 2200 -80 {}
+N 2200 -640 2540 -640 {}
+N 2540 -640 2560 -640 {}
+N 2540 -380 2540 -260 {}
+N 2540 -550 2540 -380 {}
+N 2540 -170 2540 -140 {}
+N 2200 0 2540 0 {}
+N 1760 200 1800 200 {}
+N 1800 200 1920 200 {}
+N 1920 200 2040 200 {}
+N 2040 200 2160 200 {}
+N 2160 200 2280 200 {}
+N 2280 200 2400 200 {}
+N 2400 200 2520 200 {}
+C {devices/iopin.sym} -200 -640 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 0 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} -200 -260 0 1 {name=p3 lab=IBIAS}
+C {devices/iopin.sym} 2900 -560 0 0 {name=p4 lab=VBN}
+C {devices/iopin.sym} 2900 -520 0 0 {name=p5 lab=VBP}
+C {devices/iopin.sym} 2900 -480 0 0 {name=p6 lab=VBP1}
+C {devices/iopin.sym} 2900 -440 0 0 {name=p7 lab=VBPC}
+C {devices/iopin.sym} 2900 -400 0 0 {name=p8 lab=VBNC}
+C {devices/iopin.sym} 2900 -360 0 0 {name=p9 lab=VBNCI}
+C {devices/iopin.sym} 2900 -320 0 0 {name=p10 lab=VABP}
+C {devices/iopin.sym} 2900 -280 0 0 {name=p11 lab=VABN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -40 -140 0 0 {name=l1 lab=VBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -80 0 0 {name=M3 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -200 0 0 {name=M4 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -580 0 0 {name=M5 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -380 0 1 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l3 lab=IBIAS}
+C {devices/lab_pin.sym} 340 -140 0 0 {name=l4 lab=Y1}
+C {devices/lab_pin.sym} 320 -80 0 0 {name=l5 lab=VBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M7 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -580 0 0 {name=M8 l=2u w=25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 -380 0 1 {name=l6 lab=VBP1}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l7 lab=IBIAS}
+C {devices/lab_pin.sym} 700 -140 0 0 {name=l8 lab=Y2}
+C {devices/lab_pin.sym} 680 -80 0 0 {name=l9 lab=VBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -80 0 0 {name=M9 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -200 0 0 {name=M10 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -580 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -380 0 1 {name=l10 lab=VBPC}
+C {devices/lab_pin.sym} 1040 -200 0 0 {name=l11 lab=IBIAS}
+C {devices/lab_pin.sym} 1060 -140 0 0 {name=l12 lab=Y3}
+C {devices/lab_pin.sym} 1040 -80 0 0 {name=l13 lab=VBN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -580 0 0 {name=M12 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -580 0 0 {name=l14 lab=VBP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -200 0 0 {name=M13 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -380 0 1 {name=l15 lab=VBNC}
+C {devices/lab_pin.sym} 2500 -140 0 0 {name=l16 lab=YB}
+C {devices/lab_pin.sym} 2600 -200 0 1 {name=l17 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2540 -80 0 0 {name=R1 w=1u l=192u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -80 0 0 {name=M14 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -200 0 0 {name=M15 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -460 0 0 {name=M16 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -580 0 0 {name=M17 l=0.5u w=8.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -520 0 0 {name=l18 lab=X1}
+C {devices/lab_pin.sym} 1500 -320 0 1 {name=l19 lab=VABP}
+C {devices/lab_pin.sym} 1400 -200 0 0 {name=l20 lab=IBIAS}
+C {devices/lab_pin.sym} 1420 -140 0 0 {name=l21 lab=Y5}
+C {devices/lab_pin.sym} 1400 -80 0 0 {name=l22 lab=VBN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -580 0 0 {name=M18 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -580 0 0 {name=l23 lab=VBP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 -200 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 -80 0 0 {name=M20 l=0.6u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -380 0 1 {name=l24 lab=VABN}
+C {devices/lab_pin.sym} 2120 -140 0 0 {name=l25 lab=X2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -580 0 0 {name=M21 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -580 0 0 {name=l26 lab=VBP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -80 0 0 {name=M22 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 -380 0 1 {name=l27 lab=VBNCI}
+C {devices/capa.sym} 1800 140 0 0 {name=CW1 m=1 value=50f lvs_ignore=open}
+C {devices/capa.sym} 1920 140 0 0 {name=CW2 m=1 value=50f lvs_ignore=open}
+C {devices/capa.sym} 2040 140 0 0 {name=CW3 m=1 value=20f lvs_ignore=open}
+C {devices/capa.sym} 2160 140 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
+C {devices/capa.sym} 2280 140 0 0 {name=CW5 m=1 value=30f lvs_ignore=open}
+C {devices/capa.sym} 2400 140 0 0 {name=CW6 m=1 value=20f lvs_ignore=open}
+C {devices/capa.sym} 2520 140 0 0 {name=CW7 m=1 value=20f lvs_ignore=open}
+C {devices/capa.sym} 2640 140 0 0 {name=CW8 m=1 value=20f lvs_ignore=open}
+C {devices/lab_pin.sym} 1800 80 0 1 {name=l28 lab=VBN}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=l29 lab=VBP}
+C {devices/lab_pin.sym} 2040 80 0 1 {name=l30 lab=VBP1}
+C {devices/lab_pin.sym} 2160 80 0 1 {name=l31 lab=VBPC}
+C {devices/lab_pin.sym} 2280 80 0 1 {name=l32 lab=VBNC}
+C {devices/lab_pin.sym} 2400 80 0 1 {name=l33 lab=VBNCI}
+C {devices/lab_pin.sym} 2520 80 0 1 {name=l34 lab=VABP}
+C {devices/lab_pin.sym} 2640 80 0 1 {name=l35 lab=VABN}
+C {devices/lab_pin.sym} 1760 200 0 0 {name=l36 lab=VSS}
