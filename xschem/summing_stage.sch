@@ -1,102 +1,159 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {summing_stage} 0 -260 0 0 0.4 0.4 {}
-T {written by xschem/draw_amplifier_cells.py, change the script and run it again} 0 -320 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 -160 0 0 {name=p3 lab=TL}
-C {iopin.sym} -300 -140 0 0 {name=p4 lab=TR}
-C {iopin.sym} -300 -120 0 0 {name=p5 lab=BL}
-C {iopin.sym} -300 -100 0 0 {name=p6 lab=BR}
-C {iopin.sym} -300 -80 0 0 {name=p7 lab=VBP1}
-C {iopin.sym} -300 -60 0 0 {name=p8 lab=VBPC}
-C {iopin.sym} -300 -40 0 0 {name=p9 lab=VBNC}
-C {iopin.sym} -300 -20 0 0 {name=p10 lab=VABP}
-C {iopin.sym} -300 0 0 0 {name=p11 lab=VABN}
-C {iopin.sym} -300 20 0 0 {name=p12 lab=GP}
-C {iopin.sym} -300 40 0 0 {name=p13 lab=GN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l_M1_d lab=TL}
-C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=VBP1}
-C {lab_pin.sym} 20 -30 0 1 {name=l_M1_s lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=VDD}
-T {top source, 40 uA, 20 uA left at 4IB} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 0 0 0 {name=M2 l=2u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 30 0 1 {name=l_M2_d lab=TR}
-C {lab_pin.sym} 300 0 0 0 {name=l_M2_g lab=VBP1}
-C {lab_pin.sym} 340 -30 0 1 {name=l_M2_s lab=VDD}
-C {lab_pin.sym} 340 0 0 1 {name=l_M2_b lab=VDD}
-T {top source, long for matching} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=M3 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 1 {name=l_M3_d lab=LT}
-C {lab_pin.sym} 620 0 0 0 {name=l_M3_g lab=VBPC}
-C {lab_pin.sym} 660 -30 0 1 {name=l_M3_s lab=TL}
-C {lab_pin.sym} 660 0 0 1 {name=l_M3_b lab=VDD}
-T {top cascode} 580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 1 {name=l_M4_d lab=GP}
-C {lab_pin.sym} 940 0 0 0 {name=l_M4_g lab=VBPC}
-C {lab_pin.sym} 980 -30 0 1 {name=l_M4_s lab=TR}
-C {lab_pin.sym} 980 0 0 1 {name=l_M4_b lab=VDD}
-T {top cascode, drives the output pMOS gate} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=M5 l=1u w=17u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 1 {name=l_M5_d lab=LB}
-C {lab_pin.sym} 1260 0 0 0 {name=l_M5_g lab=VABP}
-C {lab_pin.sym} 1300 -30 0 1 {name=l_M5_s lab=LT}
-C {lab_pin.sym} 1300 0 0 1 {name=l_M5_b lab=VDD}
-T {floating source, copy of the class-AB p device} 1220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M6 l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l_M6_d lab=LT}
-C {lab_pin.sym} 1580 0 0 0 {name=l_M6_g lab=VABN}
-C {lab_pin.sym} 1620 30 0 1 {name=l_M6_s lab=LB}
-C {lab_pin.sym} 1620 0 0 1 {name=l_M6_b lab=VSS}
-T {floating source, copy of the class-AB n device} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M7 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l_M7_d lab=LB}
-C {lab_pin.sym} -20 260 0 0 {name=l_M7_g lab=VBNC}
-C {lab_pin.sym} 20 290 0 1 {name=l_M7_s lab=BL}
-C {lab_pin.sym} 20 260 0 1 {name=l_M7_b lab=VSS}
-T {wide bottom cascode, low Vgs keeps the mirror saturated} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M8 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l_M8_d lab=GN}
-C {lab_pin.sym} 300 260 0 0 {name=l_M8_g lab=VBNC}
-C {lab_pin.sym} 340 290 0 1 {name=l_M8_s lab=BR}
-C {lab_pin.sym} 340 260 0 1 {name=l_M8_b lab=VSS}
-T {bottom cascode, drives the output nMOS gate} 260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=M9 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l_M9_d lab=BL}
-C {lab_pin.sym} 620 260 0 0 {name=l_M9_g lab=LB}
-C {lab_pin.sym} 660 290 0 1 {name=l_M9_s lab=SL}
-C {lab_pin.sym} 660 260 0 1 {name=l_M9_b lab=VSS}
-T {bottom mirror, 20 to 60 uA with common mode} 580 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=M10 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l_M10_d lab=BR}
-C {lab_pin.sym} 940 260 0 0 {name=l_M10_g lab=LB}
-C {lab_pin.sym} 980 290 0 1 {name=l_M10_s lab=SR}
-C {lab_pin.sym} 980 260 0 1 {name=l_M10_b lab=VSS}
-T {bottom mirror, 2 um keeps its gate node light} 900 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 260 0 0 {name=R1 w=4u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 230 0 1 {name=l_R1_a lab=SL}
-C {lab_pin.sym} 1280 290 0 1 {name=l_R1_c lab=VSS}
-T {1.2 kOhm degeneration, cuts the mirror error that follows common mode} 1220 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R2 w=4u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 230 0 1 {name=l_R2_a lab=SR}
-C {lab_pin.sym} 1600 290 0 1 {name=l_R2_c lab=VSS}
-T {1.2 kOhm degeneration, matched to R1} 1540 310 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 520 0 0 0.3 0.3 {}
-C {capa.sym} 0 580 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 0 550 0 1 {name=l_cw1_p lab=LT}
-C {lab_pin.sym} 0 610 0 1 {name=l_cw1_m lab=VSS}
-C {capa.sym} 120 580 0 0 {name=CW2 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 120 550 0 1 {name=l_cw2_p lab=LB}
-C {lab_pin.sym} 120 610 0 1 {name=l_cw2_m lab=VSS}
-C {capa.sym} 240 580 0 0 {name=CW3 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 240 550 0 1 {name=l_cw3_p lab=GP}
-C {lab_pin.sym} 240 610 0 1 {name=l_cw3_m lab=VSS}
-C {capa.sym} 360 580 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 360 550 0 1 {name=l_cw4_p lab=GN}
-C {lab_pin.sym} 360 610 0 1 {name=l_cw4_m lab=VSS}
+T {top sources} 480 -960 0 0 0.3 0.3 {}
+T {floating source} -120 -660 0 0 0.3 0.3 {}
+T {bottom mirror} 520 -190 0 0 0.3 0.3 {}
+T {the output stage's class-AB pair
+sits between GP and GN} 860 -550 0 0 0.2 0.2 {}
+T {wire loads} 1000 60 0 0 0.3 0.3 {}
+T {top source, 40 uA,
+20 uA left at 4IB} 240 -845 0 1 0.2 0.2 {}
+T {top source,
+long for matching} 960 -845 0 0 0.2 0.2 {}
+T {top cascode} 240 -725 0 1 0.2 0.2 {}
+T {top cascode, drives
+the output pMOS gate} 960 -725 0 0 0.2 0.2 {}
+T {copy of the
+class-AB p device} 500 -600 0 0 0.2 0.2 {}
+T {copy of the
+class-AB n device} -100 -600 0 1 0.2 0.2 {}
+T {wide bottom cascode, low Vgs
+keeps the mirror saturated} 240 -385 0 1 0.2 0.2 {}
+T {bottom cascode, drives
+the output nMOS gate} 960 -385 0 0 0.2 0.2 {}
+T {bottom mirror, 20 to 60 uA
+with common mode} 240 -245 0 1 0.2 0.2 {}
+T {bottom mirror, 2 um keeps
+its gate node light} 960 -245 0 0 0.2 0.2 {}
+T {1.2 kOhm degeneration, cuts the
+mirror error that follows common mode} 240 -105 0 1 0.2 0.2 {}
+T {1.2 kOhm degeneration,
+matched to R1} 960 -105 0 0 0.2 0.2 {}
+N 820 -880 840 -880 {}
+N 380 0 820 0 {}
+N 380 -880 380 -850 {}
+N 360 -820 380 -820 {}
+N 360 -880 360 -820 {}
+N 420 -820 780 -820 {}
+N 820 -880 820 -850 {}
+N 820 -820 840 -820 {}
+N 840 -880 840 -820 {}
+N 380 -760 380 -730 {}
+N -700 -760 380 -760 {}
+N 820 -760 820 -730 {}
+N 820 -760 900 -760 {}
+N 300 -700 380 -700 {}
+N 420 -700 780 -700 {}
+N 820 -700 900 -700 {}
+N 380 -670 380 -620 {}
+N 20 -620 380 -620 {}
+N 20 -620 20 -590 {}
+N 380 -620 380 -590 {}
+N 20 -530 20 -500 {}
+N 380 -530 380 -500 {}
+N 20 -500 380 -500 {}
+N 380 -500 380 -390 {}
+N -60 -560 -20 -560 {}
+N 20 -560 100 -560 {}
+N 300 -560 380 -560 {}
+N 420 -560 460 -560 {}
+N 820 -670 820 -600 {}
+N 820 -600 1200 -600 {}
+N 820 -460 820 -390 {}
+N 820 -460 1200 -460 {}
+N 300 -360 380 -360 {}
+N 420 -360 780 -360 {}
+N 820 -360 900 -360 {}
+N 380 -290 380 -250 {}
+N -700 -290 380 -290 {}
+N 820 -290 820 -250 {}
+N 820 -290 900 -290 {}
+N 300 -220 380 -220 {}
+N 420 -220 780 -220 {}
+N 820 -220 900 -220 {}
+N 380 -150 380 -110 {}
+N 340 -150 380 -150 {}
+N 820 -150 820 -110 {}
+N 820 -150 860 -150 {}
+N 380 -50 380 0 {}
+N 820 -50 820 0 {}
+N 1040 140 1040 170 {}
+N 1160 140 1160 170 {}
+N 1280 140 1280 170 {}
+N 1400 140 1400 170 {}
+N 1040 230 1040 260 {}
+N 1160 230 1160 260 {}
+N 1280 230 1280 260 {}
+N 1400 230 1400 260 {}
+N 1280 260 1400 260 {}
+N 360 -880 380 -880 {}
+N -700 -880 360 -880 {}
+N 380 -880 820 -880 {}
+N 380 -790 380 -760 {}
+N 820 -790 820 -760 {}
+N 380 -330 380 -290 {}
+N 820 -330 820 -290 {}
+N 380 -190 380 -150 {}
+N 820 -190 820 -150 {}
+N -700 0 380 0 {}
+N 1000 260 1040 260 {}
+N 1040 260 1160 260 {}
+N 1160 260 1280 260 {}
+C {devices/iopin.sym} -700 -880 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -700 0 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} -700 -760 0 1 {name=p3 lab=TL}
+C {devices/iopin.sym} -700 -680 0 1 {name=p4 lab=TR}
+C {devices/iopin.sym} -700 -290 0 1 {name=p5 lab=BL}
+C {devices/iopin.sym} -700 -640 0 1 {name=p6 lab=BR}
+C {devices/iopin.sym} -700 -600 0 1 {name=p7 lab=VBP1}
+C {devices/iopin.sym} -700 -560 0 1 {name=p8 lab=VBPC}
+C {devices/iopin.sym} -700 -520 0 1 {name=p9 lab=VBNC}
+C {devices/iopin.sym} -700 -480 0 1 {name=p10 lab=VABP}
+C {devices/iopin.sym} -700 -440 0 1 {name=p11 lab=VABN}
+C {devices/iopin.sym} 1200 -600 0 0 {name=p12 lab=GP}
+C {devices/iopin.sym} 1200 -460 0 0 {name=p13 lab=GN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=2u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=2u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_wire.sym} 600 -820 0 0 {name=l1 lab=VBP1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 1 {name=M3 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M4 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_wire.sym} 600 -700 0 0 {name=l2 lab=VBPC}
+C {devices/lab_pin.sym} 300 -700 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 900 -700 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 900 -760 0 1 {name=l5 lab=TR}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -560 0 1 {name=M5 l=1u w=17u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 460 -560 0 1 {name=l6 lab=VABP}
+C {devices/lab_pin.sym} 300 -560 0 0 {name=l7 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -560 0 0 {name=M6 l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 -560 0 0 {name=l8 lab=VABN}
+C {devices/lab_pin.sym} 100 -560 0 1 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 200 -620 0 1 {name=l10 lab=LT}
+C {devices/lab_pin.sym} 200 -500 0 1 {name=l11 lab=LB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -360 0 1 {name=M7 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=M8 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_wire.sym} 600 -360 0 0 {name=l12 lab=VBNC}
+C {devices/lab_pin.sym} 300 -360 0 0 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 900 -360 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 900 -290 0 1 {name=l15 lab=BR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_wire.sym} 600 -220 0 0 {name=l16 lab=LB}
+C {devices/lab_pin.sym} 300 -220 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 900 -220 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 340 -150 0 0 {name=l19 lab=SL}
+C {devices/lab_pin.sym} 860 -150 0 1 {name=l20 lab=SR}
+C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=4u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=4u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/capa.sym} 1040 200 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {devices/capa.sym} 1160 200 0 0 {name=CW2 m=1 value=30f lvs_ignore=open}
+C {devices/capa.sym} 1280 200 0 0 {name=CW3 m=1 value=30f lvs_ignore=open}
+C {devices/capa.sym} 1400 200 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
+C {devices/lab_pin.sym} 1040 140 0 1 {name=l21 lab=LT}
+C {devices/lab_pin.sym} 1160 140 0 1 {name=l22 lab=LB}
+C {devices/lab_pin.sym} 1280 140 0 1 {name=l23 lab=GP}
+C {devices/lab_pin.sym} 1400 140 0 1 {name=l24 lab=GN}
+C {devices/lab_pin.sym} 1000 260 0 0 {name=l25 lab=VSS}
