@@ -89,7 +89,7 @@ CORNER picks the process of a corner of the configuration (tt typical, ss slow_c
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells and symbols (bias, input_stage, summing_stage, output_stage, test_mux, gain_network), written by draw_amplifier_cells.py and draw_mux_network.py |
+| xschem | leaf cells and symbols (bias, input_stage, summing_stage, output_stage, test_mux, gain_network); the schematics are the source, except gain_network, which draw_gain_network.py types |
 | spice | span_opamp and span_amp, hand-written above the leaf cells |
 | benches | ngspice decks, their control scripts (.ngs), post scripts, and span_probe |
 | measure | the Python measurement code that the post scripts call |
