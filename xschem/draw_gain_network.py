@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-HEAD = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+HEAD = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 UNIT = "w=4e-6 l=154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1"
 PITCH = 100
 COLUMN = 11
@@ -43,7 +43,7 @@ def string(lines, x0, title, first, top, tap, second, bottom, note_first, note_s
 
 
 def main(folder):
-    lines = [HEAD.rstrip("\n"),
+    lines = [HEAD,
              "T {written by xschem/draw_gain_network.py, change the script and run it again} -700 -400 0 0 0.3 0.3 {}",
              "T {every unit takes VSS as its body (body=VSS)} -700 -340 0 0 0.2 0.2 {}"]
     for index, net in enumerate(["INP", "INN", "REF", "OUT", "TAP", "IP", "VSS"]):
