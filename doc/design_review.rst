@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it and reported
 faults with a failing case each. The plan was then fixed, and no limit was
 eased. A second reading of the plan later added two more cases (S1 and S2).
-The last column names the run or test that covers each finding in this
-project today, or the part of the work that will.
+The first cut was then read as netlists and waveforms and run outside CI,
+which gave Q1 to Q5. The last column names the run or test that covers each
+finding in this project today, or the part of the work that will.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +126,54 @@ project today, or the part of the work that will.
        error over VCM points when the model is written.
      - tests/test_transient.py and tests/test_offset.py with a negative error
        larger than the positive one
+   * - Q1
+     - Typical, gain 10, input common mode 0 to 0.4 V, mismatch seed 1: with
+       the p pair's wells on VDD its GmT rises 2.7 %/V with common mode by
+       body effect, so a 7.9 mV mismatch offset moves by about 0.19 mV/V
+       (73 dB) in the p-only region.
+     - medium (stretch row)
+     - The p pair and its replica sit in one well, WP, tied to the pair's
+       common source while the p tail runs and held at VDD while it is
+       disabled. Holding the source itself at VDD turned the idle pairs on
+       in the n-only state (doc/failures.rst).
+     - cmrr under 40 mismatch samples; loop_buffer in the n-only window;
+       testpin ratio_n
+   * - Q2
+     - The cmrr bench took a point as single-pair once the other tail
+       carried under 1 % of the surviving one. At 0.7 % the fading pair is
+       in weak inversion and still gives several percent of GmT, so the fit
+       spans the start of the hand-over (66.6 dB against 73.2 dB).
+     - medium
+     - The offset deck takes an AC point wherever one tail carries under
+       5 % of the other and reads each pair's transconductance from the
+       probes. A region is the run of points where the other pair gives
+       under 1 % of GmT, and the AC points must reach past its inner edge.
+     - tests/test_offset.py, a weak-inversion case of known slope; offset
+       and cmrr
+   * - Q3
+     - Typical, 40 mismatch samples: input offset 3.1 mV one sigma at
+       mid-rail and 3.6 mV in the p-only region, worst 11 mV, mostly from
+       the summing stage's current sources.
+     - medium (no row)
+     - SUMMING_FIX
+     - offset_spread_mid, offset_spread_n and offset_spread_p, stretch rows
+       of this project on the cmrr bench's 40 samples
+   * - Q4
+     - After a change to n-only the unselected copy node ITP rose about
+       0.2 V above VDD for a moment, so the ATEST switch saw more than the
+       supply.
+     - low
+     - Switches in test_mux hold ITN at VSS and ITP at VDD whenever they are
+       not selected. They are wide (8 um and 16 um), because 2 um switches
+       still let the copies' gate charge lift ITP by 56 mV.
+     - doc/records/mode-steps-fast_cold.txt: ITP at most 18 mV above VDD,
+       ITN at most 8 mV below VSS, codes 00, 01, 11, 10, 00 at fast_cold
+   * - Q5
+     - The leaf schematics were written by two scripts that put every
+       device on a grid with a label on each pin, so an edit in xschem was
+       lost at the next run.
+     - medium (style)
+     - The schematics are drawn by topology and are the source. Only the
+       rppd strings of gain_network are typed by a short script beside them.
+     - the netlists of every cell were compared device for device with
+       those of the scripts before they were deleted
