@@ -56,8 +56,29 @@ mc-testpin: setup netlist
 	{ echo "make mc-testpin CORNER=$(CORNER) VDD=$(VDD) T=$(T), run on $$(date -u +%F)"; \
 	  signoff sim $(CONFIG) testpin $(AT) --samples 40; } | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
 
-layout drc lvs pex:
-	@echo "$@: the input_stage layout is not drawn yet, so there is nothing to check"; exit 1
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_CONFIG := signoff/input_stage.toml
+
+layout: build/layout/input_stage.gds
+
+# magic exits 0 after a script error, so its log is read
+build/layout/input_stage.gds: layout/input_stage.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/input_stage.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || ! test -s $@ -a -s build/layout/input_stage.mag; then \
+	  grep -A3 "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
+	$(PYTHON_EXE) layout/plot_layout.py $@ doc/figures/input_stage_layout.png
+
+drc: build/layout/input_stage.gds
+	signoff run $(LAYOUT_CONFIG) --only drc
+
+lvs: netlist build/layout/input_stage.gds
+	signoff run $(LAYOUT_CONFIG) --only lvs
+
+pex: netlist build/layout/input_stage.gds
+	signoff extract $(LAYOUT_CONFIG) input_stage
 
 model-check:
 	@echo "model-check: the Verilog-A model is not written yet"; exit 1

@@ -1,5 +1,11 @@
 gmt: input-stage GmT over the op-amp input common mode, gain-10 configuration
 .include span_probe.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/input_stage.spice
+.include ../build/netlist/summing_stage.spice
+.include ../build/netlist/output_stage.spice
+.include ../build/netlist/test_mux.spice
+.include ../build/netlist/gain_network.spice
 
 vsupply vdd_raw 0 {vdd}
 rsupply vdd_raw VDD 0.5
