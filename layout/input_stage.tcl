@@ -101,6 +101,7 @@ proc ring_tap {x y side} {
 
 # One generator call: stripes lists the net of each source or drain stripe, units the unit (or dummy) of each finger.
 # Dummy fingers take the net of their outer stripe through a Metal2 jog to their gate pad.
+# The generator puts stripes l + 0.38 um apart, gate pads 0.22 um beyond the diffusion and the ring 0.51 um beyond the outer stripes.
 proc part {spec x y tracks_of} {
     global gate_of
     dict with spec {}
@@ -155,7 +156,6 @@ proc part {spec x y tracks_of} {
     foreach side {-1 1} {
         track_point [dict get $spec ring] $ring_y [ring_tap [expr {$x + $side * $ring_x}] $ring_y $side]
     }
-    return [expr {2 * $ring_x + 0.15}]
 }
 
 proc part_width {spec} {
