@@ -17,7 +17,7 @@ STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filte
 AT = --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(T)
 SIM_FOLDER = build/signoff/span.sim
 
-.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin layout drc lvs pex model-check datasheet clean
+.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin layout layout-figure drc lvs pex model-check datasheet clean
 
 all: netlist
 
@@ -36,22 +36,22 @@ build/netlist/%.lvs.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist -N $*.lvs.spice --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' $<
 	@test -s $@
 
-test: setup netlist
+test: setup netlist layout
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-gm-sweep: setup netlist
+gm-sweep: setup netlist layout
 	signoff sim $(CONFIG) gmt $(AT)
 	python3 benches/plot_gmt.py $(SIM_FOLDER).gmt/spec/gmt build/gm-sweep-$(CORNER)-$(VDD)V-$(T)C.png
 
-testmode: setup netlist
+testmode: setup netlist layout
 	signoff sim $(CONFIG) testpin $(AT)
 	python3 benches/show_state.py $(SIM_FOLDER).testpin/spec/testpin $(STATE_tm)
 
-mc: setup netlist
+mc: setup netlist layout
 	signoff sim $(CONFIG) mc $(AT) --samples 40
 
-mc-testpin: setup netlist
+mc-testpin: setup netlist layout
 	@mkdir -p doc/records
 	{ echo "make mc-testpin CORNER=$(CORNER) VDD=$(VDD) T=$(T), run on $$(date -u +%F)"; \
 	  signoff sim $(CONFIG) testpin $(AT) --samples 40; } | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
@@ -69,7 +69,10 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/input_stage.tcl < /dev/null > magic.log 2>&1
 	@if grep -q "^Error" build/layout/magic.log || ! test -s $@ -a -s build/layout/input_stage.mag; then \
 	  grep -A3 "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
-	$(PYTHON_EXE) layout/plot_layout.py $@ doc/figures/input_stage_layout.png
+
+# the figure needs KLayout's Python module, which $(PYTHON_EXE) has here
+layout-figure: build/layout/input_stage.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/figures/input_stage_layout.png
 
 drc: build/layout/input_stage.gds
 	signoff run $(LAYOUT_CONFIG) --only drc
