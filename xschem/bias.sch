@@ -20,8 +20,10 @@ T {p tail unit as diode} 460 -605 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VBP1} 820 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 820 -225 0 0 0.2 0.2 {}
+T {16 kOhm, four times a top source's,
+same 0.16 V drop} 820 -605 0 0 0.2 0.2 {}
 T {quarter of a top source,
-40 uA there} 820 -605 0 0 0.2 0.2 {}
+40 uA there} 820 -525 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VBPC} 1180 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 1180 -225 0 0 0.2 0.2 {}
@@ -79,12 +81,15 @@ N 380 -200 400 -200 {}
 N 400 -80 400 0 {}
 N 380 -80 400 -80 {}
 N 740 -640 740 -610 {}
-N 740 -580 760 -580 {}
-N 760 -640 760 -580 {}
+N 740 -550 740 -530 {}
+N 740 -500 760 -500 {}
+N 760 -640 760 -500 {}
+N 680 -500 700 -500 {}
+N 680 -500 680 -440 {}
+N 680 -440 740 -440 {}
+N 740 -470 740 -440 {}
+N 740 -440 740 -380 {}
 N 740 -380 740 -230 {}
-N 680 -520 740 -520 {}
-N 680 -580 680 -520 {}
-N 680 -580 700 -580 {}
 N 740 -380 780 -380 {}
 N 680 -200 700 -200 {}
 N 740 -140 740 -110 {}
@@ -205,8 +210,6 @@ N 380 0 400 0 {}
 N 400 -200 400 -80 {}
 N 400 -640 740 -640 {}
 N 740 -640 760 -640 {}
-N 740 -550 740 -520 {}
-N 740 -520 740 -380 {}
 N 740 -170 740 -140 {}
 N 400 0 740 0 {}
 N 740 0 760 0 {}
@@ -279,7 +282,9 @@ C {devices/lab_pin.sym} 340 -140 0 0 {name=l4 lab=Y1}
 C {devices/lab_pin.sym} 320 -80 0 0 {name=l5 lab=VBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M7 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -580 0 0 {name=M8 l=2u w=25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -500 0 0 {name=M8 l=4u w=50u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 740 -580 0 0 {name=R2 w=2u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 740 -540 0 1 {name=l_yt lab=YT}
 C {devices/lab_pin.sym} 780 -380 0 1 {name=l6 lab=VBP1}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 700 -140 0 0 {name=l8 lab=Y2}

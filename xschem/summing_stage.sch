@@ -4,16 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {top sources} 480 -960 0 0 0.3 0.3 {}
+T {top sources} 480 -1040 0 0 0.3 0.3 {}
 T {floating source} -120 -660 0 0 0.3 0.3 {}
 T {bottom mirror} 520 -190 0 0 0.3 0.3 {}
 T {the output stage's class-AB pair
 sits between GP and GN} 860 -550 0 0 0.2 0.2 {}
 T {wire loads} 1000 60 0 0 0.3 0.3 {}
-T {top source, 40 uA,
-20 uA left at 4IB} 240 -845 0 1 0.2 0.2 {}
+T {top source, 40 uA, 20 uA left at 4IB,
+800 um2 for matching} 240 -845 0 1 0.2 0.2 {}
+T {4 kOhm degeneration,
+cuts the source's offset share} 240 -925 0 1 0.2 0.2 {}
 T {top source,
-long for matching} 960 -845 0 0 0.2 0.2 {}
+same W/L, 0.2 V Vdsat} 960 -845 0 0 0.2 0.2 {}
+T {4 kOhm degeneration,
+matched to R3} 960 -925 0 0 0.2 0.2 {}
 T {top cascode} 240 -725 0 1 0.2 0.2 {}
 T {top cascode, drives
 the output pMOS gate} 960 -725 0 0 0.2 0.2 {}
@@ -27,21 +31,27 @@ T {bottom cascode, drives
 the output nMOS gate} 960 -385 0 0 0.2 0.2 {}
 T {bottom mirror, 20 to 60 uA
 with common mode} 240 -245 0 1 0.2 0.2 {}
-T {bottom mirror, 2 um keeps
-its gate node light} 960 -245 0 0 0.2 0.2 {}
-T {1.2 kOhm degeneration, cuts the
-mirror error that follows common mode} 240 -105 0 1 0.2 0.2 {}
-T {1.2 kOhm degeneration,
-matched to R1} 960 -105 0 0 0.2 0.2 {}
-N 820 -880 840 -880 {}
-N 380 0 820 0 {}
-N 380 -880 380 -850 {}
+T {bottom mirror, short and wide
+keeps gm over its gate load} 960 -245 0 0 0.2 0.2 {}
+T {4 kOhm degeneration, cuts the
+mirror's offset share} 240 -105 0 1 0.2 0.2 {}
+T {4 kOhm degeneration, 3900 um2
+so its own mismatch stays small} 960 -105 0 0 0.2 0.2 {}
+T {5 pF bypasses, the mirror
+keeps its phase near the crossing} 540 20 0 0 0.2 0.2 {}
+N 820 -960 840 -960 {}
+N 380 0 560 0 {}
+N 560 0 660 0 {}
+N 660 0 820 0 {}
+N 380 -960 380 -935 {}
+N 380 -875 380 -850 {}
 N 360 -820 380 -820 {}
-N 360 -880 360 -820 {}
+N 360 -960 360 -820 {}
 N 420 -820 780 -820 {}
-N 820 -880 820 -850 {}
+N 820 -960 820 -935 {}
+N 820 -875 820 -850 {}
 N 820 -820 840 -820 {}
-N 840 -880 840 -820 {}
+N 840 -960 840 -820 {}
 N 380 -760 380 -730 {}
 N -700 -760 380 -760 {}
 N 820 -760 820 -730 {}
@@ -90,9 +100,9 @@ N 1160 230 1160 260 {}
 N 1280 230 1280 260 {}
 N 1400 230 1400 260 {}
 N 1280 260 1400 260 {}
-N 360 -880 380 -880 {}
-N -700 -880 360 -880 {}
-N 380 -880 820 -880 {}
+N 360 -960 380 -960 {}
+N -700 -960 360 -960 {}
+N 380 -960 820 -960 {}
 N 380 -790 380 -760 {}
 N 820 -790 820 -760 {}
 N 380 -330 380 -290 {}
@@ -103,7 +113,7 @@ N -700 0 380 0 {}
 N 1000 260 1040 260 {}
 N 1040 260 1160 260 {}
 N 1160 260 1280 260 {}
-C {devices/iopin.sym} -700 -880 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -700 -960 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -700 0 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -700 -760 0 1 {name=p3 lab=TL}
 C {devices/iopin.sym} -700 -680 0 1 {name=p4 lab=TR}
@@ -116,8 +126,20 @@ C {devices/iopin.sym} -700 -480 0 1 {name=p10 lab=VABP}
 C {devices/iopin.sym} -700 -440 0 1 {name=p11 lab=VABN}
 C {devices/iopin.sym} 1200 -600 0 0 {name=p12 lab=GP}
 C {devices/iopin.sym} 1200 -460 0 0 {name=p13 lab=GN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=2u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=2u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 380 -905 0 1 {name=R3 w=8u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -905 0 0 {name=R4 w=8u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 380 -865 0 0 {name=l_tsl lab=TSL}
+C {devices/lab_pin.sym} 820 -865 0 1 {name=l_tsr lab=TSR}
+C {sg13g2_pr/cap_cmim.sym} 560 -80 0 0 {name=C1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -80 0 0 {name=C2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 380 -150 560 -150 {}
+N 560 -150 560 -110 {}
+N 560 -50 560 0 {}
+N 660 -150 820 -150 {}
+N 660 -150 660 -110 {}
+N 660 -50 660 0 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=4u w=200u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=4u w=200u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -820 0 0 {name=l1 lab=VBP1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 1 {name=M3 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M4 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -139,15 +161,15 @@ C {devices/lab_wire.sym} 600 -360 0 0 {name=l12 lab=VBNC}
 C {devices/lab_pin.sym} 300 -360 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 900 -360 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 900 -290 0 1 {name=l15 lab=BR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=1.6u w=200u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=1.6u w=200u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -220 0 0 {name=l16 lab=LB}
 C {devices/lab_pin.sym} 300 -220 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 900 -220 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l19 lab=SL}
 C {devices/lab_pin.sym} 860 -150 0 1 {name=l20 lab=SR}
-C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=4u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=4u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=16u l=246u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=16u l=246u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/capa.sym} 1040 200 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
 C {devices/capa.sym} 1160 200 0 0 {name=CW2 m=1 value=30f lvs_ignore=open}
 C {devices/capa.sym} 1280 200 0 0 {name=CW3 m=1 value=30f lvs_ignore=open}
