@@ -17,10 +17,12 @@ long for matching} 960 -845 0 0 0.2 0.2 {}
 T {top cascode} 240 -725 0 1 0.2 0.2 {}
 T {top cascode, drives
 the output pMOS gate} 960 -725 0 0 0.2 0.2 {}
-T {copy of the
-class-AB p device} 500 -600 0 0 0.2 0.2 {}
-T {copy of the
-class-AB n device} -100 -600 0 1 0.2 0.2 {}
+T {twice the class-AB p device,
+carries what M6 leaves,
+LT stays below TL} 500 -610 0 0 0.2 0.2 {}
+T {4 um long, 5 to 10 uA, so M5
+stays on at 4IB and LT
+never floats} -100 -610 0 1 0.2 0.2 {}
 T {wide bottom cascode, low Vgs
 keeps the mirror saturated} 240 -385 0 1 0.2 0.2 {}
 T {bottom cascode, drives
@@ -125,10 +127,10 @@ C {devices/lab_wire.sym} 600 -700 0 0 {name=l2 lab=VBPC}
 C {devices/lab_pin.sym} 300 -700 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 900 -700 0 1 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 900 -760 0 1 {name=l5 lab=TR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -560 0 1 {name=M5 l=1u w=17u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -560 0 1 {name=M5 l=1u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -560 0 1 {name=l6 lab=VABP}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l7 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -560 0 0 {name=M6 l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -560 0 0 {name=M6 l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 -560 0 0 {name=l8 lab=VABN}
 C {devices/lab_pin.sym} 100 -560 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 200 -620 0 1 {name=l10 lab=LT}
