@@ -34,13 +34,22 @@ set loop_file = loop_buffer.dat
 set open_loop = 0
 
 * both-on readout over 0.05 V to VDD-0.05 V in 25 mV steps
+* the grid keeps the loop's phase lead at 6.3 MHz (point 30 of the sweep) for the finer search
 alter vtm1 dc = $&supply
 alter vtm0 dc = $&supply
+set scan_index = 30
+set point_script = $ROOT/benches/loop_point.ngs
+let grid_level = vector(200)*0
+let grid_value = vector(200)*0
+let grid_count = 0
 let point = 0.05
 while point < supply - 0.05 + 0.001
   source $ROOT/benches/loop_point.ngs
   let point = point + 0.025
 end
+
+* finer steps around the grid's dips
+source $ROOT/benches/loop_refine.ngs
 
 * n-only from 0.6 VDD to VDD-0.05 V
 alter vtm1 dc = 0

@@ -30,12 +30,21 @@ set num_threads=1
 source $ROOT/benches/supply.ngs
 
 * op-amp input common mode from 0.05 V to VDD-0.05 V in 25 mV steps
+* the grid keeps the open-loop gain at 4.7 MHz (point 29 of the sweep) for the finer search
 set loop_file = loop_gain10.dat
 set open_loop = 1
+set scan_index = 29
+set point_script = $ROOT/benches/loop_point.ngs
+let grid_level = vector(200)*0
+let grid_value = vector(200)*0
+let grid_count = 0
 let point = 0.05
 while point < supply - 0.05 + 0.001
   source $ROOT/benches/loop_point.ngs
   let point = point + 0.025
 end
+
+* finer steps around the grid's dips
+source $ROOT/benches/loop_refine.ngs
 .endc
 .end

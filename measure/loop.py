@@ -116,7 +116,9 @@ def figures(vcm, frequency, v1, i1, v2, i2, vout=None, vid=None):
         "vcm_points": float(len(points)),
     }
     if with_gain:
-        result["gbw_mhz"] = min(point[2] for point in points) / 1e6
+        unity, level = min((point[2], point[3]) for point in points)
+        result["gbw_mhz"] = unity / 1e6
+        result["gbw_vcm_v"] = level
     return result
 
 

@@ -244,7 +244,36 @@ def test_worst_point_and_lowest_bandwidth(order):
     assert figures["pm_vcm_v"] == 1.65
     # lowest unity-gain frequency is 1e4 * 400 Hz, at 3.25 V
     assert figures["gbw_mhz"] == pytest.approx(4.0, rel=5e-3)
+    assert figures["gbw_vcm_v"] == 3.25
     assert figures["vcm_points"] == 3
+
+
+# a 25 mV grid, then finer points around its dip appended out of level order, as loop_refine.ngs writes them
+GRID = [(1.975, (1e2, 2e6, 4e7), (5.4e2, 5e7)),
+        (2.000, (1e2, 2e6, 4e7), (4.3e2, 5e7)),
+        (2.025, (1e2, 2e6, 4e7), (5.4e2, 5e7))]
+REFINED = [(1.993, (1e2, 2e6, 4e7), (4.0e2, 5e7)),
+           (1.994, (1e2, 1e6, 3e6), (3.9e2, 5e7)),
+           (1.995, (1e2, 2e6, 4e7), (4.0e2, 5e7))]
+
+
+@pytest.mark.parametrize("refined", [REFINED, REFINED[::-1]])
+def test_refined_points_set_the_worst(refined):
+    figures = loop.figures(**stacked(sweep_table(GRID + refined)))
+    assert figures["gbw_mhz"] == pytest.approx(3.9, rel=5e-3)
+    assert figures["gbw_vcm_v"] == 1.994
+    margin, _ = exact_margin(poles_gain(1e4, 1e2, 1e6, 3e6), (1e2, 1e6, 3e6))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["pm_vcm_v"] == 1.994
+    assert figures["vcm_points"] == 6
+
+
+def test_a_grid_point_lower_than_every_refined_point_stays_the_worst():
+    grid = GRID[:1] + [(2.000, (1e2, 2e6, 4e7), (3.8e2, 5e7))] + GRID[2:]
+    for refined in (REFINED, REFINED[::-1]):
+        figures = loop.figures(**stacked(sweep_table(grid + refined)))
+        assert figures["gbw_mhz"] == pytest.approx(3.8, rel=5e-3)
+        assert figures["gbw_vcm_v"] == 2.0
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
@@ -282,6 +311,12 @@ def test_failures():
     table["vid"] = table["vid"].real
     with pytest.raises(MeasurementError, match="vid"):
         loop.figures(**table)
+    # a refined point cut short before its open-loop gain falls to 1
+    blocks = sweep_table(GRID + REFINED[:1])
+    for name in blocks[-1]:
+        blocks[-1][name] = blocks[-1][name][:100]
+    with pytest.raises(MeasurementError, match="vcm = 1.9930 V: .* never"):
+        loop.figures(**stacked(blocks))
 
 
 @pytest.mark.parametrize("script, name", [("post_loop_gain10.py", "loop_gain10.dat"),
@@ -293,8 +328,9 @@ def test_post_scripts(tmp_path, run_post, script, name):
     assert figures["pm_vcm_v"] == 1.65
     if script == "post_loop_gain10.py":
         assert figures["gbw_mhz"] == pytest.approx(4.0, rel=5e-3)
+        assert figures["gbw_vcm_v"] == 3.25
     else:
-        assert "gbw_mhz" not in figures
+        assert "gbw_mhz" not in figures and "gbw_vcm_v" not in figures
     blocks = sweep_table(POINTS)
     blocks[1]["i2"] = blocks[1]["i2"].real
     write_table(tmp_path / name, *blocks)
