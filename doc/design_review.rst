@@ -76,8 +76,10 @@ finding in this project today, or the part of the work that will.
        extracted netlist unchanged.
      - medium
      - Circuit faults patch the schematic and the layout script together.
-     - the faults, which come with the drawn input stage (listed in
-       signoff/pending)
+     - tests/faults/comparison_diode.patch changes the schematic and the
+       layout script together and must fail spec:tail_ratio in span.toml;
+       tests/faults/open_mirror_unit.patch changes the layout script only and
+       must fail lvs in input_stage.toml
    * - R9
      - The process allows VGS of 3.3 V at L of 0.6 um (n) and 0.5 um (p);
        decoder and switch gates see the full supply, up to 3.6 V.

@@ -16,6 +16,10 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
  IBIAS -----> bias: tail, cascode and class-AB bias lines to every block
 ```
 
+![input_stage layout, drawn by make layout-figure](doc/figures/input_stage_layout.png)
+
+The drawn input stage, the core of the block diagram above (145 um by 118 um; the section Layout below describes it).
+
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V |
@@ -35,32 +39,13 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
 
 ## Results
 
-The figures below come from one run of `make test` in a fresh clone at commit 82cb9aa on 2026-12-25, whose `signoff run signoff/span.toml` ended in SIGNOFF OPEN after 897 s on 8 cores. The same run at commit 203a248 gave every figure of the table unchanged. Every figure is from the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification sets on the extracted core are met on the schematic only.
+RESULTS_TEXT
 
-| row | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|---|
-| GmT variation | at most 30 | % | 20.0 | 18.1 | 17.7 | 20.8 | 18.9 |
-| gain error | -1 to 1 | % | -0.058 | -0.053 | -0.078 | -0.062 | -0.104 |
-| phase margin, gain 10 | at least 55 | deg | 64.8 | 66.4 | 70.0 | 61.2 | 66.0 |
-| phase margin, buffer | at least 55 | deg | 64.5 | 62.6 | 66.8 | 61.2 | 62.2 |
-| GBW | at least 4 | MHz | 5.35 | 5.06 | 4.41 | 6.01 | 5.17 |
-| test-pin tail ratio | 3.6 to 4.4 | A/A | 3.992 | 3.991 | 3.908 | 4.007 | 3.854 |
-| whole-circuit transient error | at most 1 | % | 0.057 | 0.051 | 0.063 | 0.061 | 0.099 |
-| start-up | at most 20 | us | 0.48 | 0.48 | 0.51 | 0.47 | 0.48 |
+## Layout
 
-| row | limit | result | where |
-|---|---|---|---|
-| supply current | at most 600 uA | 435.4 uA | typical |
-| main function at typical | at most 1 % | 0.057 % | typical |
-| mismatch yield | at least 0.9 | 0.975 and 1.0 | slow_cold and slow_hot, 40 samples each |
-| offset shift (stretch) | at most 3 mV | 0.145 mV | typical |
-| CMRR under mismatch (stretch) | at least 70 dB | 61.6 dB, unmet | worst of 40 samples at typical (99 dB from the same run's offset bench without mismatch) |
+The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. The IB unit and the three 3:1 units of each tail are interleaved symmetrically in one row, the test copies in the row beside them, and the comparison mirrors sit in matched rows with dummies at the ends. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring, and the widest n device puts its diffusion 5.6 um from the ring. The script keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 145 um by 118 um (17,099 um2); its figure stands under the block diagram above.
 
-The same run's gmt bench gave rail ratios (ibn_rail_ratio, ibp_rail_ratio) of 4.06 and 4.00 at typical, and between 3.86 and 4.09 at the other corners. The overlap of both pairs was 0.91 V at slow_cold. The GmT plot below was drawn by benches/plot_gmt.py from that run's gmt data.
-
-![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/gmt_corners.png)
-
-The model, the decoder logic, the input_stage layout and the four planted faults are not built yet, and their rows stand in signoff/pending, which the run prints. The CMRR stretch row is unmet and gates nothing. In the eight samples of 40 that fell below 70 dB, the p-only region set the figure (61.6 to 69.5 dB) while the n-only region of the same samples read 76 dB or more. The mechanism has not been separated by a run yet. A mismatch sample (one GmT sweep and one gain sweep) took 60 s median and 72 s at most in that run, with eight samples side by side.
+signoff checks the drawn block in its own configuration, signoff/input_stage.toml: the kit's full DRC deck (which holds the latch-up rule LU.b and the wide-metal spaces), LVS with Magic and netgen, extraction, and the GmT variation row on the extracted netlist at the five corners. The specification also asks for a script of the project's own that measures LU.b and the wide-metal spaces. No such script is written, because signoff's DRC already runs both rules from the kit's deck and the project writes no check of what signoff checks. signoff/span.toml gives input_stage its layout, so every bench there simulates the extracted input stage with the other blocks as schematics.
 
 ## Set-up
 
@@ -71,7 +56,7 @@ make gm-sweep
 make test
 ```
 
-`make test` installs the Python packages of requirements.txt, writes the cell netlists from the xschem schematics, runs pytest and then `signoff run` on each configuration in signoff/. The machine must have ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
+`make test` installs the Python packages of requirements.txt, writes the cell netlists from the xschem schematics, draws the input stage with Magic, runs pytest and then `signoff run` on each configuration in signoff/ (input_stage.toml, then span.toml). The machine must have ngspice, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
 
 ## Tester targets
 
@@ -81,7 +66,10 @@ make test
 | `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, ATEST and tail currents of one state |
 | `make mc` | CORNER, VDD, T | 40 fixed-seed mismatch samples of the GmT and gain sweeps |
 | `make mc-testpin` | CORNER, VDD, T | the testpin bench over 40 mismatch samples, recorded in doc/records |
-| `make layout drc lvs pex model-check datasheet` | | not built yet, each stops with a message |
+| `make layout` | | draws input_stage into build/layout (.mag and GDS) |
+| `make drc`, `make lvs`, `make pex` | | signoff's DRC, LVS and extraction of the drawn input stage, with their verdicts |
+| `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
+| `make model-check datasheet` | | not built yet, each stops with a message |
 
 CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature.
 
@@ -93,6 +81,7 @@ CORNER picks the process of a corner of the configuration (tt typical, ss slow_c
 | spice | span_opamp and span_amp, hand-written above the leaf cells |
 | benches | ngspice decks, their control scripts (.ngs), post scripts, and span_probe |
 | measure | the Python measurement code that the post scripts call |
-| tests | pytest, with self-made inputs in tests/cases |
-| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest, with self-made inputs in tests/cases and the planted faults in tests/faults |
+| layout | the Magic Tcl script of input_stage and the script that draws its figure |
+| signoff | the configurations, the locked limits and the pending list; signoff/records holds configurations for runs made by hand outside CI |
 | doc | design review, design failures, records and figures |
