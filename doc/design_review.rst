@@ -101,9 +101,12 @@ finding in this project today, or the part of the work that will.
      - CI on two cores is thin if a mismatch sample takes more than 10 s.
      - low
      - The time of one sample is measured on the first cut.
-     - measured in the signoff run named in the README: 60 s median a sample
-       with eight side by side, so the sample counts were kept and the whole
-       test took 897 s on 8 cores
+     - measured in the CI runs named in the README: 60 s median a sample
+       with eight side by side on the schematic (whole test 897 s on 8
+       cores); with the extracted input stage (116 device instances against
+       42) 216 s median, and the whole test took 4369 s on 8 cores, beyond
+       the aim of 30 minutes; the sample counts were kept and the time stays
+       open
    * - S1
      - Gain error is never measured where one pair hands over to the other.
        With INN fixed the gain error equals dVos/dVCM, and an 8 mV offset

@@ -39,11 +39,40 @@ The drawn input stage, the core of the block diagram above (145 um by 118 um; th
 
 ## Results
 
-RESULTS_TEXT
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 5a76255 on 2026-12-25, with an empty HOME, on 8 cores. `make test` took 4369 s, 73 minutes for the whole CI run. In that run `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF OPEN, with only the rows of signoff/pending open (the model and the decoder logic, not built yet).
+
+Every bench of span.toml simulated the extracted input stage (devices and wire capacitance from Magic, no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. signoff labels each row "met on the schematic" because those five blocks are not drawn. The column "netlist" says which rows the specification sets on the extracted core; for the rows that it sets on the schematic or transistors, these figures also include the extracted input stage.
+
+| row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|
+| GmT variation | extracted core | at most 30 | % | 19.6 | 19.4 | 18.3 | 19.3 | 19.5 |
+| phase margin, gain 10 | extracted core | at least 55 | deg | 67.7 | 66.5 | 71.7 | 64.3 | 69.7 |
+| phase margin, buffer | extracted core | at least 55 | deg | 63.9 | 64.7 | 66.7 | 60.2 | 59.9 |
+| GBW | extracted core | at least 4 | MHz | 6.13 | 6.14 | 4.54 | 7.90 | 5.82 |
+| gain error | schematic | -1 to 1 | % | -0.055 | -0.050 | -0.066 | -0.059 | -0.086 |
+| test-pin tail ratio | transistors | 3.6 to 4.4 | A/A | 3.992 | 3.991 | 3.908 | 4.007 | 3.854 |
+| whole-circuit transient error | transistors | at most 1 | % | 0.054 | 0.049 | 0.056 | 0.059 | 0.082 |
+| start-up | transistors | at most 20 | us | 0.48 | 0.49 | 0.56 | 0.47 | 0.49 |
+
+| row | limit | result | where |
+|---|---|---|---|
+| supply current | at most 600 uA | 435.6 uA | typical |
+| main function at typical | at most 1 % | 0.054 % | typical |
+| mismatch yield | at least 0.9 | 1.0 and 1.0 | slow_cold and slow_hot, 40 samples each |
+| offset shift (stretch) | at most 3 mV | 0.101 mV | typical |
+| CMRR under mismatch (stretch) | at least 70 dB | 76.0 dB | worst of 40 samples at typical |
+| input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.45 mV mid-rail, 1.48 mV n-only, 1.45 mV p-only | 40 samples at typical |
+| input_stage area | | 17,099 um2 | signoff's input_stage run |
+
+The same run's gmt bench gave rail ratios (ibn_rail_ratio, ibp_rail_ratio) of 4.06 and 4.00 at typical, and between 3.87 and 4.09 at the other corners. The overlap of both pairs was 0.93 V at slow_cold. The GmT plot below was drawn by `python3 benches/plot_gmt.py build/signoff/span/spec/gmt doc/figures/gmt_corners.png` from that run's gmt data.
+
+![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/gmt_corners.png)
+
+The model, the decoder logic and their two planted faults are not built yet, and their rows stand in signoff/pending, which the run prints. Both faults of the drawn input stage were caught in that run. The crossings of MOS against the opposite passive corner were run outside CI on the extracted input stage and met every row (doc/records/crossings.txt). A mismatch sample (one GmT sweep and one gain sweep) took 216 s median and 305 s at most in that run, with eight side by side; with the schematic input stage it took 60 s. The extracted stage has 116 device instances (fingers and dummies) where the schematic has 42, and the mismatch samples took about 40 of the 73 minutes, so the CI run is well beyond its aim of 30 minutes on 8 cores.
 
 ## Layout
 
-The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. The IB unit and the three 3:1 units of each tail are interleaved symmetrically in one row, the test copies in the row beside them, and the comparison mirrors sit in matched rows with dummies at the ends. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring, and the widest n device puts its diffusion 5.6 um from the ring. The script keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 145 um by 118 um (17,099 um2); its figure stands under the block diagram above.
+The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. The IB unit and the three 3:1 units of each tail are interleaved symmetrically in one row, the test copies in the row beside them, and the comparison mirrors sit in matched rows with dummies at the ends. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring, and the widest n device puts its diffusion 5.6 um from the ring. The script keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 145 um by 118 um (17,099 um2, as signoff's input_stage run in the CI run of the section Results measured it); its figure stands under the block diagram above.
 
 signoff checks the drawn block in its own configuration, signoff/input_stage.toml: the kit's full DRC deck (which holds the latch-up rule LU.b and the wide-metal spaces), LVS with Magic and netgen, extraction, and the GmT variation row on the extracted netlist at the five corners. The specification also asks for a script of the project's own that measures LU.b and the wide-metal spaces. No such script is written, because signoff's DRC already runs both rules from the kit's deck and the project writes no check of what signoff checks. signoff/span.toml gives input_stage its layout, so every bench there simulates the extracted input stage with the other blocks as schematics.
 
