@@ -31,10 +31,10 @@ T {wide bottom cascode, low Vgs
 keeps the mirror saturated} 240 -385 0 1 0.2 0.2 {}
 T {bottom cascode, drives
 the output nMOS gate} 960 -385 0 0 0.2 0.2 {}
-T {bottom mirror, 20 to 60 uA
-with common mode} 240 -245 0 1 0.2 0.2 {}
-T {bottom mirror, short and wide
-keeps gm over its gate load} 960 -245 0 0 0.2 0.2 {}
+T {bottom mirror, 20 to 60 uA,
+320 um2 for matching} 240 -245 0 1 0.2 0.2 {}
+T {same W/L; 1.6 um, not longer,
+so LB's gate load keeps the buffer margin} 960 -245 0 0 0.2 0.2 {}
 T {4 kOhm degeneration, cuts the
 mirror's offset share} 240 -105 0 1 0.2 0.2 {}
 T {4 kOhm degeneration, 3900 um2
