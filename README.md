@@ -39,7 +39,7 @@ The drawn input stage, the core of the block diagram above (145 um by 118 um; th
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 5a76255 on 2026-12-25, with an empty HOME, on 8 cores. `make test` took 4369 s, 73 minutes for the whole CI run. In that run `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF OPEN, with only the rows of signoff/pending open (the model and the decoder logic, not built yet).
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 5a76255 on 2026-12-25, with an empty HOME, on 8 cores. `make test` took 4369 s, 73 minutes for the whole CI run. In that run `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF OPEN, with only the rows of signoff/pending open (the model and the decoder logic, not built yet). The same `.ci/run` in a fresh clone at commit 0feeb8e (where the only changes from 5a76255 were to documents and to text comments in one schematic, so the netlists were identical) gave every figure of spec/values.csv unchanged, with `make test` taking 3530 s. That clone lay beside the locked limits, and signoff's lock check passed in both configurations.
 
 Every bench of span.toml simulated the extracted input stage (devices and wire capacitance from Magic, no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. signoff labels each row "met on the schematic", and its note names those five blocks as simulated from the SPICE netlist with no layout extracted. The column "netlist" says which rows the specification sets on the extracted core; for the rows that it sets on the schematic or transistors, these figures also include the extracted input stage.
 
