@@ -104,8 +104,8 @@ finding in this project today, or the part of the work that will.
      - measured in the CI runs named in the README: 60 s median a sample
        with eight side by side on the schematic (whole test 897 s on 8
        cores); with the extracted input stage (116 device instances against
-       42) 216 s median, and the whole test took 4369 s on 8 cores, beyond
-       the aim of 30 minutes; the sample counts were kept and the time stays
+       42) 216 s median, and the whole test took 4369 s on 8 cores (3530 s
+       in the repeat at 0feeb8e), beyond the aim of 30 minutes; the sample counts were kept and the time stays
        open
    * - S1
      - Gain error is never measured where one pair hands over to the other.
