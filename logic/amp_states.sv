@@ -1,4 +1,3 @@
-// behavioural model of the amplifier state that the decoded levels select
 module amp_states (
     input  wire       feedback_tap,
     input  wire       feedback_out,
