@@ -17,7 +17,7 @@ STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filte
 AT = --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(T)
 SIM_FOLDER = build/signoff/span.sim
 
-.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin layout layout-figure drc lvs pex model-check datasheet clean
+.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-flow layout layout-figure drc lvs pex model-check datasheet clean
 
 all: netlist
 
@@ -55,6 +55,10 @@ mc-testpin: setup netlist layout
 	@mkdir -p doc/records
 	{ echo "make mc-testpin CORNER=$(CORNER) VDD=$(VDD) T=$(T), run on $$(date -u +%F)"; \
 	  signoff sim $(CONFIG) testpin $(AT) --samples 40; } | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
+
+logic-flow:
+	signoff sim $(CONFIG) logic_flow
+	cat $(SIM_FOLDER).logic_flow/spec/logic_flow/typical/command.log
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
