@@ -17,7 +17,7 @@ STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filte
 AT = --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(T)
 SIM_FOLDER = build/signoff/span.sim
 
-.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim layout layout-figure drc lvs pex model-check datasheet clean
+.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check datasheet clean
 
 all: netlist
 
@@ -64,6 +64,10 @@ logic-sim:
 	  for log in $(LOGIC_RUN)/tm_decode_tb.log $(LOGIC_RUN)/tm_reset_tb.log; do \
 	    if [ -f $$log ]; then echo "== $$log"; cat $$log; fi; done; \
 	  exit $$status
+
+logic-flow:
+	signoff sim $(CONFIG) logic_flow
+	cat $(SIM_FOLDER).logic_flow/spec/logic_flow/typical/command.log
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
