@@ -4,6 +4,31 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import bench, testpin
+from measure import bench, stress, testpin
 
-bench.run(lambda: testpin.table_figures(bench.table("testpin.dat")))
+STATES = {0: "normal", 1: "both-on", 2: "n-only", 3: "p-only"}
+
+
+def measure():
+    figures = testpin.table_figures(bench.table("testpin.dat"))
+    folder = bench.run_dir()
+    devices = stress.mos_devices(*stress.read_netlist(folder / "run.sp"))
+
+    # the devices that see the largest voltages, state by state, for the datasheet
+    gate_worst = drain_worst = 0.0
+    lines = ["state gate_v gate_device drain_v drain_device"]
+    for state, name in STATES.items():
+        voltages = stress.read_ascii_raw(folder / f"nodes{state}.raw")
+        (gate, gate_device), (drain, drain_device) = stress.worst(devices, voltages)
+        lines.append(f"{name} {gate:.4f} {gate_device} {drain:.4f} {drain_device}")
+        gate_worst = max(gate_worst, gate)
+        drain_worst = max(drain_worst, drain)
+    (folder / "stress.dat").write_text("\n".join(lines) + "\n")
+
+    figures["max_gate_v"] = gate_worst
+    figures["max_drain_v"] = drain_worst
+    figures["mos_devices"] = len(devices)
+    return figures
+
+
+bench.run(measure)

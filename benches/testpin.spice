@@ -27,6 +27,7 @@ cload OUT 0 20p
 .control
 set num_threads=1
 source $ROOT/benches/supply.ngs
+set filetype=ascii
 echo "state ipin itailn itailp vgsmax vip" > testpin.dat
 
 * both-on: sweep ip, read at the centre of the overlap, where the two tails are equal
@@ -62,5 +63,12 @@ let level = (11*0.25*supply - half)/10
 alter vinp_src dc = $&level
 set state = 3
 source $ROOT/benches/testpin_state.ngs
+
+* normal mode at mid-rail, for the device voltages alone
+alter vtm1 dc = 0
+alter vtm0 dc = 0
+alter vinp_src dc = $&half
+op
+write nodes0.raw
 .endc
 .end

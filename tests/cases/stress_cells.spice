@@ -1,0 +1,12 @@
+* an inverter and a switch in two levels, with a kit resistor that is skipped
+.subckt inverter VDD VSS A Y
+XM1 Y A VDD VDD sg13_hv_pmos w=2u l=0.5u
+XM2 Y A VSS VSS sg13_hv_nmos w=1u
++ l=0.6u
+.ends inverter
+
+.subckt cell VDD VSS IN OUT
+xinv VDD VSS IN mid inverter
+XM3 OUT mid float VSS sg13_hv_nmos w=1u l=0.6u
+XR1 OUT VSS VSS rppd w=1u l=10u
+.ends cell
