@@ -95,8 +95,9 @@ pex: netlist build/layout/input_stage.gds
 model-check:
 	@echo "model-check: the Verilog-A model is not written yet"; exit 1
 
-datasheet:
-	@echo "datasheet: the datasheet is not written yet"; exit 1
+# figures and tables of doc/datasheet.rst from the last signoff run in build/signoff
+datasheet: setup
+	python3 doc/datasheet.py
 
 clean:
 	rm -rf build spec

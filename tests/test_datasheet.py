@@ -1,0 +1,139 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+ROWS = [{"name": "gain_error", "figure": "gain.error_pct", "min": -1, "max": 1, "unit": "%", "about": "gain error"},
+        {"name": "model_agreement", "figure": "model.gmt_error_pct", "max": 10, "unit": "%", "about": "model"}]
+BENCHES = {"gain": {"name": "gain"}}
+
+
+def spec_folder(tmp_path, values, table):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    (tmp_path / "spec" / "table.md").write_text(TABLE_HEADER + table)
+    return tmp_path
+
+
+def test_printed_reads_figures(tmp_path):
+    (tmp_path / "post.log").write_text("pm_deg = 64.3443\npm_vcm_v = 2.825\n")
+    assert datasheet.printed(tmp_path, ["pm_deg"]) == {"pm_deg": 64.3443, "pm_vcm_v": 2.825}
+
+
+def test_printed_missing_figure(tmp_path):
+    (tmp_path / "post.log").write_text("pm_deg = 64.3443\n")
+    with pytest.raises(datasheet.DatasheetError, match="pm_vcm_v"):
+        datasheet.printed(tmp_path, ["pm_deg", "pm_vcm_v"])
+
+
+@pytest.mark.parametrize("text", ["max_vgs_v = nan\n", "max_vgs_v = 3.6V\n"])
+def test_printed_garbled(tmp_path, text):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(tmp_path, ["max_vgs_v"])
+
+
+def test_printed_missing_log(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.printed(tmp_path)
+
+
+def test_blank_value(tmp_path):
+    folder = spec_folder(tmp_path, "gain_error,typical,,%,schematic\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_values(folder)
+
+
+def test_not_measured_row(tmp_path):
+    folder = spec_folder(tmp_path, "gain_error,typical,-0.05,%,schematic\ngain_error,fast_hot,-0.08,%,schematic\n",
+                         "| gain error | at least -1, at most 1 | -0.08 | % | fast_hot | -0.08 | -0.05 | met |\n"
+                         "| model | at most 10 |  | % |  |  |  | not measured |\n")
+    rows = datasheet.spec_rows(folder, ROWS, BENCHES, [])
+    assert rows[0]["worst"] == -0.08 and rows[0]["where"] == "fast_hot"
+    assert rows[0]["mark"] == "not run"
+    assert "worst" not in rows[1] and rows[1]["status"] == "not measured"
+    assert datasheet.NOT_MEASURED in datasheet.spec_table(rows, dict(rows[0], title="core"))
+
+
+def test_values_without_status(tmp_path):
+    folder = spec_folder(tmp_path, "model_agreement,typical,3,%,schematic\n",
+                         "| gain error | at least -1, at most 1 |  | % |  |  |  | not measured |\n"
+                         "| model | at most 10 |  | % |  |  |  | not measured |\n")
+    with pytest.raises(datasheet.DatasheetError, match="model_agreement"):
+        datasheet.spec_rows(folder, ROWS, BENCHES, [])
+
+
+def test_worst_place_missing(tmp_path):
+    folder = spec_folder(tmp_path, "gain_error,typical,-0.05,%,schematic\n",
+                         "| gain error | at least -1, at most 1 | -0.08 | % | fast_hot | -0.08 | -0.05 | met |\n")
+    with pytest.raises(datasheet.DatasheetError, match="fast_hot"):
+        datasheet.spec_rows(folder, ROWS[:1], BENCHES, [])
+
+
+def test_instantiated_cells(tmp_path):
+    (tmp_path / "run.sp").write_text("title\n.subckt top a b\nxcore a b\n+ input_stage\nxmux a b test_mux w=1\n"
+                                     ".ends top\nxdut 1 2 top\n")
+    (tmp_path / "cells.spice").write_text(".subckt input_stage a b\n.ends\n.subckt test_mux a b\n.ends\n"
+                                          ".subckt bias a b\n.ends\n")
+    assert datasheet.instantiated_cells(tmp_path) == {"top", "input_stage", "test_mux"}
+    (tmp_path / "run.sp").write_text("title\nxmux 1 2 test_mux\n")
+    assert datasheet.instantiated_cells(tmp_path) == {"test_mux"}
+
+
+def steps(rows):
+    names = ("tstart", "tend", "vd", "vcm")
+    return {name: np.array([row[index] for row in rows], dtype=float) for index, name in enumerate(names)}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_step_window(order):
+    rows = [(0, 20e-6, 0.05, 1.65), (20e-6, 30e-6, -0.05, 1.65), (30e-6, 40e-6, 0.05, 0), (40e-6, 50e-6, -0.05, 0)]
+    edge, end, swing = datasheet.step_windows(steps([rows[index] for index in order]), 3.3)
+    assert (edge, end) == (20e-6, 30e-6)
+    assert swing == pytest.approx(0.1)
+
+
+def test_step_window_missing():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.step_windows(steps([(0, 20e-6, -0.05, 1.65), (20e-6, 30e-6, 0.05, 1.65)]), 3.3)
+
+
+@pytest.mark.parametrize("values, expected", [([1.0, -3.5, 2.0], -3.5), ([-2.0, 3.5, 1.0], 3.5), ([3.5, -1.0], 3.5)])
+def test_largest(values, expected):
+    assert datasheet.largest(values) == expected
+    assert datasheet.largest(values[::-1]) == expected
+
+
+def test_run_state():
+    report = {"checks": {"spec": {"items": [{"name": "gbw", "status": "pass"},
+                                            {"name": "model_agreement", "status": "fail"}]}}}
+    assert datasheet.run_state(report, "span:spec:model_agreement") == "open in this run"
+    assert datasheet.run_state(report, "span:spec:gbw") == "met in this run"
+    assert datasheet.run_state(report, "span:spec:logic_route") == "not in this run"
+    assert datasheet.run_state(report, "fault_moderate_inversion") == "own key, no signoff check"
+
+
+def test_missing_run_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet.py"), "--run", "build/no_such_run"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "build/no_such_run is missing" in result.stderr
+
+
+def test_shortest_lengths(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt a d g s\nXM1 d g s s sg13_hv_nmos w=1u l=6u ng=1\n"
+                                          "XM2 d g s s sg13_hv_nmos w=1u\n+ l=0.45u\nX0 d g s s sg13_hv_pmos "
+                                          "ad=1p pd=4u w=1u l=600n\nXM3 d g s s sg13_hv_pmos w=1u l=2u\n.ends\n")
+    assert datasheet.shortest_lengths(tmp_path) == {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": pytest.approx(0.6)}
+    (tmp_path / "cells.spice").write_text(".subckt a d g s\nXM1 d g s s sg13_hv_nmos w=1u l=6u\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="sg13_hv_pmos"):
+        datasheet.shortest_lengths(tmp_path)
