@@ -85,7 +85,12 @@ finding in this project today, or the part of the work that will.
        decoder and switch gates see the full supply, up to 3.6 V.
      - medium
      - Every device whose gate reaches a rail uses at least those lengths.
-     - transient and testpin print max_vgs_v at every corner
+     - transient and testpin print max_vgs_v at every corner, which covers
+       only the supply and the output devices' gates; testpin also prints
+       max_gate_v and max_drain_v, the largest gate-to-source or
+       gate-to-drain and drain-to-source voltage of every MOS device in the
+       operating points of the three test states and normal mode, and the
+       datasheet states them at 3.6 V
    * - R10
      - The distributed capacitance of R2 (about 1.3 pF) costs the gain-10
        loop about 14 degrees.

@@ -85,7 +85,7 @@ make gm-sweep
 make test
 ```
 
-`make test` installs the Python packages of requirements.txt, writes the cell netlists from the xschem schematics, draws the input stage with Magic, runs pytest and then `signoff run` on each configuration in signoff/ (input_stage.toml, then span.toml). The machine must have ngspice, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
+`make test` installs the Python packages of requirements.txt, writes the cell netlists from the xschem schematics, draws the input stage with Magic, runs pytest and then `signoff run` on each configuration in signoff/ (input_stage.toml, then span.toml). The machine must have ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. `.ci/run` stops with a message when one of them is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
 
 ## Tester targets
 
@@ -98,7 +98,10 @@ make test
 | `make layout` | | draws input_stage into build/layout (.mag and GDS) |
 | `make drc`, `make lvs`, `make pex` | | signoff's DRC, LVS and extraction of the drawn input stage, with their verdicts |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
-| `make model-check datasheet` | | not built yet, each stops with a message |
+| `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range |
+| `make logic-sim` | | the decoder's Icarus testbench and reset test |
+| `make logic-flow` | | the decoder through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count |
+| `make datasheet` | | the datasheet's tables and curves (doc/datasheet_tables.rst, doc/figures/datasheet_*.png) from the last `signoff run` in build/signoff |
 
 CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature.
 
@@ -112,5 +115,7 @@ CORNER picks the process of a corner of the configuration (tt typical, ss slow_c
 | measure | the Python measurement code that the post scripts call |
 | tests | pytest, with self-made inputs in tests/cases and the planted faults in tests/faults |
 | layout | the Magic Tcl script of input_stage and the script that draws its figure |
+| model | the Verilog-A model span_amp.va and its parameter extraction |
+| logic | the test-mode decoder in SystemVerilog, its testbenches and truth table, and the OpenROAD flow script with its constraints |
 | signoff | the configurations, the locked limits and the pending list; signoff/records holds configurations for runs made by hand outside CI |
-| doc | design review, design failures, records and figures |
+| doc | datasheet and its generator, design review, design failures, records and figures |
