@@ -1,0 +1,156 @@
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import MeasurementError
+from measure.common import complex_array, real_array, same_length
+from measure.gmt import variation_window
+
+# The square law is fitted where it claims to hold, from 0.15 V to 0.4 V of overdrive above the
+# device's own threshold. A window set by the pair's operating currents would follow the device into
+# moderate inversion and give a beta that hides a pair drawn too wide for the square law.
+STRONG_INVERSION = (0.15, 0.4)
+MIN_WINDOW_POINTS = 8
+THRESHOLD_TOLERANCE = 1e-5
+MAX_ITERATIONS = 200
+
+MATCH_TOLERANCE = 2e-3
+
+
+def _sweep(name, x, y, min_points):
+    x = real_array(f"{name} sweep", x, min_points)
+    y = real_array(name, y, min_points)
+    same_length(**{f"{name} sweep": x, name: y})
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{name} sweep does not rise monotonically")
+    return x, y
+
+
+def max_slope_threshold(vgs, current):
+    """Threshold by extrapolating sqrt(I) from the point of its steepest slope."""
+    vgs, current = _sweep("drain current", vgs, current, 5)
+    root = np.sqrt(np.abs(current))
+    slope = np.gradient(root, vgs)
+    steepest = int(np.argmax(slope))
+    if slope[steepest] <= 0:
+        raise MeasurementError("drain current never rises with the gate voltage")
+    return float(vgs[steepest] - root[steepest] / slope[steepest])
+
+
+def square_law(vgs, current, window=STRONG_INVERSION):
+    """beta and threshold of I = beta/2 (Vgs - Vt)^2 over the strong-inversion window."""
+    vgs, current = _sweep("drain current", vgs, current, MIN_WINDOW_POINTS)
+    root = np.sqrt(np.abs(current))
+    low, high = window
+    threshold = max_slope_threshold(vgs, current)
+
+    # the window moves with the fitted threshold until the two agree
+    for _ in range(MAX_ITERATIONS):
+        inside = (vgs >= threshold + low) & (vgs <= threshold + high)
+        if np.count_nonzero(inside) < MIN_WINDOW_POINTS:
+            raise MeasurementError(f"{np.count_nonzero(inside)} points between {low} V and {high} V "
+                                   f"above the threshold {threshold:.3f} V, at least {MIN_WINDOW_POINTS} needed")
+        slope, intercept = np.polyfit(vgs[inside], root[inside], 1)
+        if slope <= 0:
+            raise MeasurementError("sqrt of the drain current falls in the strong-inversion window")
+        fitted = -intercept / slope
+        if abs(fitted - threshold) < THRESHOLD_TOLERANCE:
+            return float(2 * slope ** 2), float(fitted)
+        threshold = fitted
+    raise MeasurementError("the threshold of the square-law fit does not settle")
+
+
+def tail_curve(x, sat, slope, edge, width, power, supply):
+    """Replica tail against the distance x of the common mode from its pair's cut-off rail."""
+    x = np.asarray(x, dtype=float)
+    argument = -(x - edge) / width
+    softplus = np.maximum(argument, 0) + np.log1p(np.exp(-np.abs(argument)))
+    return sat * (1 + slope * (x - supply / 2)) * np.exp(-power * softplus)
+
+
+TAIL_NAMES = ("sat", "slope", "edge", "width", "power")
+
+# rounding of max(0, x) in the switching law, as in span_amp.va
+SMOOTH = 10e-9
+
+
+def smooth_max(x, width):
+    return 0.5 * (x + np.sqrt(x * x + width * width))
+
+
+def switched_tails(ibn_rep, ibp_rep, smooth=SMOOTH):
+    """Main tails from the replica tails by the 3:1 law."""
+    ibn = ibn_rep + 3 * smooth_max(ibn_rep - ibp_rep, smooth)
+    ibp = ibp_rep + 3 * smooth_max(ibp_rep - ibn_rep, smooth)
+    return ibn, ibp
+
+
+def model_gmt(vcm, supply, tail_n, tail_p, betas, smooth=SMOOTH):
+    """GmT of span_amp.va at the common mode vcm."""
+    vcm = np.asarray(vcm, dtype=float)
+    ibn_rep = tail_curve(vcm, **tail_n, supply=supply)
+    ibp_rep = tail_curve(supply - vcm, **tail_p, supply=supply)
+    ibn, ibp = switched_tails(ibn_rep, ibp_rep, smooth)
+    return np.sqrt(betas[0] * (ibn + 1e-15)) + np.sqrt(betas[1] * (ibp + 1e-15))
+
+
+def fit_tail(x, current, supply):
+    """Parameters of tail_curve for one replica tail; x rises away from the rail that cuts the pair off."""
+    x, current = _sweep("tail current", x, current, 10)
+    top = float(np.percentile(current, 90))
+    if not top > 0:
+        raise MeasurementError("the tail current never turns on")
+    if current[-1] < 0.5 * top or current[0] > 0.5 * top:
+        raise MeasurementError("the tail current does not rise from off to on across the sweep")
+    edge = float(x[np.argmax(current >= 0.5 * top)])
+    start = [top, 0.0, edge, 0.05, 1.0]
+    bounds = ([0.0, -2.0, -1.0, 1e-3, 0.05], [10 * top, 2.0, x[-1], 1.0, 20.0])
+
+    def residual(values):
+        return (tail_curve(x, *values, supply) - current) / top
+
+    result = least_squares(residual, start, bounds=bounds, x_scale=[top, 0.1, 0.1, 0.01, 1.0])
+    if not result.success:
+        raise MeasurementError(f"tail fit failed: {result.message}")
+    return dict(zip(TAIL_NAMES, (float(value) for value in result.x)))
+
+
+def open_loop(frequency, gain):
+    """DC gain and dominant pole of a single-pole open-loop response."""
+    frequency = real_array("frequency", frequency, 5)
+    gain = complex_array("open-loop gain", gain, 5)
+    same_length(frequency=frequency, gain=gain)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency does not rise monotonically")
+    magnitude = np.abs(gain)
+    dc = magnitude[0]
+    if not dc > 1:
+        raise MeasurementError(f"open-loop gain {dc:g} at {frequency[0]:g} Hz is not above 1")
+    if magnitude[1] < 0.99 * dc:
+        raise MeasurementError(f"the sweep starts above the dominant pole ({frequency[0]:g} Hz)")
+    below = np.nonzero(magnitude < dc / np.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasurementError("the open-loop gain never falls 3 dB")
+    index = int(below[0])
+    level = np.log(dc / np.sqrt(2))
+    fraction = (np.log(magnitude[index - 1]) - level) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    pole = np.exp(np.log(frequency[index - 1]) + fraction * np.log(frequency[index] / frequency[index - 1]))
+    return float(dc), float(pole)
+
+
+def gmt_errors(vcm, gmt_transistors, vcm_model, gmt_model, vdd):
+    """Model GmT against the transistors at each common-mode point, in percent of the transistors."""
+    vcm, gmt_transistors = _sweep("transistor GmT", vcm, gmt_transistors, 2)
+    vcm_model, gmt_model = _sweep("model GmT", vcm_model, gmt_model, 2)
+    inside = variation_window(vcm, vdd)
+    vcm, gmt_transistors = vcm[inside], gmt_transistors[inside]
+    if np.any(gmt_transistors <= 0):
+        raise MeasurementError("transistor GmT is not positive over the whole window")
+    index = np.clip(np.searchsorted(vcm_model, vcm), 1, len(vcm_model) - 1)
+    nearest = np.where(np.abs(vcm_model[index - 1] - vcm) < np.abs(vcm_model[index] - vcm), index - 1, index)
+    distance = np.abs(vcm_model[nearest] - vcm)
+    if np.any(distance > MATCH_TOLERANCE):
+        worst = int(np.argmax(distance))
+        raise MeasurementError(f"no model point within {MATCH_TOLERANCE * 1e3:.0f} mV of "
+                               f"VCM = {vcm[worst]:.4f} V")
+    model = np.interp(vcm, vcm_model, gmt_model)
+    return vcm, gmt_transistors, model, 100 * (model - gmt_transistors) / gmt_transistors
