@@ -83,8 +83,9 @@ lvs: netlist build/layout/input_stage.gds
 pex: netlist build/layout/input_stage.gds
 	signoff extract $(LAYOUT_CONFIG) input_stage
 
-model-check:
-	@echo "model-check: the Verilog-A model is not written yet"; exit 1
+model-check: setup netlist layout
+	signoff sim $(CONFIG) model $(AT)
+	python3 benches/show_model.py $(SIM_FOLDER).model/spec/model
 
 datasheet:
 	@echo "datasheet: the datasheet is not written yet"; exit 1

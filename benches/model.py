@@ -81,6 +81,14 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def temperature():
+    value = environment("SIGNOFF_TEMP")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP is not a number: '{value}'") from None
+
+
 def node(net):
     if net.lower() == "vss":
         return "0"
@@ -142,10 +150,11 @@ def measure():
     }), ["pair_n.dat", "pair_p.dat"])
 
     # parameters
+    window = extract.strong_inversion_window(temperature())
     betas, thresholds = [], []
     for side in ("n", "p"):
         table = read_table(folder / f"pair_{side}.dat")
-        beta, threshold = extract.square_law(real_column(table, "vgs"), real_column(table, "id"))
+        beta, threshold = extract.square_law(real_column(table, "vgs"), real_column(table, "id"), window)
         betas.append(beta)
         thresholds.append(threshold)
 

@@ -127,10 +127,10 @@ finding in this project today, or the part of the work that will.
        signed: an output stuck at REF gives -100 %.
      - high
      - transient.error_pct and offset.shift_mv are the largest absolute value
-       over their points. model.gmt_error_pct will be the largest absolute
-       error over VCM points when the model is written.
-     - tests/test_transient.py and tests/test_offset.py with a negative error
-       larger than the positive one
+       over their points, and model.gmt_error_pct is the largest absolute
+       error over the VCM points.
+     - tests/test_transient.py, tests/test_offset.py and tests/test_model.py
+       with a negative error larger than the positive one
    * - Q1
      - Typical, gain 10, input common mode 0 to 0.4 V, mismatch seed 1: with
        the p pair's wells on VDD its GmT rises 2.7 %/V with common mode by

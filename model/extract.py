@@ -5,10 +5,13 @@ from measure import MeasurementError
 from measure.common import complex_array, real_array, same_length
 from measure.gmt import variation_window
 
-# The square law is fitted where it claims to hold, from 0.15 V to 0.4 V of overdrive above the
-# device's own threshold. A window set by the pair's operating currents would follow the device into
-# moderate inversion and give a beta that hides a pair drawn too wide for the square law.
-STRONG_INVERSION = (0.15, 0.4)
+# The square law is fitted where it claims to hold, from 6 to 15 thermal voltages of overdrive above
+# the device's own threshold (0.155 V to 0.39 V at 27 C). A window set by the pair's operating currents
+# would follow the device into moderate inversion and give a beta that hides a pair drawn too wide for
+# the square law. The window scales with temperature because moderate inversion reaches further above
+# the threshold when the device is hot.
+STRONG_INVERSION = (6, 15)
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 MIN_WINDOW_POINTS = 8
 THRESHOLD_TOLERANCE = 1e-5
 MAX_ITERATIONS = 200
@@ -36,8 +39,16 @@ def max_slope_threshold(vgs, current):
     return float(vgs[steepest] - root[steepest] / slope[steepest])
 
 
-def square_law(vgs, current, window=STRONG_INVERSION):
-    """beta and threshold of I = beta/2 (Vgs - Vt)^2 over the strong-inversion window."""
+def strong_inversion_window(temperature):
+    """Overdrive window of the square-law fit in volts, at a temperature in C."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    if not thermal > 0:
+        raise MeasurementError(f"temperature {temperature} C is below absolute zero")
+    return STRONG_INVERSION[0] * thermal, STRONG_INVERSION[1] * thermal
+
+
+def square_law(vgs, current, window):
+    """beta and threshold of I = beta/2 (Vgs - Vt)^2 over an overdrive window in volts."""
     vgs, current = _sweep("drain current", vgs, current, MIN_WINDOW_POINTS)
     root = np.sqrt(np.abs(current))
     low, high = window
@@ -47,7 +58,7 @@ def square_law(vgs, current, window=STRONG_INVERSION):
     for _ in range(MAX_ITERATIONS):
         inside = (vgs >= threshold + low) & (vgs <= threshold + high)
         if np.count_nonzero(inside) < MIN_WINDOW_POINTS:
-            raise MeasurementError(f"{np.count_nonzero(inside)} points between {low} V and {high} V "
+            raise MeasurementError(f"{np.count_nonzero(inside)} points between {low:.3f} V and {high:.3f} V "
                                    f"above the threshold {threshold:.3f} V, at least {MIN_WINDOW_POINTS} needed")
         slope, intercept = np.polyfit(vgs[inside], root[inside], 1)
         if slope <= 0:
@@ -127,13 +138,18 @@ def open_loop(frequency, gain):
         raise MeasurementError(f"open-loop gain {dc:g} at {frequency[0]:g} Hz is not above 1")
     if magnitude[1] < 0.99 * dc:
         raise MeasurementError(f"the sweep starts above the dominant pole ({frequency[0]:g} Hz)")
-    below = np.nonzero(magnitude < dc / np.sqrt(2))[0]
-    if below.size == 0:
-        raise MeasurementError("the open-loop gain never falls 3 dB")
-    index = int(below[0])
-    level = np.log(dc / np.sqrt(2))
-    fraction = (np.log(magnitude[index - 1]) - level) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
-    pole = np.exp(np.log(frequency[index - 1]) + fraction * np.log(frequency[index] / frequency[index - 1]))
+
+    # the first point sits a little above DC, so the gain there is corrected by the pole found
+    for _ in range(5):
+        below = np.nonzero(magnitude < dc / np.sqrt(2))[0]
+        if below.size == 0:
+            raise MeasurementError("the open-loop gain never falls 3 dB")
+        index = int(below[0])
+        level = np.log(dc / np.sqrt(2))
+        upper, lower = np.log(magnitude[index - 1]), np.log(magnitude[index])
+        fraction = (upper - level) / (upper - lower)
+        pole = np.exp(np.log(frequency[index - 1]) + fraction * np.log(frequency[index] / frequency[index - 1]))
+        dc = magnitude[0] * np.sqrt(1 + (frequency[0] / pole) ** 2)
     return float(dc), float(pole)
 
 
@@ -152,5 +168,5 @@ def gmt_errors(vcm, gmt_transistors, vcm_model, gmt_model, vdd):
         worst = int(np.argmax(distance))
         raise MeasurementError(f"no model point within {MATCH_TOLERANCE * 1e3:.0f} mV of "
                                f"VCM = {vcm[worst]:.4f} V")
-    model = np.interp(vcm, vcm_model, gmt_model)
+    model = gmt_model[nearest]
     return vcm, gmt_transistors, model, 100 * (model - gmt_transistors) / gmt_transistors

@@ -1,0 +1,254 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.spicedata import column, read_table, real_column
+from model import extract, netlist
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(CASES))
+
+import model_cases  # noqa: E402
+
+VDD = 3.3
+
+
+def test_cases_match_their_generator(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_cases, "HERE", tmp_path)
+    model_cases.write_cases()
+    for written in tmp_path.glob("model_*.dat"):
+        assert written.read_text() == (CASES / written.name).read_text()
+
+
+# square law
+
+WINDOW = extract.strong_inversion_window(27)
+
+
+def test_strong_inversion_window_scales_with_temperature():
+    assert WINDOW == pytest.approx((0.1552, 0.3880), abs=2e-4)
+    cold, hot = extract.strong_inversion_window(-40), extract.strong_inversion_window(125)
+    assert cold[0] == pytest.approx(WINDOW[0] * 233.15 / 300.15)
+    assert hot[1] == pytest.approx(WINDOW[1] * 398.15 / 300.15)
+
+
+def pair():
+    table = read_table(CASES / "model_pair.dat")
+    return real_column(table, "vgs"), real_column(table, "id")
+
+
+def test_square_law_recovers_beta_and_threshold():
+    beta, threshold = extract.square_law(*pair(), WINDOW)
+    assert beta == pytest.approx(model_cases.BETA, rel=2e-3)
+    assert threshold == pytest.approx(model_cases.THRESHOLD, abs=2e-3)
+
+
+def test_square_law_window_follows_the_threshold():
+    vgs, current = pair()
+    shifted = np.interp(vgs - 0.2, vgs, current, left=current[0])
+    beta, threshold = extract.square_law(vgs, shifted, WINDOW)
+    assert beta == pytest.approx(model_cases.BETA, rel=5e-3)
+    assert threshold == pytest.approx(model_cases.THRESHOLD + 0.2, abs=3e-3)
+
+
+def test_square_law_ignores_the_current_scale_of_the_window():
+    # four times the current is twice the beta of the same device, not a shifted threshold
+    vgs, current = pair()
+    beta, threshold = extract.square_law(vgs, 4 * current, WINDOW)
+    assert beta == pytest.approx(4 * model_cases.BETA, rel=2e-3)
+    assert threshold == pytest.approx(model_cases.THRESHOLD, abs=2e-3)
+
+
+def test_square_law_needs_points_in_its_window():
+    vgs, current = pair()
+    coarse = slice(None, None, 20)
+    with pytest.raises(MeasurementError, match="points between"):
+        extract.square_law(vgs[coarse], current[coarse], WINDOW)
+
+
+def test_square_law_rejects_a_falling_sweep():
+    vgs, current = pair()
+    with pytest.raises(MeasurementError, match="monotonically"):
+        extract.square_law(vgs[::-1], current[::-1], WINDOW)
+
+
+def test_square_law_rejects_a_flat_current():
+    vgs, _ = pair()
+    with pytest.raises(MeasurementError):
+        extract.square_law(vgs, np.zeros_like(vgs), WINDOW)
+
+
+def test_square_law_rejects_nan():
+    vgs, current = pair()
+    current = current.copy()
+    current[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        extract.square_law(vgs, current, WINDOW)
+
+
+# replica tails
+
+def tail():
+    table = read_table(CASES / "model_tail.dat")
+    return real_column(table, "vcm"), real_column(table, "ibn_rep")
+
+
+def test_tail_fit_recovers_the_curve():
+    vcm, current = tail()
+    fitted = extract.fit_tail(vcm, current, VDD)
+    assert fitted["sat"] == pytest.approx(model_cases.TAIL["sat"], rel=1e-3)
+    assert fitted["edge"] == pytest.approx(model_cases.TAIL["edge"], abs=2e-3)
+    modelled = extract.tail_curve(vcm, **fitted, supply=VDD)
+    assert np.max(np.abs(modelled - current)) < 1e-3 * model_cases.TAIL["sat"]
+
+
+def test_tail_fit_of_the_p_side_mirrors_the_n_side():
+    vcm, current = tail()
+    p_current = current[::-1]
+    fitted = extract.fit_tail((VDD - vcm)[::-1], p_current[::-1], VDD)
+    assert fitted["edge"] == pytest.approx(model_cases.TAIL["edge"], abs=2e-3)
+    ibp = extract.tail_curve(VDD - vcm, **fitted, supply=VDD)
+    assert np.max(np.abs(ibp - p_current)) < 1e-3 * model_cases.TAIL["sat"]
+
+
+def test_tail_fit_rejects_a_tail_that_never_turns_on():
+    vcm, current = tail()
+    with pytest.raises(MeasurementError, match="rise from off to on"):
+        extract.fit_tail(vcm, current[::-1], VDD)
+
+
+def test_switching_law():
+    ibn, ibp = extract.switched_tails(np.array([10e-6, 5e-6, 7e-6]), np.array([5e-6, 10e-6, 7e-6]), 1e-12)
+    assert ibn == pytest.approx([25e-6, 5e-6, 7e-6], rel=1e-6)
+    assert ibp == pytest.approx([5e-6, 25e-6, 7e-6], rel=1e-6)
+
+
+def test_model_gmt_is_the_square_law_of_both_tails():
+    tail_n = dict(model_cases.TAIL)
+    tail_p = dict(model_cases.TAIL)
+    vcm = np.array([VDD / 2])
+    ibn_rep = extract.tail_curve(vcm, **tail_n, supply=VDD)
+    ibp_rep = extract.tail_curve(VDD - vcm, **tail_p, supply=VDD)
+    ibn, ibp = extract.switched_tails(ibn_rep, ibp_rep)
+    gmt = extract.model_gmt(vcm, VDD, tail_n, tail_p, (200e-6, 300e-6))
+    assert gmt == pytest.approx(np.sqrt(200e-6 * ibn) + np.sqrt(300e-6 * ibp), rel=1e-6)
+
+
+# open loop
+
+def test_open_loop_gain_and_pole():
+    table = read_table(CASES / "model_openloop.dat")
+    a0, pole = extract.open_loop(real_column(table, "frequency"), column(table, "gain"))
+    assert a0 == pytest.approx(1e5, rel=1e-3)
+    assert pole == pytest.approx(20, rel=0.01)
+
+
+def test_open_loop_sweep_must_start_below_the_pole():
+    table = read_table(CASES / "model_openloop.dat")
+    frequency, gain = real_column(table, "frequency"), column(table, "gain")
+    with pytest.raises(MeasurementError, match="starts above"):
+        extract.open_loop(frequency[15:], gain[15:])
+
+
+def test_open_loop_needs_complex_gain():
+    table = read_table(CASES / "model_openloop.dat")
+    frequency, gain = real_column(table, "frequency"), column(table, "gain")
+    with pytest.raises(MeasurementError, match="complex"):
+        extract.open_loop(frequency, np.abs(gain))
+
+
+def test_open_loop_gain_that_never_falls():
+    frequency = 10 ** np.arange(0, 3.01, 0.1)
+    with pytest.raises(MeasurementError, match="never falls"):
+        extract.open_loop(frequency, np.full(len(frequency), 1e4 + 0j))
+
+
+# comparison
+
+VCM = np.round(0.05 + 0.025 * np.arange(129), 6)
+
+
+@pytest.mark.parametrize("high, low", [(20, 90), (90, 20)])
+def test_gmt_errors_find_the_worst_point_in_either_order(high, low):
+    # the negative error is the larger, so a signed maximum would pick the wrong point
+    reference = np.full(len(VCM), 100e-6)
+    model = reference.copy()
+    model[high] *= 1.06
+    model[low] *= 0.92
+    points, _, _, errors = extract.gmt_errors(VCM, reference, VCM + 1e-4, model, VDD)
+    assert errors[high] == pytest.approx(6, rel=1e-6)
+    assert errors[low] == pytest.approx(-8, rel=1e-6)
+    assert points[int(np.argmax(np.abs(errors)))] == VCM[low]
+
+
+def test_gmt_errors_are_in_percent_of_the_transistors():
+    reference = np.full(len(VCM), 100e-6)
+    _, _, _, errors = extract.gmt_errors(VCM, reference, VCM, 2 * reference, VDD)
+    assert errors == pytest.approx(np.full(len(VCM), 100))
+
+
+def test_gmt_errors_need_the_model_at_every_point():
+    reference = np.full(len(VCM), 100e-6)
+    with pytest.raises(MeasurementError, match="no model point"):
+        extract.gmt_errors(VCM, reference, VCM[::2], reference[::2], VDD)
+
+
+def test_gmt_errors_need_the_whole_window():
+    reference = np.full(len(VCM), 100e-6)
+    with pytest.raises(MeasurementError, match="sweep ends"):
+        extract.gmt_errors(VCM[:60], reference[:60], VCM, reference, VDD)
+
+
+# netlist
+
+NETLIST = (CASES / "model_netlist.spice").read_text()
+
+
+def test_pair_device_takes_every_finger_either_way_round():
+    fingers = netlist.pair_device(NETLIST, "input_stage", "IP", "TR")
+    assert len(fingers) == 2
+    assert {finger["source"] for finger in fingers} == {"sn"}
+    lines = netlist.device_lines(fingers, "n", "d", "g", "s", "b")
+    assert lines[0].split()[1:6] == ["d", "g", "s", "b", "sg13_hv_nmos"]
+    assert "w=10u" in lines[1]
+
+
+def test_pair_device_missing():
+    with pytest.raises(MeasurementError, match="no device"):
+        netlist.pair_device(NETLIST, "input_stage", "IP", "TX")
+    with pytest.raises(MeasurementError, match="not in the netlist"):
+        netlist.pair_device(NETLIST, "summing_stage", "IP", "TR")
+
+
+def test_probe_tail_splits_the_tail_only():
+    probed = netlist.probe_tail(NETLIST, "input_stage", "VBN", "snr", "probe_nrep", False)
+    lines = probed.splitlines()
+    assert "vprobe_nrep snr snr_probe_nrep 0" in lines
+    assert lines.index("vprobe_nrep snr snr_probe_nrep 0") < lines.index(".ends input_stage")
+    tails = [line for line in lines if line.startswith("X") and " VBN " in line]
+    assert all("snr_probe_nrep" in line for line in tails)
+    assert any(line.startswith("X8 snr IM") for line in lines)
+    probed = netlist.probe_tail(NETLIST, "input_stage", "VBN", "snr", "probe_nrep", True)
+    assert "vprobe_nrep snr_probe_nrep snr 0" in probed.splitlines()
+
+
+def test_probe_tail_without_a_tail():
+    with pytest.raises(MeasurementError, match="no tail device"):
+        netlist.probe_tail(NETLIST, "input_stage", "VBP", "snr", "probe_prep", True)
+
+
+# the command
+
+def test_model_bench_fails_without_its_netlist(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "gmt_error_pct" not in result.stdout
