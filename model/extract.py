@@ -5,12 +5,13 @@ from measure import MeasurementError
 from measure.common import complex_array, real_array, same_length
 from measure.gmt import variation_window
 
-# The square law is fitted where it claims to hold, from 6 to 15 thermal voltages of overdrive above
-# the device's own threshold (0.155 V to 0.39 V at 27 C). A window set by the pair's operating currents
-# would follow the device into moderate inversion and give a beta that hides a pair drawn too wide for
-# the square law. The window scales with temperature because moderate inversion reaches further above
-# the threshold when the device is hot.
-STRONG_INVERSION = (6, 15)
+# The square law is fitted where it claims to hold: from 6 thermal voltages of overdrive above the
+# device's own threshold, where moderate inversion has ended (0.155 V at 27 C), up to 0.4 V, below the
+# overdrive where mobility reduction bends the curve. A window set by the pair's operating currents
+# would follow the device into moderate inversion and give a beta that hides a pair drawn too wide
+# for the square law.
+STRONG_INVERSION_THERMAL = 6
+STRONG_INVERSION_TOP = 0.4
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 MIN_WINDOW_POINTS = 8
 THRESHOLD_TOLERANCE = 1e-5
@@ -44,7 +45,7 @@ def strong_inversion_window(temperature):
     thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
     if not thermal > 0:
         raise MeasurementError(f"temperature {temperature} C is below absolute zero")
-    return STRONG_INVERSION[0] * thermal, STRONG_INVERSION[1] * thermal
+    return STRONG_INVERSION_THERMAL * thermal, STRONG_INVERSION_TOP
 
 
 def square_law(vgs, current, window):

@@ -31,11 +31,17 @@ def test_cases_match_their_generator(tmp_path, monkeypatch):
 WINDOW = extract.strong_inversion_window(27)
 
 
-def test_strong_inversion_window_scales_with_temperature():
-    assert WINDOW == pytest.approx((0.1552, 0.3880), abs=2e-4)
+def test_strong_inversion_window_starts_by_thermal_voltage():
+    assert WINDOW == pytest.approx((0.1552, 0.4), abs=2e-4)
     cold, hot = extract.strong_inversion_window(-40), extract.strong_inversion_window(125)
     assert cold[0] == pytest.approx(WINDOW[0] * 233.15 / 300.15)
-    assert hot[1] == pytest.approx(WINDOW[1] * 398.15 / 300.15)
+    assert hot[0] == pytest.approx(WINDOW[0] * 398.15 / 300.15)
+    assert cold[1] == hot[1] == WINDOW[1]
+
+
+def test_strong_inversion_window_below_absolute_zero():
+    with pytest.raises(MeasurementError, match="absolute zero"):
+        extract.strong_inversion_window(-300)
 
 
 def pair():
