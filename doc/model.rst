@@ -102,7 +102,9 @@ fast_hot     6.10                0.925              192, 177       145
 ============ =================== ================== ============== =============
 
 With the fault at slow_hot the bench gave 55.9 % at VCM = 0.900 V, with betas
-of 1326 and 1273 uA/V2, in 375 s. Nearly all of the run time is the
+of 1326 and 1273 uA/V2, in 375 s. At fast_cold it gave 48.6 % at 0.875 V in
+788 s, because the wider pairs add 112 fingers to the extracted netlist and
+3.6 V adds points to the sweep. Nearly all of the run time is the
 transistors' GmT sweep, which solves a fresh operating point for each AC point
 as the gmt bench does, so the run time follows that bench and the size of the
 extracted netlist.
