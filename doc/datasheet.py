@@ -383,6 +383,29 @@ def gmt_figure(run, corners, origin):
     return save(figure, "datasheet_gmt.png")
 
 
+def model_figure(run, corners, origin):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for index, corner in enumerate(corners):
+        table = data(corner_folder(run, "model", corner["name"]) / "model_points.dat")
+        vcm = real_column(table, "vcm")
+        colour = f"C{index}"
+        top.plot(vcm, real_column(table, "gmt_transistors_us"), color=colour, label=corner["name"])
+        top.plot(vcm, real_column(table, "gmt_model_us"), "--", color=colour)
+        bottom.plot(vcm, real_column(table, "error_pct"), color=colour)
+    top.set_ylabel("GmT (uS), model dashed")
+    top.set_ylim(bottom=0)
+    top.legend(fontsize=7, ncol=3, loc="lower center")
+    bottom.axhline(10, color="0.3", linewidth=0.8)
+    bottom.axhline(-10, color="0.3", linewidth=0.8)
+    bottom.set_ylabel("model error (%)")
+    bottom.set_xlabel("op-amp input common mode (V)")
+    for axes in (top, bottom):
+        axes.grid(True, alpha=0.4)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    footer(figure, origin, "spec/model/*/model_points.dat")
+    return save(figure, "datasheet_model.png")
+
+
 def worst_sweep(folder, name):
     figures = printed(folder, ["pm_deg", "pm_vcm_v"])
     table = data(folder / f"{name}.dat")
@@ -702,6 +725,7 @@ def main():
         if "where" not in worst[name]:
             raise DatasheetError(f"row {name} was not measured, so its loop gain cannot be drawn")
     gmt_png = gmt_figure(run, corners, origin)
+    model_png = model_figure(run, corners, origin)
     gain10_png, *gain10 = loop_figure(run, "loop_gain10", worst["phase_margin_gain10"]["where"],
                                        "gain-10 loop", origin)
     buffer_png, *buffer = loop_figure(run, "loop_buffer", worst["phase_margin_buffer"]["where"],
@@ -733,6 +757,10 @@ def main():
         part("gmt", f".. figure:: {gmt_png}\n   :width: 90%\n\n   GmT and the two tail currents against the "
                     f"op-amp input common mode at the five corners, gmt bench, run of {origin['date']} "
                     f"at {origin['commit']}."),
+        part("model", f".. figure:: {model_png}\n   :width: 90%\n\n   GmT of the Verilog-A model against the "
+                      f"transistors (extracted input stage) at the five corners, with the error point by point "
+                      f"against the specification's 10 %, model bench, run of {origin['date']} at "
+                      f"{origin['commit']}."),
         part("loop", f".. figure:: {gain10_png}\n   :width: 90%\n\n   Loop gain T of the gain-10 configuration at "
                      f"{worst['phase_margin_gain10']['where']}, the corner of the least margin, at op-amp input "
                      f"common mode {gain10[2]:.3f} V: {gain10[0]:.1f} deg at {gain10[1] / 1e6:.3g} MHz, "

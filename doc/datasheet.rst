@@ -159,6 +159,16 @@ replica carries IB/3.
    :start-after: .. begin gmt
    :end-before: .. end gmt
 
+The Verilog-A model, described in the document Behavioural model, takes
+its parameters from block simulations at each corner and is compared with the
+transistors at every point of the same sweep. The square law leaves the model
+a few percent high at mid-rail, where each pair device carries IB/2 near
+moderate inversion, and low on the 4 IB rails.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
 The loop gain T is taken by a Tian probe at the op-amp output with 20 pF, at
 every 25 mV of the op-amp input common mode and finer around the dips of the
 margin. The gain-10 loop is measured with OUT at REF. The test buffer is
@@ -309,7 +319,3 @@ appear in the next run.
 .. include:: datasheet_tables.rst
    :start-after: .. begin pending
    :end-before: .. end pending
-
-Curves still to add: the model bench will write its GmT comparison with the
-transistors point by point in its run folder, and its plot will join the
-typical characteristics once the model is built.

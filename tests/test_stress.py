@@ -21,7 +21,7 @@ def test_flattened_devices():
 
 
 def test_worst_voltages():
-    voltages = stress.read_ascii_raw(CASES / "stress_nodes.raw")
+    voltages = stress.read_ascii_raw(CASES / "stress_nodes.txt")
     assert voltages["xdut.mid"] == pytest.approx(3.6)
     assert "i(vsupply)" not in voltages
     (gate, gate_device), (drain, drain_device) = stress.worst(devices(), voltages)
@@ -34,14 +34,14 @@ def test_worst_voltages():
 
 
 def test_missing_node(tmp_path):
-    text = (CASES / "stress_nodes.raw").read_text().replace("xdut.mid", "xdut.other")
+    text = (CASES / "stress_nodes.txt").read_text().replace("xdut.mid", "xdut.other")
     (tmp_path / "nodes.raw").write_text(text)
     with pytest.raises(MeasurementError, match="xdut.mid"):
         stress.worst(devices(), stress.read_ascii_raw(tmp_path / "nodes.raw"))
 
 
 def test_short_value_block(tmp_path):
-    lines = (CASES / "stress_nodes.raw").read_text().splitlines()
+    lines = (CASES / "stress_nodes.txt").read_text().splitlines()
     (tmp_path / "nodes.raw").write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(MeasurementError, match="values for 6 variables"):
         stress.read_ascii_raw(tmp_path / "nodes.raw")

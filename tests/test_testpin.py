@@ -69,7 +69,7 @@ def test_post_script(tmp_path, run_post):
     shutil.copy(CASES / "stress_deck.sp", tmp_path / "run.sp")
     shutil.copy(CASES / "stress_cells.spice", tmp_path / "stress_cells.spice")
     for state in range(4):
-        shutil.copy(CASES / "stress_nodes.raw", tmp_path / f"nodes{state}.raw")
+        shutil.copy(CASES / "stress_nodes.txt", tmp_path / f"nodes{state}.raw")
     code, figures, error = run_post("post_testpin.py")
     assert code == 0, error
     assert figures["ratio_n"] == pytest.approx(4.0)
@@ -81,7 +81,7 @@ def test_post_script(tmp_path, run_post):
     (tmp_path / "nodes2.raw").unlink()
     code, _, error = run_post("post_testpin.py")
     assert code != 0 and "nodes2.raw" in error
-    shutil.copy(CASES / "stress_nodes.raw", tmp_path / "nodes2.raw")
+    shutil.copy(CASES / "stress_nodes.txt", tmp_path / "nodes2.raw")
     shutil.copy(CASES / "testpin_missing_state.dat", tmp_path / "testpin.dat")
     code, _, error = run_post("post_testpin.py")
     assert code != 0 and "missing" in error
