@@ -56,7 +56,7 @@ TITLES = {
 }
 
 # command benches carry no netlist of cells in their run folders
-COMMAND_MARKS = {"model": "model", "logic_sim": "RTL", "logic_flow": "routed logic"}
+COMMAND_MARKS = {"model": "model against extracted core", "logic_sim": "RTL", "logic_flow": "routed logic"}
 
 STATE_NAMES = {testpin.BOTH: ("1 1", "both-on readout"), testpin.N_ONLY: ("0 1", "n-only"),
                testpin.P_ONLY: ("1 0", "p-only")}

@@ -113,7 +113,7 @@ figure was simulated on:
   (devices and wire capacitance, no wire resistance), with the other five blocks
   as schematic netlists with junction areas and estimated wire loads
 - schematic: every block as its schematic netlist
-- model: the Verilog-A model
+- model against extracted core: the Verilog-A model, compared with the transistors (extracted input stage)
 - RTL and routed logic: the test-mode decoder in SystemVerilog under Icarus,
   and after the stock OpenROAD flow
 - not run: the run has no figure for the row
@@ -298,7 +298,8 @@ over every device. max_gate_v is the largest gate-to-source or gate-to-drain
 voltage and max_drain_v the largest drain-to-source voltage over every MOS
 device in the operating points of the test states and normal mode. Where the
 table says that the run did not print them, no figure covers every device in
-that run. A change of test code while powered lifted the unselected copy node
+that run. In the run named above, no device saw more than the supply
+between any two of its terminals in those operating points. A change of test code while powered lifted the unselected copy node
 ITP by at most 18 mV above VDD at fast_cold (doc/records/mode-steps-fast_cold.txt),
 a run outside CI on schematic netlists.
 

@@ -2,7 +2,7 @@
 
 .. begin source
 
-This part was made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 0feeb8e in another checkout, whose run folders were copied here, finished 2026-12-25 15:29 UTC, with the verdict SIGNOFF OPEN for span and SIGNOFF PASS for input_stage.
+This part was made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 3f9d5c4, finished 2026-12-25 20:15 UTC, with the verdict SIGNOFF PASS for span and SIGNOFF PASS for input_stage.
 
 .. end source
 
@@ -161,54 +161,54 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
      - slow_hot
      - met on the schematic
    * - model against transistors
-     - not run
+     - model against extracted core
      - at most 10
      - %
-     - not measured in this run
-     - 
-     - not measured
+     - 7.714
+     - slow_hot
+     - met on the schematic
    * - decoder bench failures
-     - not run
+     - RTL
      - at most 0
      - count
-     - not measured in this run
-     - 
-     - not measured
+     - 0
+     - typical
+     - met
    * - unknown outputs after reset
-     - not run
+     - RTL
      - at most 0
      - count
-     - not measured in this run
-     - 
-     - not measured
+     - 0
+     - typical
+     - met
    * - decoder slack, slow
-     - not run
+     - routed logic
      - at least 0
      - ns
-     - not measured in this run
-     - 
-     - not measured
+     - 0.8137
+     - typical
+     - met
    * - decoder slack, fast
-     - not run
+     - routed logic
      - at least 0
      - ns
-     - not measured in this run
-     - 
-     - not measured
+     - 0.3124
+     - typical
+     - met
    * - decoder route violations
-     - not run
+     - routed logic
      - at most 0
      - count
-     - not measured in this run
-     - 
-     - not measured
+     - 0
+     - typical
+     - met
    * - test_mux level mismatches
-     - not run
+     - schematic
      - at most 0
      - count
-     - not measured in this run
-     - 
-     - not in the run's table
+     - 0
+     - typical
+     - met on the schematic
    * - input offset sigma, mid-rail (stretch)
      - extracted core
      - at most 1.5
@@ -308,6 +308,20 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
      - 0.5583
      - 0.4713
      - 0.487
+   * - model against transistors
+     - %
+     - 6.955
+     - 7.405
+     - 7.714
+     - 7.564
+     - 6.1
+   * - test_mux level mismatches
+     - count
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - GmT variation, input_stage alone
      - %
      - 19.57
@@ -323,21 +337,30 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
 .. figure:: figures/datasheet_gmt.png
    :width: 90%
 
-   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-25 15:29 UTC at 0feeb8e.
+   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-25 20:15 UTC at 3f9d5c4.
 
 .. end gmt
+
+.. begin model
+
+.. figure:: figures/datasheet_model.png
+   :width: 90%
+
+   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-25 20:15 UTC at 3f9d5c4.
+
+.. end model
 
 .. begin loop
 
 .. figure:: figures/datasheet_loop_gain10.png
    :width: 90%
 
-   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.825 V: 64.3 deg at 0.876 MHz, loop_gain10 bench, run of 2026-12-25 15:29 UTC at 0feeb8e.
+   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.825 V: 64.3 deg at 0.876 MHz, loop_gain10 bench, run of 2026-12-25 20:15 UTC at 3f9d5c4.
 
 .. figure:: figures/datasheet_loop_buffer.png
    :width: 90%
 
-   Loop gain T of the test buffer at fast_hot, the corner of the least margin, at op-amp input common mode 2.525 V: 59.9 deg at 5.26 MHz, loop_buffer bench, run of 2026-12-25 15:29 UTC at 0feeb8e.
+   Loop gain T of the test buffer at fast_hot, the corner of the least margin, at op-amp input common mode 2.525 V: 59.9 deg at 5.26 MHz, loop_buffer bench, run of 2026-12-25 20:15 UTC at 3f9d5c4.
 
 .. end loop
 
@@ -346,7 +369,7 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
 .. figure:: figures/datasheet_step.png
    :width: 90%
 
-   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-25 15:29 UTC at 0feeb8e.
+   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-25 20:15 UTC at 3f9d5c4.
 
 .. end step
 
@@ -355,7 +378,7 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
 .. figure:: figures/datasheet_offset.png
    :width: 95%
 
-   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-25 15:29 UTC at 0feeb8e.
+   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-25 20:15 UTC at 3f9d5c4.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +407,7 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
 .. figure:: figures/datasheet_atest.png
    :width: 85%
 
-   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-25 15:29 UTC at 0feeb8e.
+   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-25 20:15 UTC at 3f9d5c4.
 
 .. list-table::
    :header-rows: 1
@@ -500,14 +523,14 @@ signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, 
      - 3.6
      - 3.5998
      - 3.5998
-     - not printed by this run
-     - not printed by this run
+     - 3.5998
+     - 3.5998
    * - fast_hot
      - 3.6
      - 3.5998
      - 3.5998
-     - not printed by this run
-     - not printed by this run
+     - 3.5998
+     - 3.5998
 
 The shortest devices in the cells of that run's testpin bench at fast_cold have L = 0.6 um (sg13_hv_nmos) and 0.5 um (sg13_hv_pmos).
 
@@ -515,33 +538,6 @@ The shortest devices in the cells of that run's testpin bench at fast_cold have 
 
 .. begin pending
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 52 20
-
-   * - item
-     - reason
-     - state in the run
-   * - ``span:spec:model_agreement``
-     - the Verilog-A model and its parameter extraction are not written yet; its gmt_error_pct is to be the largest absolute error over VCM points
-     - open in this run
-   * - ``span:spec:logic_slack_slow``
-     - the decoder has not been through the OpenROAD flow yet
-     - open in this run
-   * - ``span:spec:logic_slack_fast``
-     - the decoder has not been through the OpenROAD flow yet
-     - open in this run
-   * - ``span:spec:logic_route``
-     - the decoder has not been through the OpenROAD flow yet
-     - open in this run
-   * - ``fault_moderate_inversion``
-     - planted fault, input pairs eight times wider, comes with the model
-     - own key, no signoff check
-   * - ``span:spec:logic_bench``
-     - the SystemVerilog decoder and its Icarus bench are not written yet
-     - open in this run, no longer listed
-   * - ``span:spec:logic_reset``
-     - the SystemVerilog decoder and its reset test are not written yet
-     - open in this run, no longer listed
+signoff/pending holds no row, and the run had no open item.
 
 .. end pending

@@ -110,8 +110,9 @@ finding in this project today, or the part of the work that will.
        with eight side by side on the schematic (whole test 897 s on 8
        cores); with the extracted input stage (116 device instances against
        42) 216 s median, and the whole test took 4369 s on 8 cores (3530 s
-       in the repeat at 0feeb8e), beyond the aim of 30 minutes; the sample counts were kept and the time stays
-       open
+       in the repeat at 0feeb8e), beyond the aim of 30 minutes; with the
+       model, the logic and four faults the CI run at 3f9d5c4 took 5002 s;
+       the sample counts were kept and the time stays open
    * - S1
      - Gain error is never measured where one pair hands over to the other.
        With INN fixed the gain error equals dVos/dVCM, and an 8 mV offset

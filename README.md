@@ -39,13 +39,14 @@ The drawn input stage, the core of the block diagram above (145 um by 118 um; th
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 5a76255 on 2026-12-25, with an empty HOME, on 8 cores. `make test` took 4369 s, 73 minutes for the whole CI run. In that run `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF OPEN, with only the rows of signoff/pending open (the model and the decoder logic, not built yet). The same `.ci/run` in a fresh clone at commit 0feeb8e (where the only changes from 5a76255 were to documents and to text comments in one schematic, so the netlists were identical) gave every figure of spec/values.csv unchanged, with `make test` taking 3530 s. That clone lay beside the locked limits, and signoff's lock check passed in both configurations.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 3f9d5c4 on 2026-12-25, beside the locked limits, with an empty HOME and CI=true, on 8 cores. The whole run took 83 minutes (`make test` 5002 s). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF PASS: every row met, the three faults caught and the lock check passed. signoff/pending holds no row. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`.
 
 Every bench of span.toml simulated the extracted input stage (devices and wire capacitance from Magic, no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. signoff labels each row "met on the schematic", and its note names those five blocks as simulated from the SPICE netlist with no layout extracted. The column "netlist" says which rows the specification sets on the extracted core; for the rows that it sets on the schematic or transistors, these figures also include the extracted input stage.
 
 | row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | GmT variation | extracted core | at most 30 | % | 19.6 | 19.4 | 18.3 | 19.3 | 19.5 |
+| model against transistors | model, extracted core | at most 10 | % | 6.95 | 7.41 | 7.71 | 7.56 | 6.10 |
 | phase margin, gain 10 | extracted core | at least 55 | deg | 67.7 | 66.5 | 71.7 | 64.3 | 69.7 |
 | phase margin, buffer | extracted core | at least 55 | deg | 63.9 | 64.7 | 66.7 | 60.2 | 59.9 |
 | GBW | extracted core | at least 4 | MHz | 6.13 | 6.14 | 4.54 | 7.90 | 5.82 |
@@ -53,22 +54,28 @@ Every bench of span.toml simulated the extracted input stage (devices and wire c
 | test-pin tail ratio | transistors | 3.6 to 4.4 | A/A | 3.992 | 3.991 | 3.908 | 4.007 | 3.854 |
 | whole-circuit transient error | transistors | at most 1 | % | 0.054 | 0.049 | 0.056 | 0.059 | 0.082 |
 | start-up | transistors | at most 20 | us | 0.48 | 0.49 | 0.56 | 0.47 | 0.49 |
+| test_mux levels against the decoder's table (project's row) | transistors | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
 
 | row | limit | result | where |
 |---|---|---|---|
 | supply current | at most 600 uA | 435.6 uA | typical |
 | main function at typical | at most 1 % | 0.054 % | typical |
 | mismatch yield | at least 0.9 | 1.0 and 1.0 | slow_cold and slow_hot, 40 samples each |
+| decoder testbench failures | at most 0 | 0 | Icarus, once |
+| unknown outputs with the pins open | at most 0 | 0 | Icarus, once |
+| decoder slack, slow corner | at least 0 ns | 0.814 ns (hold) | stock OpenROAD flow, 5 % derate |
+| decoder slack, fast corner | at least 0 ns | 0.312 ns (hold) | stock OpenROAD flow, 5 % derate |
+| decoder routing and antenna violations | at most 0 | 0 | stock OpenROAD flow |
 | offset shift (stretch) | at most 3 mV | 0.101 mV | typical |
 | CMRR under mismatch (stretch) | at least 70 dB | 76.0 dB | worst of 40 samples at typical |
 | input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.45 mV mid-rail, 1.48 mV n-only, 1.45 mV p-only | 40 samples at typical |
 | input_stage area | | 17,099 um2 | signoff's input_stage run |
 
-The same run's gmt bench gave rail ratios (ibn_rail_ratio, ibp_rail_ratio) of 4.06 and 4.00 at typical, and between 3.87 and 4.09 at the other corners. The overlap of both pairs was 0.93 V at slow_cold. The GmT plot below was drawn by `python3 benches/plot_gmt.py build/signoff/span/spec/gmt doc/figures/gmt_corners.png` from that run's gmt data.
+The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion by model_agreement (46.7 to 59.8 %), swapped_codes by logic_bench (84 failures) and open_mirror_unit by the LVS of input_stage. The testpin bench found no MOS device with more than the supply between any two terminals in the operating points of the three test states and normal mode (3.5998 V at both 3.6 V corners, 210 devices). The same run's gmt bench gave rail ratios (ibn_rail_ratio, ibp_rail_ratio) of 4.06 and 4.00 at typical, and between 3.87 and 4.09 at the other corners. The overlap of both pairs was 0.93 V at slow_cold. Every figure of the earlier rows came out equal to the CI runs at 5a76255 and 0feeb8e, whose circuits were the same. The GmT plot below was drawn by `python3 benches/plot_gmt.py build/signoff/span/spec/gmt doc/figures/gmt_corners.png` from the run at 5a76255, whose gmt data were the same.
 
 ![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/gmt_corners.png)
 
-The model, the decoder logic and their two planted faults are not built yet, and their rows stand in signoff/pending, which the run prints. Both faults of the drawn input stage were caught in that run. The crossings of MOS against the opposite passive corner were run outside CI on the extracted input stage and met every row (doc/records/crossings.txt). A mismatch sample (one GmT sweep and one gain sweep) took 216 s median and 305 s at most in that run, with eight side by side; with the schematic input stage it took 60 s. The extracted stage has 116 device instances (fingers and dummies) where the schematic has 42, and the mismatch samples took about 40 of the 73 minutes, so the CI run is well beyond its aim of 30 minutes on 8 cores.
+The crossings of MOS against the opposite passive corner were run outside CI on the extracted input stage and met every row (doc/records/crossings.txt). The CI run is well beyond its aim of 30 minutes on 8 cores. Each GmT sweep solves a fresh operating point for every AC point, about 1 s each with the extracted input stage (116 device instances where the schematic has 42), so the 80 mismatch samples took about 33 minutes, the model bench 2 to 4 minutes a corner, and the faults 22 minutes, most of it the moderate-inversion fault, whose wider pairs add 112 fingers to the extracted netlist. No sample count was reduced.
 
 ## Layout
 
