@@ -362,6 +362,14 @@ def save(figure, name):
     return f"figures/{name}"
 
 
+def finish(figure, panels, origin, source, name):
+    for axes in panels:
+        axes.grid(True, alpha=0.4)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    footer(figure, origin, source)
+    return save(figure, name)
+
+
 def gmt_figure(run, corners, origin):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for index, corner in enumerate(corners):
@@ -376,11 +384,7 @@ def gmt_figure(run, corners, origin):
     top.legend(fontsize=7, ncol=3, loc="lower center")
     bottom.set_ylabel("n tail, p tail dashed (uA)")
     bottom.set_xlabel("op-amp input common mode (V)")
-    for axes in (top, bottom):
-        axes.grid(True, alpha=0.4)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footer(figure, origin, "spec/gmt/*/gmt.dat")
-    return save(figure, "datasheet_gmt.png")
+    return finish(figure, (top, bottom), origin, "spec/gmt/*/gmt.dat", "datasheet_gmt.png")
 
 
 def model_figure(run, corners, origin):
@@ -399,11 +403,7 @@ def model_figure(run, corners, origin):
     bottom.axhline(-10, color="0.3", linewidth=0.8)
     bottom.set_ylabel("model error (%)")
     bottom.set_xlabel("op-amp input common mode (V)")
-    for axes in (top, bottom):
-        axes.grid(True, alpha=0.4)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footer(figure, origin, "spec/model/*/model_points.dat")
-    return save(figure, "datasheet_model.png")
+    return finish(figure, (top, bottom), origin, "spec/model/*/model_points.dat", "datasheet_model.png")
 
 
 def worst_sweep(folder, name):
@@ -483,11 +483,8 @@ def step_figure(run, corners, origin):
     bottom.set_ylabel("V")
     bottom.set_xlabel("time from the step (us)")
     bottom.legend(fontsize=7, ncol=3)
-    for axes in (top, bottom):
-        axes.grid(True, alpha=0.4)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footer(figure, origin, "spec/transient/*/transient.dat and steps.dat")
-    return save(figure, "datasheet_step.png")
+    return finish(figure, (top, bottom), origin, "spec/transient/*/transient.dat and steps.dat",
+                  "datasheet_step.png")
 
 
 def testpin_data(run, corners):
