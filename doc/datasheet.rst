@@ -320,3 +320,12 @@ appear in the next run.
 .. include:: datasheet_tables.rst
    :start-after: .. begin pending
    :end-before: .. end pending
+
+Three points stand outside the specification's rows. The decoder's slack
+comes from the flow's own parasitics at nominal RC, not from the resistor and
+capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
+hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
+errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
+which are rules of a whole chip and are not counted in logic_route. The CI
+run took 83 minutes against an aim of 30, because each GmT sweep solves a
+fresh operating point for every AC point on the extracted input stage.

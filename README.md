@@ -39,7 +39,7 @@ The drawn input stage, the core of the block diagram above (145 um by 118 um; th
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 3f9d5c4 on 2026-12-25, beside the locked limits, with an empty HOME and CI=true, on 8 cores. The whole run took 83 minutes (`make test` 5002 s). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF PASS: every row met, the three faults caught and the lock check passed. signoff/pending holds no row. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 3f9d5c4 on 2026-12-25, beside the locked limits, with an empty HOME and CI=true, on 8 cores. The whole run took 83 minutes (`make test` 5002 s). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF PASS: every row met, the three faults caught and the lock check passed. signoff/pending holds no row. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 3f9d5c4 change only documents and the datasheet generator doc/datasheet.py, whose output on that run was byte-identical before and after; `.ci/run` was not repeated on them.
 
 Every bench of span.toml simulated the extracted input stage (devices and wire capacitance from Magic, no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. signoff labels each row "met on the schematic", and its note names those five blocks as simulated from the SPICE netlist with no layout extracted. The column "netlist" says which rows the specification sets on the extracted core; for the rows that it sets on the schematic or transistors, these figures also include the extracted input stage.
 
