@@ -1,6 +1,10 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+# glibc hands freed memory back to the kernel and takes it again at every ngspice analysis,
+# which costs a loop bench a quarter of its time in page faults, so the heap is kept
+export GLIBC_TUNABLES := glibc.malloc.trim_threshold=2000000000:glibc.malloc.top_pad=268435456:glibc.malloc.mmap_threshold=2000000000
+
 CELLS := bias input_stage summing_stage output_stage test_mux gain_network
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x
@@ -24,12 +28,15 @@ all: netlist
 setup:
 	python3 -m pip install --quiet -r requirements.txt
 
-netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice) build/netlist/pins.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@
+
+build/netlist/pins.spice: $(CELLS:%=build/netlist/%.spice) benches/span_probe.spice benches/pins.py
+	python3 benches/pins.py write build/netlist
 
 build/netlist/%.lvs.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -6,6 +6,7 @@ gmt: input-stage GmT over the op-amp input common mode, gain-10 configuration
 .include ../build/netlist/output_stage.spice
 .include ../build/netlist/test_mux.spice
 .include ../build/netlist/gain_network.spice
+.include ../build/netlist/pins.spice
 
 vsupply vdd_raw 0 {vdd}
 rsupply vdd_raw VDD 0.5
@@ -33,7 +34,15 @@ cload OUT 0 20p
 
 .control
 set num_threads=1
+option klu
+set bench_root = $ROOT
+set pins_folder = $ROOT/build/netlist
 source $ROOT/benches/supply.ngs
 source $ROOT/benches/gmt_sweep.ngs
+
+* the pinned operating points converge by plain Newton steps, which noopiter would skip
+option noopiter=0
+source $ROOT/benches/gmt_ac.ngs
+option noopiter
 .endc
 .end

@@ -1,5 +1,6 @@
 loop_gain10: loop gain of the gain-10 configuration by a probe at the op-amp output, output at REF
 .include span_probe.spice
+.include ../build/netlist/pins.spice
 
 vsupply vdd_raw 0 {vdd}
 rsupply vdd_raw VDD 0.5
@@ -27,7 +28,13 @@ cload OUT 0 20p
 
 .control
 set num_threads=1
+option klu
+set bench_root = $ROOT
+set pins_folder = $ROOT/build/netlist
 source $ROOT/benches/supply.ngs
+
+* the pinned operating points converge by plain Newton steps, which noopiter would skip
+option noopiter=0
 
 * op-amp input common mode from 0.05 V to VDD-0.05 V in 25 mV steps
 * the grid keeps the open-loop gain at 4.7 MHz (point 29 of the sweep) for the finer search
@@ -35,14 +42,17 @@ set loop_file = loop_gain10.dat
 set open_loop = 1
 set scan_index = 29
 set point_script = $ROOT/benches/loop_point.ngs
+set scan_script = $ROOT/benches/loop_scan.ngs
+set inside_script = $ROOT/benches/loop_inside.ngs
+set grid_script = $ROOT/benches/loop_grid.ngs
+set grid_body = $ROOT/benches/loop_point.ngs
 let grid_level = vector(200)*0
 let grid_value = vector(200)*0
 let grid_count = 0
-let point = 0.05
-while point < supply - 0.05 + 0.001
-  source $ROOT/benches/loop_point.ngs
-  let point = point + 0.025
-end
+let grid_step = 0.025
+let grid_low = 0.05
+let grid_high = supply - 0.05 + 0.001
+source $ROOT/benches/loop_grid.ngs
 
 * finer steps around the grid's dips
 source $ROOT/benches/loop_refine.ngs

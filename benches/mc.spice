@@ -1,5 +1,6 @@
 mc: one mismatch sample, the GmT sweep and the gain sweep in one run
 .include span_probe.spice
+.include ../build/netlist/pins.spice
 
 vsupply vdd_raw 0 {vdd}
 rsupply vdd_raw VDD 0.5
@@ -27,8 +28,16 @@ cload OUT 0 20p
 
 .control
 set num_threads=1
+option klu
+set bench_root = $ROOT
+set pins_folder = $ROOT/build/netlist
 source $ROOT/benches/supply.ngs
 source $ROOT/benches/gmt_sweep.ngs
+
+* the pinned operating points converge by plain Newton steps, which noopiter would skip
+option noopiter=0
+source $ROOT/benches/gmt_ac.ngs
+option noopiter
 source $ROOT/benches/gain_sweep.ngs
 .endc
 .end

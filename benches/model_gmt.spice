@@ -2,6 +2,7 @@ model_gmt: transistor GmT over the op-amp input common mode, the gmt bench on th
 .include @header@
 .include @netlist@
 .include @root@/benches/span_probe.spice
+.include @root@/build/netlist/pins.spice
 
 vsupply vdd_raw 0 {vdd}
 rsupply vdd_raw VDD 0.5
@@ -28,7 +29,15 @@ cload OUT 0 20p
 
 .control
 set num_threads=1
+option klu
+set bench_root = @root@
+set pins_folder = @root@/build/netlist
 source @root@/benches/supply.ngs
 source @root@/benches/gmt_sweep.ngs
+
+* the pinned operating points converge by plain Newton steps, which noopiter would skip
+option noopiter=0
+source @root@/benches/gmt_ac.ngs
+option noopiter
 .endc
 .end

@@ -1,5 +1,6 @@
 offset: output and tail currents against input common mode with both inputs tied, gain-10 configuration
 .include span_probe.spice
+.include ../build/netlist/pins.spice
 
 vsupply vdd_raw 0 {vdd}
 rsupply vdd_raw VDD 0.5
@@ -22,6 +23,9 @@ cload OUT 0 20p
 
 .control
 set num_threads=1
+option klu
+set bench_root = $ROOT
+set pins_folder = $ROOT/build/netlist
 set wr_singlescale
 set wr_vecnames
 op
@@ -34,6 +38,10 @@ let ref = v(REF)
 let ibn = i(v.xdut.xopamp.vprobe_tl) + i(v.xdut.xopamp.vprobe_tr)
 let ibp = i(v.xdut.xopamp.vprobe_bl) + i(v.xdut.xopamp.vprobe_br)
 wrdata offset.dat vcm out ref ibn ibp
+
+* the pinned operating points converge by plain Newton steps, which noopiter would skip
+option noopiter=0
 source $ROOT/benches/pair_share.ngs
+option noopiter
 .endc
 .end
