@@ -11,6 +11,22 @@ VDD ?= 3.3
 T ?= 27
 TM ?= both
 
+# supply and temperature are checked against the specification's range before any target runs
+CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check
+quote = '$(subst ','\'',$(1))'
+range_check = $(shell awk -v name=$(1) -v value=$(call quote,$(2)) -v low=$(3) -v high=$(4) -v unit=$(5) 'BEGIN { \
+  if (value !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$/) \
+    printf "%s must be a number from %s to %s (%s), got \047%s\047", name, low, high, unit, value; \
+  else if (value + 0 < low + 0 || value + 0 > high + 0) \
+    printf "%s=%s is outside the specification\047s %s to %s %s", name, value, low, high, unit; \
+  else printf "ok" }')
+ifneq ($(filter $(CONDITION_GOALS),$(MAKECMDGOALS)),)
+  VDD_CHECK := $(call range_check,VDD,$(VDD),2.7,3.6,V)
+  T_CHECK := $(call range_check,T,$(T),-40,125,C)
+  $(if $(filter ok,$(VDD_CHECK)),,$(error $(or $(VDD_CHECK),VDD could not be checked because awk did not run)))
+  $(if $(filter ok,$(T_CHECK)),,$(error $(or $(T_CHECK),T could not be checked because awk did not run)))
+endif
+
 # process letter to the configuration's corner of that process; VDD and T then override its supply and temperature
 CORNER_NAME = $(if $(filter tt,$(CORNER)),typical,$(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_cold,$(error CORNER must be tt, ss or ff))))
 STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filter ponly,$(TM)),3,$(error TM must be both, nonly or ponly))))
