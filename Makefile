@@ -103,14 +103,24 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 layout-figure: build/layout/input_stage.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/figures/input_stage_layout.png
 
+# each check keeps its own record, and build/signoff/input_stage keeps the last full run for the datasheet
+CHECKS := build/checks
+SHOW_CHECKS := python3 layout/show_checks.py
+
 drc: build/layout/input_stage.gds
-	signoff run $(LAYOUT_CONFIG) --only drc
+	rm -rf $(CHECKS)/drc
+	signoff run $(LAYOUT_CONFIG) --only drc --out $(CHECKS)/drc; status=$$?; \
+	  $(SHOW_CHECKS) drc $(CHECKS)/drc && echo "record: $(CHECKS)/drc" && exit $$status
 
 lvs: netlist build/layout/input_stage.gds
-	signoff run $(LAYOUT_CONFIG) --only lvs
+	rm -rf $(CHECKS)/lvs
+	signoff run $(LAYOUT_CONFIG) --only lvs --out $(CHECKS)/lvs; status=$$?; \
+	  $(SHOW_CHECKS) lvs $(CHECKS)/lvs && echo "record: $(CHECKS)/lvs" && exit $$status
 
 pex: netlist build/layout/input_stage.gds
-	signoff extract $(LAYOUT_CONFIG) input_stage
+	rm -f build/extracted/input_stage.spice
+	signoff extract $(LAYOUT_CONFIG) input_stage --out $(CHECKS)/pex --to build/extracted; status=$$?; \
+	  $(SHOW_CHECKS) pex build/extracted/input_stage.spice && exit $$status
 
 model-check: setup netlist layout
 	signoff sim $(CONFIG) model $(AT)
