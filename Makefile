@@ -64,13 +64,18 @@ testmode: setup netlist layout
 	signoff sim $(CONFIG) testpin $(AT)
 	python3 benches/show_state.py $(SIM_FOLDER).testpin/spec/testpin $(STATE_tm)
 
+# signoff prints nothing until the last sample, so the sample count goes to stderr as they finish
+SAMPLES := 40
+WATCH = python3 benches/watch_samples.py $(SIM_FOLDER).$(1)/spec/$(1) $(SAMPLES) --
+
 mc: setup netlist layout
-	signoff sim $(CONFIG) mc $(AT) --samples 40
+	$(call WATCH,mc) signoff sim $(CONFIG) mc $(AT) --samples $(SAMPLES)
 
 mc-testpin: setup netlist layout
 	@mkdir -p doc/records
 	{ echo "make mc-testpin CORNER=$(CORNER) VDD=$(VDD) T=$(T), run on $$(date -u +%F)"; \
-	  signoff sim $(CONFIG) testpin $(AT) --samples 40; } | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
+	  $(call WATCH,testpin) signoff sim $(CONFIG) testpin $(AT) --samples $(SAMPLES); } \
+	  | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
 
 # the benches' own logs follow signoff's figures; the target keeps signoff's exit status
 LOGIC_RUN = $(SIM_FOLDER).logic_sim/spec/logic_sim/typical
