@@ -131,7 +131,7 @@ model-check: setup netlist layout
 	signoff sim $(CONFIG) model $(AT)
 	python3 benches/show_model.py $(SIM_FOLDER).model/spec/model
 
-# figures and tables of doc/datasheet.rst from the last signoff run in build/signoff
+# doc/datasheet.rst, written whole from doc/datasheet_template.rst and the last signoff run in build/signoff
 datasheet: setup
 	python3 doc/datasheet.py
 

@@ -20,11 +20,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError, loop, offset, testpin
+from measure.common import level_crossings
 from measure.spicedata import complex_column, read_table, real_column
 
 CONFIG = ROOT / "signoff" / "span.toml"
 PENDING = ROOT / "signoff" / "pending"
 LAYOUT_FIGURE = ROOT / "doc" / "figures" / "input_stage_layout.png"
+TEMPLATE = ROOT / "doc" / "datasheet_template.rst"
+FIRST_LINE = (".. Written by make datasheet (doc/datasheet.py) from doc/datasheet_template.rst and the last signoff "
+              "run. Edit the template, not this file.")
+INSERT = re.compile(r"^\.\. insert (\S+)$", re.M)
+GAIN = 10.0
+FLOOR_DB = -40
 NOT_MEASURED = "not measured in this run"
 NOT_PRINTED = "not printed by this run"
 DPI = 100
@@ -89,6 +96,10 @@ def number(text, where):
     if not math.isfinite(value):
         raise DatasheetError(f"{where}: '{text}' is not a finite number")
     return value
+
+
+def corner_label(corner):
+    return f"{corner['name']}, {show(corner['vdd'])} V, {show(corner['temp'])} C"
 
 
 def show(value, digits=4):
@@ -376,7 +387,7 @@ def gmt_figure(run, corners, origin):
         table = data(corner_folder(run, "gmt", corner["name"]) / "gmt.dat")
         vcm = real_column(table, "vcm")
         colour = f"C{index}"
-        top.plot(vcm, real_column(table, "gmt") * 1e6, color=colour, label=corner["name"])
+        top.plot(vcm, real_column(table, "gmt") * 1e6, color=colour, label=corner_label(corner))
         bottom.plot(vcm, real_column(table, "ibn") * 1e6, color=colour)
         bottom.plot(vcm, real_column(table, "ibp") * 1e6, "--", color=colour)
     top.set_ylabel("GmT (uS)")
@@ -393,7 +404,7 @@ def model_figure(run, corners, origin):
         table = data(corner_folder(run, "model", corner["name"]) / "model_points.dat")
         vcm = real_column(table, "vcm")
         colour = f"C{index}"
-        top.plot(vcm, real_column(table, "gmt_transistors_us"), color=colour, label=corner["name"])
+        top.plot(vcm, real_column(table, "gmt_transistors_us"), color=colour, label=corner_label(corner))
         top.plot(vcm, real_column(table, "gmt_model_us"), "--", color=colour)
         bottom.plot(vcm, real_column(table, "error_pct"), color=colour)
     top.set_ylabel("GmT (uS), model dashed")
@@ -425,7 +436,14 @@ def worst_sweep(folder, name):
     return frequency[sweep], gain[sweep], margin, crossing, figures["pm_vcm_v"]
 
 
-def loop_figure(run, bench, corner, title, origin):
+def named_corner(corners, name):
+    found = [corner for corner in corners if corner["name"] == name]
+    if not found:
+        raise DatasheetError(f"no corner {name} in {relative(CONFIG)}")
+    return found[0]
+
+
+def loop_figure(run, bench, corner, title, origin, corners):
     folder = corner_folder(run, bench, corner)
     frequency, gain, margin, crossing, level = worst_sweep(folder, bench)
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -434,7 +452,8 @@ def loop_figure(run, bench, corner, title, origin):
     top.axhline(0, color="0.3", linewidth=0.8)
     top.axvline(crossing, color="C3", linewidth=0.8, linestyle=":")
     top.set_ylabel("|T| (dB)")
-    top.set_title(f"{title}, {corner}, op-amp input common mode {level:.3f} V", fontsize=9)
+    top.set_title(f"{title}, {corner_label(named_corner(corners, corner))}, op-amp input common mode "
+                  f"{level:.3f} V", fontsize=9)
     bottom.semilogx(frequency, phase, color="C0")
     bottom.axhline(-180, color="0.3", linewidth=0.8)
     bottom.axvline(crossing, color="C3", linewidth=0.8, linestyle=":")
@@ -448,6 +467,67 @@ def loop_figure(run, bench, corner, title, origin):
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     footer(figure, origin, f"spec/{bench}/{corner}/{bench}.dat")
     return save(figure, f"datasheet_{bench}.png"), margin, crossing, level
+
+
+def closed_loop_gain(vout):
+    # the run that drives INN alone at 180 degrees gives OUT for INP - INN = 1
+    vout = np.asarray(vout, dtype=complex)
+    if vout.ndim != 1 or vout.size < 2 or not np.all(np.isfinite(vout)):
+        raise DatasheetError("vout is not a finite sweep of two points or more")
+    if vout[0].real <= 0:
+        raise DatasheetError(f"vout starts at {vout[0]:.3g}, not in phase with INP - INN")
+    return vout
+
+
+def bandwidth(frequency, gain):
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(gain)
+    falling = [crossing for crossing, index, _ in level_crossings(frequency, magnitude, magnitude[0] / math.sqrt(2))
+               if magnitude[index] > magnitude[index + 1]]
+    if not falling:
+        raise DatasheetError("the closed-loop gain does not fall by 3 dB within the sweep")
+    return falling[0]
+
+
+def sweep_at(folder, name, level):
+    table = data(folder / f"{name}.dat")
+    frequency, vcm, vout = real_column(table, "frequency"), real_column(table, "vcm"), complex_column(table, "vout")
+    sweeps = loop.split_sweeps(frequency)
+    nearest = min(sweeps, key=lambda sweep: abs(vcm[sweep][0] - level))
+    if abs(vcm[nearest][0] - level) > 0.013:
+        raise DatasheetError(f"{relative(folder)}/{name}.dat has no sweep within 13 mV of {level:.3f} V")
+    return frequency[nearest], vout[nearest], float(vcm[nearest][0])
+
+
+def closed_loop_figure(run, corners, origin):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    bandwidths = {}
+    for index, corner in enumerate(corners):
+        folder = corner_folder(run, "loop_gain10", corner["name"])
+        frequency, vout, level = sweep_at(folder, "loop_gain10", corner["vdd"] / 2)
+        try:
+            gain = closed_loop_gain(vout)
+        except DatasheetError as error:
+            raise DatasheetError(f"{relative(folder)}, sweep at {level:.3f} V: {error}") from None
+        bandwidths[corner["name"]] = bandwidth(frequency, gain)
+        colour = f"C{index}"
+        label = f"{corner_label(corner)}, -3 dB at {bandwidths[corner['name']] / 1e3:.0f} kHz"
+        decibels = 20 * np.log10(np.abs(gain))
+        top.semilogx(frequency, decibels, color=colour, label=label)
+        # the phase of a gain that has fallen below the plotted range is not drawn
+        shown = decibels >= FLOOR_DB
+        bottom.semilogx(frequency[shown], np.degrees(np.unwrap(np.angle(gain)))[shown], color=colour)
+    top.axhline(20 * math.log10(GAIN), color="0.3", linewidth=0.8)
+    top.set_ylim(bottom=FLOOR_DB)
+    top.set_ylabel("OUT / (INP - INN) (dB)")
+    top.set_title("closed-loop gain at input common mode VDD/2, OUT at REF, 20 pF", fontsize=9)
+    top.legend(fontsize=7, loc="lower left")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axes in (top, bottom):
+        axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    footer(figure, origin, "vout of spec/loop_gain10/*/loop_gain10.dat")
+    return save(figure, "datasheet_closed_loop.png"), bandwidths
 
 
 def step_windows(steps, vdd):
@@ -473,8 +553,9 @@ def step_figure(run, corners, origin):
                 top.plot(time * 1e6, real_column(table, name), color=style, label=name.upper())
         edge, end, swing = step_windows(data(folder / "steps.dat"), corner["vdd"])
         window = (time >= edge - 1e-6) & (time <= min(end, edge + 4e-6))
-        bottom.plot((time[window] - edge) * 1e6, out[window] - ref[window], color=f"C{index}", label=corner["name"])
-    top.set_title(f"power-up and sense steps at {typical}", fontsize=9)
+        bottom.plot((time[window] - edge) * 1e6, out[window] - ref[window], color=f"C{index}",
+                    label=corner_label(corner))
+    top.set_title(f"power-up and sense steps at {corner_label(corners[0])}", fontsize=9)
     top.set_ylabel("V")
     top.set_xlabel("time (us)")
     top.legend(fontsize=7, ncol=3)
@@ -510,13 +591,13 @@ def testpin_figure(states, corners, origin):
         positions = [number - 0.4 + (index + 0.5) * width for number in range(len(STATE_NAMES))]
         pins = [abs(states[(state, corner["name"])]["pin"]) * 1e6 for state in STATE_NAMES]
         tails = [abs(states[(state, corner["name"])]["tail"]) * 1e6 for state in STATE_NAMES]
-        axes.bar(positions, pins, width * 0.9, color=f"C{index}", label=corner["name"])
+        axes.bar(positions, pins, width * 0.9, color=f"C{index}", label=corner_label(corner))
         axes.plot(positions, tails, "k_", markersize=12, markeredgewidth=1.5,
                   label="main tail" if index == len(corners) - 1 else None)
     axes.set_xticks(range(len(STATE_NAMES)), [f"{code} {name}" for code, name in STATE_NAMES.values()])
     axes.set_ylabel("current, magnitude (uA)")
-    axes.set_ylim(0, 1.25 * axes.get_ylim()[1])
-    axes.legend(fontsize=7, ncol=6, loc="upper center")
+    axes.set_ylim(0, 1.4 * axes.get_ylim()[1])
+    axes.legend(fontsize=7, ncol=3, loc="upper center")
     axes.grid(True, axis="y", alpha=0.4)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     footer(figure, origin, "spec/testpin/*/testpin.dat")
@@ -694,19 +775,27 @@ def core_row(core):
             "values": at, "title": "GmT variation, input_stage alone"}
 
 
-def part(name, text):
-    return f".. begin {name}\n\n{text.rstrip()}\n\n.. end {name}\n"
+def fill(template, parts):
+    text = need(template).read_text()
+    wanted = INSERT.findall(text)
+    missing = sorted(set(parts) - set(wanted))
+    unknown = sorted(set(wanted) - set(parts))
+    repeated = sorted({name for name in wanted if wanted.count(name) > 1})
+    if missing or unknown or repeated:
+        raise DatasheetError(f"{relative(template)}: parts not placed {missing}, unknown {unknown}, "
+                             f"placed twice {repeated}")
+    return FIRST_LINE + "\n\n" + INSERT.sub(lambda match: parts[match[1]].rstrip(), text)
 
 
 def main():
     parser = argparse.ArgumentParser(description="datasheet figures and tables from the last signoff run")
     parser.add_argument("--run", default="build/signoff/span", help="run folder of signoff/span.toml")
     parser.add_argument("--core", default="build/signoff/input_stage", help="run folder of signoff/input_stage.toml")
-    parser.add_argument("--out", default="doc/datasheet_tables.rst")
+    parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args()
     run, core = ROOT / args.run, ROOT / args.core
-    need(run, ", run signoff on signoff/span.toml first")
-    need(core, ", run signoff on signoff/input_stage.toml first")
+    for folder in (run, core):
+        need(folder / "report.json", ", so no signoff run has finished there; run make test first")
     need(LAYOUT_FIGURE, ", make it with make layout-figure")
 
     config_rows, benches, corners = read_config()
@@ -724,9 +813,10 @@ def main():
     gmt_png = gmt_figure(run, corners, origin)
     model_png = model_figure(run, corners, origin)
     gain10_png, *gain10 = loop_figure(run, "loop_gain10", worst["phase_margin_gain10"]["where"],
-                                       "gain-10 loop", origin)
+                                       "gain-10 loop", origin, corners)
     buffer_png, *buffer = loop_figure(run, "loop_buffer", worst["phase_margin_buffer"]["where"],
-                                       "test-buffer loop", origin)
+                                       "test-buffer loop", origin, corners)
+    closed_png, bandwidths = closed_loop_figure(run, corners, origin)
     step_png = step_figure(run, corners, origin)
     states = testpin_data(run, corners)
     atest_png = testpin_figure(states, corners, origin)
@@ -741,47 +831,50 @@ def main():
     if schematic_note is None:
         raise DatasheetError(f"{args.run}/report.json: the spec check names no block simulated from its netlist")
 
-    source = (f"This part was made by ``make datasheet`` (doc/datasheet.py) from the signoff run in "
-              f"{args.run} and {args.core}, {origin['text']}, finished {origin['date']}, with the verdict "
-              f"SIGNOFF {report.get('verdict', 'unknown')} for span and SIGNOFF "
+    source = (f"The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from "
+              f"the signoff run in {args.run} and {args.core}, {origin['text']}, finished {origin['date']}, with "
+              f"the verdict SIGNOFF {report.get('verdict', 'unknown')} for span and SIGNOFF "
               f"{run_report(core).get('verdict', 'unknown')} for input_stage.")
-    sections = [
-        part("source", source),
-        part("corners", corners_table(corners)),
-        part("netlist", f"signoff's note on that run reads: \"{schematic_note}\"."),
-        part("spec", spec_table(rows, core_entry)),
-        part("per-corner", corner_table(rows + [core_entry], corners)),
-        part("gmt", f".. figure:: {gmt_png}\n   :width: 90%\n\n   GmT and the two tail currents against the "
-                    f"op-amp input common mode at the five corners, gmt bench, run of {origin['date']} "
-                    f"at {origin['commit']}."),
-        part("model", f".. figure:: {model_png}\n   :width: 90%\n\n   GmT of the Verilog-A model against the "
-                      f"transistors (extracted input stage) at the five corners, with the error point by point "
-                      f"against the specification's 10 %, model bench, run of {origin['date']} at "
-                      f"{origin['commit']}."),
-        part("loop", f".. figure:: {gain10_png}\n   :width: 90%\n\n   Loop gain T of the gain-10 configuration at "
-                     f"{worst['phase_margin_gain10']['where']}, the corner of the least margin, at op-amp input "
-                     f"common mode {gain10[2]:.3f} V: {gain10[0]:.1f} deg at {gain10[1] / 1e6:.3g} MHz, "
-                     f"loop_gain10 bench, run of {origin['date']} at {origin['commit']}.\n\n"
-                     f".. figure:: {buffer_png}\n   :width: 90%\n\n   Loop gain T of the test buffer at "
-                     f"{worst['phase_margin_buffer']['where']}, the corner of the least margin, at op-amp input "
-                     f"common mode {buffer[2]:.3f} V: {buffer[0]:.1f} deg at {buffer[1] / 1e6:.3g} MHz, "
-                     f"loop_buffer bench, run of {origin['date']} at {origin['commit']}."),
-        part("step", f".. figure:: {step_png}\n   :width: 90%\n\n   Power-up and sense steps at typical, and the "
-                     f"falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of "
-                     f"{origin['date']} at {origin['commit']}."),
-        part("offset", f".. figure:: {offset_png}\n   :width: 95%\n\n   Input offset against input common mode, and "
-                       f"vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, {samples} samples at "
-                       f"typical, run of {origin['date']} at {origin['commit']}.\n\n"
-                       + offset_table(offsets, values)),
-        part("atest", f".. figure:: {atest_png}\n   :width: 85%\n\n   ATEST current and the main tail current in "
-                      f"each test state at the five corners, testpin bench, run of {origin['date']} at "
-                      f"{origin['commit']}.\n\n" + testpin_table(states, corners)),
-        part("layout", core_figures(core)),
-        part("voltage", voltage_table(run, corners) + "\n" + length_text(run, corners)),
-        part("pending", pending_table(report, report.get("name", "span"))),
-    ]
-    text = (".. Made by make datasheet (doc/datasheet.py) from the last signoff run. Edits are lost at the next "
-            "run.\n\n" + "\n".join(sections))
+    parts = {
+        "source": source,
+        "corners": corners_table(corners),
+        "netlist": f"signoff's note on that run reads: \"{schematic_note}\".",
+        "spec": spec_table(rows, core_entry),
+        "per-corner": corner_table(rows + [core_entry], corners),
+        "gmt": f".. figure:: {gmt_png}\n   :width: 90%\n\n   GmT and the two tail currents against the "
+               f"op-amp input common mode at the five corners, gmt bench, run of {origin['date']} "
+               f"at {origin['commit']}.",
+        "model": f".. figure:: {model_png}\n   :width: 90%\n\n   GmT of the Verilog-A model against the "
+                 f"transistors (extracted input stage) at the five corners, with the error point by point "
+                 f"against the specification's 10 %, model bench, run of {origin['date']} at "
+                 f"{origin['commit']}.",
+        "loop": f".. figure:: {gain10_png}\n   :width: 90%\n\n   Loop gain T of the gain-10 configuration at "
+                f"{worst['phase_margin_gain10']['where']}, the corner of the least margin, at op-amp input "
+                f"common mode {gain10[2]:.3f} V: {gain10[0]:.1f} deg at {gain10[1] / 1e6:.3g} MHz, "
+                f"loop_gain10 bench, run of {origin['date']} at {origin['commit']}.\n\n"
+                f".. figure:: {buffer_png}\n   :width: 90%\n\n   Loop gain T of the test buffer at "
+                f"{worst['phase_margin_buffer']['where']}, the corner of the least margin, at op-amp input "
+                f"common mode {buffer[2]:.3f} V: {buffer[0]:.1f} deg at {buffer[1] / 1e6:.3g} MHz, "
+                f"loop_buffer bench, run of {origin['date']} at {origin['commit']}.",
+        "closed-loop": f".. figure:: {closed_png}\n   :width: 90%\n\n   Closed-loop gain against frequency at the "
+                       f"five corners, vout of the loop_gain10 bench, run of {origin['date']} at "
+                       f"{origin['commit']}. The -3 dB frequency ranges from "
+                       f"{min(bandwidths.values()) / 1e3:.0f} kHz to {max(bandwidths.values()) / 1e3:.0f} kHz.",
+        "step": f".. figure:: {step_png}\n   :width: 90%\n\n   Power-up and sense steps at typical, and the "
+                f"falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of "
+                f"{origin['date']} at {origin['commit']}.",
+        "offset": f".. figure:: {offset_png}\n   :width: 95%\n\n   Input offset against input common mode, and "
+                  f"vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, {samples} samples at "
+                  f"typical, run of {origin['date']} at {origin['commit']}.\n\n"
+                  + offset_table(offsets, values),
+        "atest": f".. figure:: {atest_png}\n   :width: 85%\n\n   ATEST current and the main tail current in "
+                 f"each test state at the five corners, testpin bench, run of {origin['date']} at "
+                 f"{origin['commit']}.\n\n" + testpin_table(states, corners),
+        "layout": core_figures(core),
+        "voltage": voltage_table(run, corners) + "\n" + length_text(run, corners),
+        "pending": pending_table(report, report.get("name", "span")),
+    }
+    text = fill(TEMPLATE, parts)
     if re.search(r"\bnan\b|\binf\b", text, re.I):
         raise DatasheetError("a value came out as nan or inf")
     for figure, path in FIGURES:

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -126,7 +127,8 @@ def test_missing_run_fails():
     result = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet.py"), "--run", "build/no_such_run"],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    assert "build/no_such_run is missing" in result.stderr
+    assert "build/no_such_run/report.json is missing" in result.stderr
+    assert "run make test first" in result.stderr
 
 
 def test_shortest_lengths(tmp_path):
@@ -137,3 +139,74 @@ def test_shortest_lengths(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt a d g s\nXM1 d g s s sg13_hv_nmos w=1u l=6u\n.ends\n")
     with pytest.raises(datasheet.DatasheetError, match="sg13_hv_pmos"):
         datasheet.shortest_lengths(tmp_path)
+
+
+def single_pole(frequency, dc=10.0, pole=1e3):
+    return dc / (1 + 1j * frequency / pole)
+
+
+def test_bandwidth():
+    frequency = np.logspace(2, 8, 481)
+    gain = datasheet.closed_loop_gain(single_pole(frequency, pole=600e3))
+    assert datasheet.bandwidth(frequency, gain) == pytest.approx(600e3, rel=0.01)
+
+
+def test_closed_loop_gain_reversed():
+    frequency = np.logspace(2, 8, 49)
+    with pytest.raises(datasheet.DatasheetError, match="not in phase"):
+        datasheet.closed_loop_gain(-single_pole(frequency))
+
+
+def test_bandwidth_beyond_the_sweep():
+    frequency = np.logspace(2, 4, 17)
+    with pytest.raises(datasheet.DatasheetError, match="3 dB"):
+        datasheet.bandwidth(frequency, datasheet.closed_loop_gain(single_pole(frequency, pole=1e6)))
+
+
+def probe_table(path, levels):
+    from wrdata import write_table
+    frequency = np.logspace(3, 8, 41)
+    zero = np.zeros(len(frequency), dtype=complex)
+    blocks = [{"vcm": np.full(len(frequency), level), "frequency": frequency, "v1": zero, "i1": zero, "v2": zero,
+               "i2": zero, "vout": single_pole(frequency, pole=level * 1e6), "vid": zero + 1e-3}
+              for level in levels]
+    return write_table(path, *blocks)
+
+
+def test_sweep_at_picks_the_nearest_level(tmp_path):
+    probe_table(tmp_path / "loop_gain10.dat", [1.625, 1.65, 1.675])
+    frequency, vout, level = datasheet.sweep_at(tmp_path, "loop_gain10", 1.6502)
+    assert level == pytest.approx(1.65)
+    assert vout == pytest.approx(single_pole(frequency, pole=1.65e6), rel=1e-6)
+    with pytest.raises(datasheet.DatasheetError, match="13 mV"):
+        datasheet.sweep_at(tmp_path, "loop_gain10", 1.8)
+
+
+def test_fill_places_every_part(tmp_path):
+    template = tmp_path / "template.rst"
+    template.write_text("Title\n=====\n\n.. insert one\n\nProse.\n\n.. insert two\n")
+    text = datasheet.fill(template, {"one": "first\n", "two": "second"})
+    assert text.splitlines()[0] == datasheet.FIRST_LINE
+    assert text.endswith("Prose.\n\nsecond\n")
+    assert "first\n\nProse." in text and ".. insert" not in text
+
+
+@pytest.mark.parametrize("text, parts, problem", [
+    (".. insert one\n\n.. insert two\n", {"one": "a"}, "unknown ['two']"),
+    (".. insert one\n\n.. insert two\n", {"one": "a", "two": "b", "three": "c"}, "not placed ['three']"),
+    (".. insert one\n\n.. insert one\n", {"one": "a"}, "placed twice ['one']")])
+def test_fill_needs_the_same_parts(tmp_path, text, parts, problem):
+    template = tmp_path / "template.rst"
+    template.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(problem)):
+        datasheet.fill(template, parts)
+
+
+def test_template_names_every_part():
+    names = datasheet.INSERT.findall(datasheet.TEMPLATE.read_text())
+    assert len(names) == len(set(names))
+    assert {"source", "spec", "loop", "closed-loop", "pending"} <= set(names)
+
+
+def test_corner_label():
+    assert datasheet.corner_label({"name": "slow_cold", "vdd": 2.7, "temp": -40}) == "slow_cold, 2.7 V, -40 C"

@@ -1,0 +1,313 @@
+estuary-span
+============
+
+Rail-to-rail input difference amplifier, gain 10 V/V, for IHP SG13G2
+----------------------------------------------------------------------
+
+estuary-span measures shunts and bridges at either supply rail. An operational
+amplifier and four rppd resistor strings give OUT = REF + 10 (INP - INN) for
+sense inputs anywhere from VSS to VDD, with a 20 pF load, from 2.7 to 3.6 V and
+-40 to 125 C. The op-amp's complementary input stage keeps its total
+transconductance GmT flat over the whole common-mode range by gradual
+tail-current switching. Replica pairs copy the n and p tail currents, the copies
+are compared on two nodes, and a 3:1 mirror raises the tail of the surviving
+pair from IB towards 4 IB while the other pair turns off. With both pairs in
+strong inversion and matched β, GmT = 2√(β IB) holds in all three regions.
+
+A two-bit static test-mode code turns the amplifier into a unity-gain buffer and
+routes a copy of one tail current to the analog pin ATEST, so a production
+tester can check each pair and the 4:1 tail ratio.
+
+Every device is sg13_hv MOS, rppd or cap_cmim. Bias comes from a 10 uA reference
+current at IBIAS.
+
+Features:
+
+- fixed gain of 10 V/V, untrimmed
+- sense inputs from VSS to VDD, with GmT held flat by tail-current switching
+- stable with 20 pF in normal mode and in the test buffer
+- test states for the n pair alone, the p pair alone and both pairs, with the
+  tail current at ATEST
+- input stage drawn in Magic with common-centroid pairs and replicas
+
+Block diagram
+-------------
+
+::
+
+   INP --R3--+-- ip ----------------+
+   REF --R4--+                      |
+                                +---v---------+   +-----------+   +------------+
+   INN --R1--+-- tap --+        | input_stage |   | summing   |   | output     |
+   OUT --R2--+         |        | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
+                   +---v----+   | replicas    |   | folded    |   | class AB,  |  |
+   TM1 TM0 ------->|test_mux|-->| 3:1 switch  |   | cascode   |   | Miller C   |  |
+   ATEST <-------->|        |   +-------------+   +-----------+   +------------+  |
+                   +---^----+ im      ^                 ^               ^         |
+                       +--------------|-----------------|---------------|---------+
+   IBIAS -----> bias: tail, cascode and class-AB bias lines to every block
+
+R1 and R3 are 2 units of 10 kOhm, R2 and R4 are 20 units, each unit its own
+rppd instance. In normal mode test_mux connects the op-amp's inverting input im
+to the tap of R1 and R2. In a test state it connects im to OUT, so the
+op-amp buffers ip = (10 INP + REF)/11.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 2.7 to 3.6 V
+   * - INP, INN
+     - input
+     - sense inputs, VSS to VDD
+   * - REF
+     - input
+     - output reference, driven from a low impedance
+   * - OUT
+     - output
+     - REF + 10 (INP - INN), 20 pF load
+   * - IBIAS
+     - input
+     - 10 uA reference current, sunk to VSS by a diode-connected nMOS
+   * - TM1, TM0
+     - input
+     - static test-mode code at VDD levels, pulled down inside, so open pins
+       give normal mode
+   * - ATEST
+     - analog
+     - copy of a tail current in a test state, open in normal mode
+
+A source impedance Rs at INP or INN adds a gain error of about -Rs/20 kOhm,
+because it adds to the 20 kOhm of R1 or R3.
+
+Operating conditions
+--------------------
+
+The amplifier is specified at the five corners below. Each corner sets the MOS
+process, the supply, the temperature and the corners of the rppd resistors and
+cap_cmim capacitors.
+
+.. insert corners
+
+Electrical characteristics
+--------------------------
+
+.. insert source
+
+The limits are those of the specification. The column "netlist" says what each
+figure was simulated on:
+
+- extracted core: the input stage as extracted from its layout by Magic
+  (devices and wire capacitance, no wire resistance), with the other five blocks
+  as schematic netlists with junction areas and estimated wire loads
+- schematic: every block as its schematic netlist
+- model against extracted core: the Verilog-A model, compared with the transistors (extracted input stage)
+- RTL and routed logic: the test-mode decoder in SystemVerilog under Icarus,
+  and after the stock OpenROAD flow
+- not run: the run has no figure for the row
+
+signoff labels every row of signoff/span.toml "met on the schematic", because
+that configuration is of kind models and judges every block from its SPICE
+netlist. Its note on the run names the five blocks that had no layout:
+
+.. insert netlist
+
+The input stage is not among them. signoff/span.toml gives it its layout, so
+every bench of that configuration simulated the extracted input stage, and the
+label "on the schematic" refers to the other five blocks. The specification
+sets the gain error and the mismatch yield on the schematic and the test-pin
+ratio, supply current and whole-circuit rows on transistors; these figures
+include the extracted input stage as well. The last row is the drawn block
+alone, judged in its own configuration, signoff/input_stage.toml. Stretch rows
+are printed and gate nothing.
+
+.. insert spec
+
+The rows with a figure at each of the five corners:
+
+.. insert per-corner
+
+Typical characteristics
+-----------------------
+
+GmT is read at each step of the op-amp input common mode as the differential
+current into the summing stage, over v(ip) - v(im), in the gain-10
+configuration with OUT held at REF. Each tail rises from IB to about 4 IB as the
+other pair turns off. The peaks near each hand-over are inherent to the
+switching law, which peaks at 1.155 times the mid-rail GmT where the fading
+replica carries IB/3.
+
+.. insert gmt
+
+The Verilog-A model, described in the document Behavioural model, takes
+its parameters from block simulations at each corner and is compared with the
+transistors at every point of the same sweep. The square law leaves the model
+a few percent high at mid-rail, where each pair device carries IB/2 near
+moderate inversion, and low on the 4 IB rails.
+
+.. insert model
+
+The loop gain T is taken by a Tian probe at the op-amp output with 20 pF, at
+every 25 mV of the op-amp input common mode and finer around the dips of the
+margin. The gain-10 loop is measured with OUT at REF. The test buffer is
+measured in the both-on readout over the whole range and in the n-only and
+p-only states inside their windows. Each plot shows the sweep of least margin at
+the corner of least margin.
+
+.. insert loop
+
+The closed-loop gain against frequency comes from the loop_gain10 bench as
+well. In the run that measures the open-loop gain, INN alone carries an AC
+drive of 1 at 180 degrees, so INP - INN is 1 and OUT is the closed-loop gain,
+while the common mode moves by half the drive. The probe carries no drive in
+that run, so OUT equals the op-amp output, which the bench writes as vout. Each
+curve is the sweep at input common mode VDD/2 with OUT at REF, and its legend
+gives the -3 dB frequency.
+
+.. insert closed-loop
+
+The transient bench ramps the supply, REF and IBIAS together from zero in
+5 us, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
+10 us each, through 10 Ohm sources.
+
+.. insert step
+
+Input offset
+------------
+
+The input offset is (OUT - REF)/10 with INP = INN, swept over the input common
+mode. The cmrr bench runs it on fixed-seed mismatch samples at typical and
+prints the offset at the point nearest REF (vos_mid_mv) and its mean over the
+n-only and p-only regions (vos_n_mv, vos_p_mv), where the other pair carries
+less than 1 % of GmT. The one-sigma figures are the project's own stretch rows
+offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
+
+.. insert offset
+
+Test modes
+----------
+
+TM1 and TM0 are static. In each test state the op-amp becomes a unity-gain
+buffer of ip, and a copy of the total tail current of the selected pair passes
+through transmission gates to ATEST, which the tester holds at a fixed voltage
+near VDD/2. A disabled tail has its gate pulled to its rail, together with its
+replica, so the switching control itself raises the other tail to 4 IB. The
+ratio of the n-only current to the both-on current is 4 by design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 30 40
+
+   * - TM1 TM0
+     - state
+     - amplifier
+     - ATEST
+   * - 0 0
+     - normal
+     - gain 10
+     - open
+   * - 0 1
+     - n-only
+     - unity buffer of ip, p tail off, n tail at 4 IB
+     - copy of the n tail
+   * - 1 0
+     - p-only
+     - unity buffer of ip, n tail off, p tail at 4 IB
+     - copy of the p tail
+   * - 1 1
+     - both-on readout
+     - unity buffer of ip
+     - copy of the n tail
+
+Each state needs its own input level, because at 2.7 V, slow and cold no single
+level keeps both tails saturated in the both-on state and the surviving tail
+saturated at 4 IB in a single-pair state. The both-on readout is taken at the
+centre of the overlap (where the two tails are equal), the n-only state at
+ip = 0.75 VDD and the p-only state at ip = 0.25 VDD, which the tester sets
+through INP and REF. The copy at ATEST takes its gates from the tail bias and
+the comparison diode, so it reads the switching control and not a starved tail,
+and the testpin bench reads the main tail's own current beside it. A negative
+current flows into ATEST (the n copy sinks it), a positive one flows out. In
+normal mode ATEST is open and the testpin bench does not read it.
+
+.. insert atest
+
+Layout
+------
+
+.. figure:: figures/input_stage_layout.png
+   :width: 80%
+
+   The drawn input stage, made by ``make layout-figure`` from the GDS that
+   layout/input_stage.tcl draws. It is not made by ``make datasheet``.
+
+The input stage is drawn by one Magic Tcl script with the kit's device
+generators. Each main pair is one diffusion in ABBA order with its replica split
+on both sides in the same row, so main pair and replica share a centroid. The IB
+unit and the three 3:1 units of each tail are interleaved in one row, with the
+test copies in the row beside them, and the comparison mirrors sit in matched
+rows with dummies at the ends. The p pair and its replica share one n-well, and
+every device has a tap ring. The other five blocks have no layout yet. The
+input_stage configuration measured the block as follows:
+
+.. insert layout
+
+Gate voltage and the hv rating
+------------------------------
+
+sg13_hv_nmos and sg13_hv_pmos are rated 3.3 V. The process specification allows
+a gate-source voltage of 3.3 V at most, at 27 C, for L of at least 0.6 um (n)
+and 0.5 um (p). Every device whose gate can reach a rail (the decoder, the
+transmission gates, the tail disables and the output devices) uses at least
+those lengths, and so does every other MOS device, as the lengths under the
+table show. At a supply of 3.6 V those gates still see the full supply,
+0.3 V above the rating. A gate-drive limiter was considered and not used,
+because it would open a gap in the rail-to-rail transmission gate at 2.7 V.
+
+.. insert voltage
+
+max_vgs_v is the largest of VDD, VDD - v(GP) and v(GN), the gate drives of the
+output devices, in the operating points of the test states (testpin) and over
+the whole transient in normal mode (transient). It shows that no output gate is
+driven beyond the supply, and it reads the supply itself. It is not a search
+over every device. max_gate_v is the largest gate-to-source or gate-to-drain
+voltage and max_drain_v the largest drain-to-source voltage over every MOS
+device in the operating points of the test states and normal mode. Where the
+table says that the run did not print them, no figure covers every device in
+that run. In the run named above, no device saw more than the supply
+between any two of its terminals in those operating points. A change of test code while powered lifted the unselected copy node
+ITP by at most 18 mV above VDD at fast_cold (doc/records/mode-steps-fast_cold.txt),
+a run outside CI on schematic netlists.
+
+Between 3.3 and 3.6 V, therefore, the hv devices whose gates reach a rail run
+outside the kit's rating by up to 0.3 V. The kit gives no lifetime figure for
+that stress, and none was simulated here. A product that must keep every device
+inside its rating should run estuary-span at 3.3 V or below, where those gates
+see at most the rated voltage.
+
+Open items
+----------
+
+signoff/pending lists what is not met. Each row below gives its reason, and
+whether the run above had it open. Rows that the run had open but the list no
+longer holds were taken off the list after that run, and their figures will
+appear in the next run.
+
+.. insert pending
+
+Three points stand outside the specification's rows. The decoder's slack
+comes from the flow's own parasitics at nominal RC, not from the resistor and
+capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
+hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
+errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
+which are rules of a whole chip and are not counted in logic_route. The CI
+run took 83 minutes against an aim of 30, because each GmT sweep solves a
+fresh operating point for every AC point on the extracted input stage.
