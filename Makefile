@@ -15,6 +15,22 @@ VDD ?= 3.3
 T ?= 27
 TM ?= both
 
+# supply and temperature are checked against the specification's range before any target runs
+CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check
+quote = '$(subst ','\'',$(1))'
+range_check = $(shell awk -v name=$(1) -v value=$(call quote,$(2)) -v low=$(3) -v high=$(4) -v unit=$(5) 'BEGIN { \
+  if (value !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$/) \
+    printf "%s must be a number from %s to %s (%s), got \047%s\047", name, low, high, unit, value; \
+  else if (value + 0 < low + 0 || value + 0 > high + 0) \
+    printf "%s=%s is outside the specification\047s %s to %s %s", name, value, low, high, unit; \
+  else printf "ok" }')
+ifneq ($(filter $(CONDITION_GOALS),$(MAKECMDGOALS)),)
+  VDD_CHECK := $(call range_check,VDD,$(VDD),2.7,3.6,V)
+  T_CHECK := $(call range_check,T,$(T),-40,125,C)
+  $(if $(filter ok,$(VDD_CHECK)),,$(error $(or $(VDD_CHECK),VDD could not be checked because awk did not run)))
+  $(if $(filter ok,$(T_CHECK)),,$(error $(or $(T_CHECK),T could not be checked because awk did not run)))
+endif
+
 # process letter to the configuration's corner of that process; VDD and T then override its supply and temperature
 CORNER_NAME = $(if $(filter tt,$(CORNER)),typical,$(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_cold,$(error CORNER must be tt, ss or ff))))
 STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filter ponly,$(TM)),3,$(error TM must be both, nonly or ponly))))
@@ -55,13 +71,18 @@ testmode: setup netlist layout
 	signoff sim $(CONFIG) testpin $(AT)
 	python3 benches/show_state.py $(SIM_FOLDER).testpin/spec/testpin $(STATE_tm)
 
+# signoff prints nothing until the last sample, so the sample count goes to stderr as they finish
+SAMPLES := 40
+WATCH = python3 benches/watch_samples.py $(SIM_FOLDER).$(1)/spec/$(1) $(SAMPLES) --
+
 mc: setup netlist layout
-	signoff sim $(CONFIG) mc $(AT) --samples 40
+	$(call WATCH,mc) signoff sim $(CONFIG) mc $(AT) --samples $(SAMPLES)
 
 mc-testpin: setup netlist layout
 	@mkdir -p doc/records
 	{ echo "make mc-testpin CORNER=$(CORNER) VDD=$(VDD) T=$(T), run on $$(date -u +%F)"; \
-	  signoff sim $(CONFIG) testpin $(AT) --samples 40; } | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
+	  $(call WATCH,testpin) signoff sim $(CONFIG) testpin $(AT) --samples $(SAMPLES); } \
+	  | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
 
 # the benches' own logs follow signoff's figures; the target keeps signoff's exit status
 LOGIC_RUN = $(SIM_FOLDER).logic_sim/spec/logic_sim/typical
@@ -94,20 +115,30 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 layout-figure: build/layout/input_stage.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/figures/input_stage_layout.png
 
+# each check keeps its own record, and build/signoff/input_stage keeps the last full run for the datasheet
+CHECKS := build/checks
+SHOW_CHECKS := python3 layout/show_checks.py
+
 drc: build/layout/input_stage.gds
-	signoff run $(LAYOUT_CONFIG) --only drc
+	rm -rf $(CHECKS)/drc
+	signoff run $(LAYOUT_CONFIG) --only drc --out $(CHECKS)/drc; status=$$?; \
+	  $(SHOW_CHECKS) drc $(CHECKS)/drc && echo "record: $(CHECKS)/drc" && exit $$status
 
 lvs: netlist build/layout/input_stage.gds
-	signoff run $(LAYOUT_CONFIG) --only lvs
+	rm -rf $(CHECKS)/lvs
+	signoff run $(LAYOUT_CONFIG) --only lvs --out $(CHECKS)/lvs; status=$$?; \
+	  $(SHOW_CHECKS) lvs $(CHECKS)/lvs && echo "record: $(CHECKS)/lvs" && exit $$status
 
 pex: netlist build/layout/input_stage.gds
-	signoff extract $(LAYOUT_CONFIG) input_stage
+	rm -f build/extracted/input_stage.spice
+	signoff extract $(LAYOUT_CONFIG) input_stage --out $(CHECKS)/pex --to build/extracted; status=$$?; \
+	  $(SHOW_CHECKS) pex build/extracted/input_stage.spice && exit $$status
 
 model-check: setup netlist layout
 	signoff sim $(CONFIG) model $(AT)
 	python3 benches/show_model.py $(SIM_FOLDER).model/spec/model
 
-# figures and tables of doc/datasheet.rst from the last signoff run in build/signoff
+# doc/datasheet.rst, written whole from doc/datasheet_template.rst and the last signoff run in build/signoff
 datasheet: setup
 	python3 doc/datasheet.py
 
