@@ -2,7 +2,7 @@ transient: power-up, then gain-10 steps at input common mode 0, VDD/2 and VDD
 .include ../spice/span_opamp.spice
 .include ../spice/span_amp.spice
 
-.param tr=5u tw=10u
+.param tr=100n tw=10u
 .param vd=0.05
 
 * supply and reference ramp together from zero

@@ -6,8 +6,9 @@ from measure import transient
 from wrdata import write_table
 
 VDD = 3.3
-SETTLE_START = 8e-6
-TAU = 1e-6
+SETTLE_START = 0.2e-6
+TAU = 50e-9
+RAMP = 100e-9
 WINDOWS = [(0.0, 30e-6, 0.05, 0.0), (30e-6, 60e-6, -0.05, 0.0), (60e-6, 90e-6, 0.05, 1.65),
            (90e-6, 120e-6, -0.05, 1.65), (120e-6, 150e-6, 0.05, 3.3), (150e-6, 180e-6, -0.05, 3.3)]
 
@@ -25,7 +26,7 @@ def stepped(time, windows, values, edge=100e-9):
     return np.interp(time, knots, levels)
 
 
-def record(gains, vdd_ramp=4e-6, ref_ramp=8e-6, dt=10e-9, windows=WINDOWS):
+def record(gains, vdd_ramp=RAMP, ref_ramp=RAMP, dt=10e-9, windows=WINDOWS):
     time = np.round(np.arange(0, 180e-6 + dt / 2, dt), 12)
     vdd = VDD * np.clip(time / vdd_ramp, 0, 1)
     ref = VDD / 2 * np.clip(time / ref_ramp, 0, 1)
@@ -44,7 +45,7 @@ def record(gains, vdd_ramp=4e-6, ref_ramp=8e-6, dt=10e-9, windows=WINDOWS):
 
 
 def expected_startup(first_final):
-    return (SETTLE_START + TAU * np.log(0.5 / (0.01 * first_final)) - 0.9 * 8e-6) * 1e6
+    return (SETTLE_START + TAU * np.log(0.5 / (0.01 * first_final)) - 0.9 * RAMP) * 1e6
 
 
 @pytest.mark.parametrize("gains, error, where", [
@@ -61,7 +62,7 @@ def test_gain_error_startup_and_vgs(gains, error, where):
     assert figures["max_vgs_v"] == pytest.approx(3.61, abs=1e-3)
 
 
-@pytest.mark.parametrize("vdd_ramp, ref_ramp", [(4e-6, 8e-6), (8e-6, 4e-6)])
+@pytest.mark.parametrize("vdd_ramp, ref_ramp", [(60e-9, RAMP), (RAMP, 60e-9)])
 def test_startup_waits_for_the_later_supply(vdd_ramp, ref_ramp):
     columns, first_final = record({0.0: 10, 1.65: 10, 3.3: 10}, vdd_ramp, ref_ramp)
     startup = transient.startup_time(columns["time"], columns["vdd"], columns["ref"], columns["out"], 0, 30e-6)
