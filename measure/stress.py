@@ -5,6 +5,8 @@ from pathlib import Path
 from measure import MeasurementError
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+POLY_RESISTORS = {"rppd", "rhigh", "rsil"}
+KIT_PASSIVES = POLY_RESISTORS | {"cap_cmim"}
 GROUND = {"0", "gnd"}
 
 
@@ -72,8 +74,8 @@ def _instance(words):
     return plain[:-1], plain[-1]
 
 
-def mos_devices(subckts, top):
-    """Every kit MOS device of the flattened deck, as (path, drain, gate, source, bulk) in top-level node names."""
+def _kit_devices(subckts, top, models):
+    """Kit devices of the flattened deck whose model is in models, as (path, nodes) in top-level node names."""
     devices = []
 
     def walk(cards, prefix, nets):
@@ -83,10 +85,8 @@ def mos_devices(subckts, top):
             nodes, master = _instance(words)
             name = prefix + words[0]
             mapped = [nets(node) for node in nodes]
-            if master in MOS_MODELS:
-                if len(mapped) != 4:
-                    raise MeasurementError(f"MOS device {name} has {len(mapped)} nodes")
-                devices.append((name, *mapped))
+            if master in models:
+                devices.append((name, mapped))
             elif master in subckts:
                 ports, body = subckts[master]
                 if len(ports) != len(mapped):
@@ -95,12 +95,32 @@ def mos_devices(subckts, top):
                 inner = name + "."
                 walk(body, inner, lambda node, binding=binding, inner=inner: binding.get(node, inner + node)
                      if node not in GROUND else "0")
-            elif master.startswith("sg13_") or master in ("rppd", "rhigh", "rsil", "cap_cmim"):
+            elif master.startswith("sg13_") or master in KIT_PASSIVES:
                 continue
             else:
                 raise MeasurementError(f"{name}: subcircuit {master} is not defined")
 
     walk(top, "", lambda node: "0" if node in GROUND else node)
+    return devices
+
+
+def mos_devices(subckts, top):
+    """Every kit MOS device of the flattened deck, as (path, drain, gate, source, bulk) in top-level node names."""
+    devices = []
+    for name, nodes in _kit_devices(subckts, top, MOS_MODELS):
+        if len(nodes) != 4:
+            raise MeasurementError(f"MOS device {name} has {len(nodes)} nodes")
+        devices.append((name, *nodes))
+    return devices
+
+
+def resistor_devices(subckts, top):
+    """Every kit poly resistor of the flattened deck, as (path, end, end, body) in top-level node names."""
+    devices = []
+    for name, nodes in _kit_devices(subckts, top, POLY_RESISTORS):
+        if len(nodes) != 3:
+            raise MeasurementError(f"resistor {name} has {len(nodes)} nodes")
+        devices.append((name, *nodes))
     return devices
 
 
@@ -156,3 +176,17 @@ def worst(devices, voltages):
         gate = max(gate, (max(abs(vg - vs), abs(vg - vd)), name))
         drain = max(drain, (abs(vd - vs), name))
     return gate, drain
+
+
+def worst_body(resistors, voltages):
+    """Largest voltage between either end of a poly resistor and its body, with the resistor that sees it."""
+    if not resistors:
+        raise MeasurementError("no poly resistor in the netlist")
+    body = (-1.0, None)
+    for name, first, second, bulk in resistors:
+        try:
+            ends, vb = (voltages[first], voltages[second]), voltages[bulk]
+        except KeyError as missing:
+            raise MeasurementError(f"{name}: node {missing} has no voltage in the operating point") from None
+        body = max(body, (max(abs(end - vb) for end in ends), name))
+    return body

@@ -33,6 +33,30 @@ def test_worst_voltages():
     assert drain_device == "xdut.xinv.xm2"
 
 
+def test_resistor_bodies():
+    subckts, top = stress.read_netlist(CASES / "stress_deck.sp")
+    resistors = stress.resistor_devices(subckts, top)
+    assert sorted(resistors) == [
+        ("xdut.xinv.xr2", "xdut.mid", "in", "vdd"),
+        ("xdut.xr1", "out", "0", "0"),
+    ]
+    voltages = stress.read_ascii_raw(CASES / "stress_nodes.txt")
+    # xr2: IN at 0 V under a body on VDD; xr1: OUT at 1.2 V over a body on ground
+    assert stress.worst_body(resistors, voltages) == (pytest.approx(3.6), "xdut.xinv.xr2")
+    assert stress.worst_body(resistors[::-1], voltages) == (pytest.approx(3.6), "xdut.xinv.xr2")
+    assert stress.worst_body([("xdut.xr1", "out", "0", "0")], voltages) == (pytest.approx(1.2), "xdut.xr1")
+
+
+def test_resistor_without_a_body(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\nxr1 a b rppd w=1u l=10u\n.end\n")
+    with pytest.raises(MeasurementError, match="has 2 nodes"):
+        stress.resistor_devices(*stress.read_netlist(tmp_path / "deck.sp"))
+    with pytest.raises(MeasurementError, match="no poly resistor"):
+        stress.worst_body([], {})
+    with pytest.raises(MeasurementError, match="xdut.mid"):
+        stress.worst_body([("xdut.xinv.xr2", "xdut.mid", "in", "vdd")], {"in": 0.0, "vdd": 3.6})
+
+
 def test_missing_node(tmp_path):
     text = (CASES / "stress_nodes.txt").read_text().replace("xdut.mid", "xdut.other")
     (tmp_path / "nodes.raw").write_text(text)

@@ -29,6 +29,9 @@ def test_figures(order):
     assert figures["ipin_both_ua"] == pytest.approx(-2.0)
     assert figures["ipin_n_ua"] == pytest.approx(-8.0)
     assert figures["ipin_p_ua"] == pytest.approx(-7.6)
+    assert figures["atest_both_ua"] == pytest.approx(2.0)
+    assert figures["atest_n_ua"] == pytest.approx(8.0)
+    assert figures["atest_p_ua"] == pytest.approx(7.6)
     assert figures["tail_both_ua"] == pytest.approx(10)
     assert figures["tail_n_ua"] == pytest.approx(40)
     assert figures["tail_p_ua"] == pytest.approx(38)
@@ -43,9 +46,12 @@ def test_swapped_states_swap_ratios_and_largest_vgs_wins_in_any_row():
     assert figures["max_vgs_v"] == pytest.approx(3.61)
 
 
-def test_sign_of_the_pin_current_does_not_change_the_ratio():
+def test_sign_of_the_pin_current_does_not_change_the_ratio_or_the_pin_current():
     rows = {state: (-values[0],) + values[1:] for state, values in ROWS.items()}
-    assert testpin.figures(*columns([1, 2, 3], rows))["ratio_n"] == pytest.approx(4.0)
+    figures = testpin.figures(*columns([1, 2, 3], rows))
+    assert figures["ratio_n"] == pytest.approx(4.0)
+    assert figures["atest_n_ua"] == pytest.approx(8.0)
+    assert figures["atest_p_ua"] == pytest.approx(7.6)
 
 
 def test_failures():
@@ -76,6 +82,7 @@ def test_post_script(tmp_path, run_post):
     assert figures["tail_n_ua"] == pytest.approx(40)
     assert figures["max_gate_v"] == pytest.approx(3.8)
     assert figures["max_drain_v"] == pytest.approx(3.6)
+    assert figures["max_resistor_body_v"] == pytest.approx(3.6)
     assert "xdut.xm3" in (tmp_path / "stress.dat").read_text()
 
     (tmp_path / "nodes2.raw").unlink()
