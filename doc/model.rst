@@ -25,12 +25,20 @@ The main tails follow the switching law, with max(0, d) rounded over 10 nA:
     IBn = IBn* + 3 max(0, IBn* - IBp*)
     IBp = IBp* + 3 max(0, IBp* - IBn*)
 
-The input stage delivers GmT (v(ip) - v(im) - Vos) into the summing node, with
+Each pair is a square-law pair on its own tail. With v = v(ip) - v(im) - Vos,
+the n pair delivers into the summing node
+
+    In = (betan/2) v sqrt(4 IBn/betan - v^2)    for |v| < sqrt(2 IBn/betan)
+    In = IBn sign(v)                            beyond
+
+and the p pair the same with betap and IBp. For a small v the sum of both is
+GmT v, with
 
     GmT = sqrt(betan IBn) + sqrt(betap IBp)
 
 The summing node has r_sum and c_sum to mid-supply, so the DC gain is
-GmT r_sum and the dominant pole 1/(2 pi r_sum c_sum).
+GmT r_sum and the dominant pole 1/(2 pi r_sum c_sum). A large input step
+slews the output at (IBn + IBp)/c_sum at most.
 
 Parameters
 ----------
@@ -100,6 +108,10 @@ slow_hot     7.71                2.650              164, 159       119
 fast_cold    7.56                0.975              343, 380       227
 fast_hot     6.10                0.925              192, 177       145
 ============ =================== ================== ============== =============
+
+After the pair currents were limited at their tails, the bench gave the same
+figures at typical (6.95 %) and slow_hot (7.71 %), as it compares small-signal
+GmT only. The other corners were not rerun.
 
 With the fault at slow_hot the bench gave 55.9 % at VCM = 0.900 V, with betas
 of 1326 and 1273 uA/V2, in 375 s. At fast_cold it gave 48.6 % at 0.875 V in

@@ -4,7 +4,7 @@
 `include "disciplines.vams"
 
 // input stage: replica tails against the op-amp input common mode, the 3:1 switching law
-// and the square-law transconductance of both pairs, delivered as one current into sum
+// and the square-law current of both pairs, delivered as one current into sum
 module span_input(ip, im, sum, vdd, vss);
     inout ip, im, sum, vdd, vss;
     electrical ip, im, sum, vdd, vss;
@@ -30,7 +30,7 @@ module span_input(ip, im, sum, vdd, vss);
     // rounding of max(0, x) in the switching law
     parameter real smooth = 10e-9 from (0:inf);
 
-    real supply, vcm, vd, xn, xp, ibn_rep, ibp_rep, ibn, ibp, gmt;
+    real supply, vcm, vd, xn, xp, ibn_rep, ibp_rep, ibn, ibp, tail_n, tail_p;
 
     analog function real softplus;
         input x;
@@ -42,6 +42,20 @@ module span_input(ip, im, sum, vdd, vss);
         input x, width;
         real x, width;
         smooth_max = 0.5 * (x + sqrt(x * x + width * width));
+    endfunction
+
+    // drain current difference of a square-law pair, all of its tail beyond sqrt(2 tail / beta)
+    analog function real pair_current;
+        input beta, tail, v;
+        real beta, tail, v;
+        begin
+            if (abs(v) < sqrt(2.0 * tail / beta))
+                pair_current = 0.5 * beta * v * sqrt(4.0 * tail / beta - v * v);
+            else if (v > 0.0)
+                pair_current = tail;
+            else
+                pair_current = -tail;
+        end
     endfunction
 
     analog begin
@@ -58,10 +72,11 @@ module span_input(ip, im, sum, vdd, vss);
         ibn = ibn_rep + 3.0 * smooth_max(ibn_rep - ibp_rep, smooth);
         ibp = ibp_rep + 3.0 * smooth_max(ibp_rep - ibn_rep, smooth);
 
-        // 1 fA under each root keeps its derivative finite where a tail is fully off
-        gmt = sqrt(beta_n * (ibn + 1e-15)) + sqrt(beta_p * (ibp + 1e-15));
+        // 1 fA on each tail keeps the square roots off zero where a tail is fully off
+        tail_n = ibn + 1e-15;
+        tail_p = ibp + 1e-15;
 
-        I(vss, sum) <+ gmt * (vd - vos);
+        I(vss, sum) <+ pair_current(beta_n, tail_n, vd - vos) + pair_current(beta_p, tail_p, vd - vos);
     end
 endmodule
 

@@ -258,3 +258,51 @@ def test_model_bench_fails_without_its_netlist(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "gmt_error_pct" not in result.stdout
+
+
+# the compiled input stage
+
+PAIR_DECK = """span_input at a fixed common mode, differential input swept
+.model pair span_input in_sat=10e-6 ip_sat=10e-6 in_edge=0.7 ip_edge=0.7 in_width=0.05 ip_width=0.05
++ beta_n=250e-6 beta_p=250e-6 smooth=1e-12
+vsupply vdd 0 3.3
+vdiff diff 0 0
+eip ip mid diff 0 0.5
+eim mid im diff 0 0.5
+vmid mid 0 1.65
+vsum sum 0 0
+ninput ip im sum vdd 0 pair
+.control
+pre_osdi span_amp.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdiff -1 1 0.001
+let isum = i(vsum)
+wrdata pair.dat isum
+.endc
+.end
+"""
+
+
+def test_pair_current_stops_at_the_tail_current(tmp_path):
+    subprocess.run(["openvaf", str(ROOT / "model" / "span_amp.va"), "-o", str(tmp_path / "span_amp.osdi")],
+                   check=True, capture_output=True, timeout=60)
+    (tmp_path / "pair.sp").write_text(PAIR_DECK)
+    subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    table = read_table(tmp_path / "pair.dat")
+    vd, current = real_column(table, "v-sweep"), real_column(table, "isum")
+
+    # both tails at 10 uA far from either rail, so GmT = 2 sqrt(beta I) = 100 uS
+    tail = 10e-6
+    gmt = np.gradient(current, vd)[np.argmin(np.abs(vd))]
+    assert gmt == pytest.approx(2 * np.sqrt(250e-6 * tail), rel=1e-3)
+
+    # each pair switches fully at sqrt(2 I / beta) = 0.283 V
+    assert current[vd >= 0.3] == pytest.approx(2 * tail, rel=1e-3)
+    assert current[vd <= -0.3] == pytest.approx(-2 * tail, rel=1e-3)
+
+    # below that, each pair gives (beta/2) v sqrt(4 I / beta - v^2)
+    share = 250e-6 / 2 * 0.1 * np.sqrt(4 * tail / 250e-6 - 0.1 ** 2)
+    assert np.interp(0.1, vd, current) == pytest.approx(2 * share, rel=1e-3)
+    assert np.interp(-0.1, vd, current) == pytest.approx(-2 * share, rel=1e-3)
