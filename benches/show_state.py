@@ -9,7 +9,7 @@ from measure.spicedata import read_table, real_column
 
 NAMES = {testpin.BOTH: "both-on readout", testpin.N_ONLY: "n-only", testpin.P_ONLY: "p-only"}
 
-# the figures of each state, as the testpin bench prints them, and the tail that is off
+# the figures of each state, as the testpin bench prints them, and the other tail
 FIGURES = {
     testpin.BOTH: ("atest_both_ua", "tail_both_ua"),
     testpin.N_ONLY: ("atest_n_ua", "ratio_n", "tail_n_ua"),
@@ -31,6 +31,7 @@ for run in runs:
     except MeasurementError as error:
         sys.exit(f"show_state.py: {run}: {error}")
     side, column = OTHER_TAIL[state]
+    # adding 0.0 prints a leakage that rounds to -0.0 as 0.000
     other = round(real_column(table, column)[row] * 1e6, 3) + 0.0
     values = ", ".join(f"{name} = {figures[name]:.4f}" for name in FIGURES[state])
     print(f"{run.parent.name}, {NAMES[state]}: ip = {real_column(table, 'vip')[row]:.4f} V, {values}, "
