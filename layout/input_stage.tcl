@@ -131,6 +131,7 @@ proc part {spec x y tracks_of} {
             }
             continue
         }
+        dict lappend ::fingers $unit [list $xg $y]
         set net [dict get $gate_of $unit]
         if {$net eq [dict get $spec top]} {
             set side 1
@@ -197,18 +198,22 @@ load input_stage
 units internal
 set part_count 0
 set rows [dict create]
+set fingers [dict create]
 
 # rows from the bottom, each placed above the last
+# Each tail and its test copies fill two rows that hold one finger of every unit in each, the upper row
+# turned about the centre, so a reference and its copies share a centroid in x and y.
+# A unit with a drain of its own ends its diffusion, beside a dummy shorted to that drain.
 set layout_rows {
-    n_copies n {
-        {nmos 9 6 {VSS VSS ITN VSS ITN VSS ITN VSS ITN VSS VSS}
-            {dummy M34 M35 M36 M33 M33 M36 M35 M34 dummy} VBN A VSS}
-    } {VSS 0 ITN 1.2 VBN 4.72 A -4.72}
+    n_tail_lower n {
+        {nmos 9 6 {A A VSS SN VSS ITN VSS SN VSS ITN VSS SNR SNR}
+            {dummy M31 M6 M7 M33 M36 M8 M5 M35 M34 M15 dummy} VBN A VSS}
+    } {SNR -2.4 A -1.2 VSS 0 SN 1.2 ITN 2.4}
 
-    n_tail n {
-        {nmos 9 6 {VSS VSS SNR VSS SN VSS SN VSS SN VSS SN VSS A VSS VSS}
-            {dummy M15 M15 M6 M7 M8 M5 M5 M8 M7 M6 M31 M31 dummy} VBN A VSS}
-    } {SNR -2.4 A -1.2 VSS 0 SN 1.2}
+    n_tail_upper n {
+        {nmos 9 6 {SNR SNR VSS ITN VSS SN VSS ITN VSS SN VSS A A}
+            {dummy M15 M34 M35 M5 M8 M36 M33 M7 M6 M31 dummy} VBN A VSS}
+    } {SNR -2.4 A -1.2 VSS 0 SN 1.2 ITN 2.4}
 
     n_pair n {
         {nmos 10 6 {VSS VSS VSS} {dummy dummy} {} {} VSS}
@@ -219,19 +224,18 @@ set layout_rows {
     } {NREP -3.6 SNR -2.4 TR -1.2 VSS 0 SN 1.2 TL 2.4}
 
     n_compare n {
-        {nmos 8 3 {VSS VSS} {dummy} {} {} VSS}
-        {nmos 8 3 {VSS XPA} {M27} PREP {} VSS}
-        {nmos 8 3 {VSS XP} {M25} PREP {} VSS}
-        {nmos 8 3 {VSS XPB} {M29} PREP {} VSS}
-        {nmos 8 3 {VSS VSS} {dummy} {} {} VSS}
+        {nmos 4 3 {XPA XPA VSS XPB XPB} {dummy M27 M29 dummy} PREP {} VSS}
+        {nmos 4 3 {VSS VSS XP VSS VSS} {dummy M25 M25 dummy} PREP {} VSS}
+        {nmos 4 3 {XPB XPB VSS XPA XPA} {dummy M29 M27 dummy} PREP {} VSS}
         {nmos 8 1 {XPA A} {M28} {} VBNC VSS}
         {nmos 8 1 {XP PREP} {M26} {} VBNC VSS}
         {nmos 8 1 {XPB B} {M30} {} VBNC VSS}
-    } {XPA -3.0 XP -2.0 XPB -1.0 VSS 0 A 1.0 PREP 2.0 B 3.0}
+    } {B -3.1 A -2.4 XPA -1.5 XP -0.8 VSS 0 XPB 0.8 PREP 2.9}
 
     p_compare p {
-        {pmos 10 3 {VDD VDD XNA VDD XN VDD XNB VDD VDD}
-            {dummy M21 M21 M19 M19 M23 M23 dummy} NREP {} VDD}
+        {pmos 10 3 {XNA XNA VDD XNB XNB} {dummy M21 M23 dummy} NREP {} VDD}
+        {pmos 10 3 {VDD VDD XN VDD VDD} {dummy M19 M19 dummy} NREP {} VDD}
+        {pmos 10 3 {XNB XNB VDD XNA XNA} {dummy M23 M21 dummy} NREP {} VDD}
         {pmos 10 1 {XNA A XNA} {M22 M22} {} VBPC VDD}
         {pmos 10 1 {XN NREP XN} {M20 M20} {} VBPC VDD}
         {pmos 10 1 {XNB B XNB} {M24 M24} {} VBPC VDD}
@@ -247,17 +251,17 @@ set layout_rows {
         {pmos 2 0.5 {SP WP} {M41} P_DISABLE {} WP}
     } {PREP -4.0 SPR -2.5 SP -0.45 WP 0.45 BR 2.5 BL 4.0}
 
-    p_tail p {
-        {pmos 10 4 {VDD VDD SPR VDD SPR VDD SP VDD SP VDD SP VDD SP VDD SP VDD SP VDD SP VDD SP VDD B VDD B VDD VDD}
-            {dummy M18 M18 M18 M18 M10 M11 M12 M9 M10 M11 M9 M12 M12 M9 M11 M10 M9 M12 M11 M10 M32 M32 M32 M32 dummy}
+    p_tail_lower p {
+        {pmos 10 4 {VDD VDD ITP VDD SP VDD ITP VDD SP VDD B VDD SPR VDD SP VDD ITP VDD SP VDD ITP VDD VDD}
+            {dummy M37 M38 M9 M10 M39 M40 M11 M12 M32 M32 M18 M18 M12 M11 M40 M39 M10 M9 M38 M37 dummy}
             VBP B VDD}
-    } {B -3.0 SPR -1.5 VDD 0 SP 1.5}
+    } {B -3.0 SPR -1.5 VDD 0 SP 1.5 ITP 3.0}
 
-    p_copies p {
-        {pmos 10 4 {VDD VDD ITP VDD ITP VDD ITP VDD ITP VDD ITP VDD ITP VDD ITP VDD ITP VDD VDD}
-            {dummy M38 M39 M40 M37 M38 M39 M37 M40 M40 M37 M39 M38 M37 M40 M39 M38 dummy}
+    p_tail_upper p {
+        {pmos 10 4 {VDD VDD ITP VDD SP VDD ITP VDD SP VDD SPR VDD B VDD SP VDD ITP VDD SP VDD ITP VDD VDD}
+            {dummy M39 M40 M11 M12 M37 M38 M9 M10 M18 M18 M32 M32 M10 M9 M38 M37 M12 M11 M40 M39 dummy}
             VBP B VDD}
-    } {VDD 0 ITP 1.5}
+    } {B -3.0 SPR -1.5 VDD 0 SP 1.5 ITP 3.0}
 }
 
 # place the rows
@@ -275,6 +279,49 @@ foreach {name kind parts tracks_of} $layout_rows {
     set y [expr {$top_edge + ($top_edge == 0.0 ? 0.0 : $row_gap) + $half}]
     row $name $kind $y $specs $tracks_of
     set top_edge [expr {$y + $half}]
+}
+
+# references and the copies that must share their centroid
+set centroid_tolerance 0.05
+set matched_units {
+    M5 M15
+    M5 M33
+    M31 {M6 M7 M8}
+    M31 {M34 M35 M36}
+    M9 M18
+    M9 M37
+    M32 {M10 M11 M12}
+    M32 {M38 M39 M40}
+    M19 M21
+    M19 M23
+    M25 M27
+    M25 M29
+    {M1 M2} {M13 M14}
+    {M3 M4} {M16 M17}
+}
+
+proc centroid {units} {
+    set points {}
+    foreach unit $units {
+        lappend points {*}[dict get $::fingers $unit]
+    }
+    set x 0.0
+    set y 0.0
+    foreach point $points {
+        set x [expr {$x + [lindex $point 0]}]
+        set y [expr {$y + [lindex $point 1]}]
+    }
+    return [list [expr {$x / [llength $points]}] [expr {$y / [llength $points]}]]
+}
+
+foreach {reference copies} $matched_units {
+    lassign [centroid $reference] x1 y1
+    lassign [centroid $copies] x2 y2
+    set offset [expr {hypot($x2 - $x1, $y2 - $y1)}]
+    puts [format "centroid of %s lies %.3f um from %s" $copies $offset $reference]
+    if {$offset > $centroid_tolerance} {
+        error "$copies: centroid $offset um from $reference"
+    }
 }
 
 # trunks on Metal4 beside the rows, left for the n side and the inputs, right for the p side
