@@ -75,11 +75,11 @@ points, in percent of the transistors' GmT, and model_agreement holds it to
 the specification's 10 % at every corner. `make model-check` runs the bench at
 one corner and prints the comparison point by point.
 
-The planted fault tests/faults/moderate_inversion.patch draws both pairs and
-their replicas eight times wider, in the schematic and the layout. The fitted
-betas rise eightfold, but the devices then run in moderate inversion, where
-their transconductance stays well below the square law, and model_agreement
-fails.
+The planted fault tests/faults/moderate_inversion.patch types the width of
+the p input pair (M3, M4) as 340u instead of 34u in the schematic, and the
+layout script draws the pair to match. The fitted beta_p rises tenfold, but
+the pair then runs in moderate inversion, where its transconductance stays
+well below the square law, and model_agreement fails.
 
 Results
 -------
@@ -101,10 +101,10 @@ fast_cold    7.56                0.975              343, 380       227
 fast_hot     6.10                0.925              192, 177       145
 ============ =================== ================== ============== =============
 
-With the fault at slow_hot the bench gave 55.9 % at VCM = 0.900 V, with betas
-of 1326 and 1273 uA/V2, in 375 s. At fast_cold it gave 48.6 % at 0.875 V in
-788 s, because the wider pairs add 112 fingers to the extracted netlist and
-3.6 V adds points to the sweep. Nearly all of the run time is the
-transistors' GmT sweep, which solves a fresh operating point for each AC point
-as the gmt bench does, so the run time follows that bench and the size of the
-extracted netlist.
+With the fault, in a clone of commit 771a9c7 at fast_cold, the bench gave
+43.2 % at VCM = 2.075 V, with betas of 343 and 3768 uA/V2, in 251 s. The
+fault changes only a width, so the extracted netlist keeps its size and the
+run takes about as long as the bench without it. Nearly all of the run time
+is the transistors' GmT sweep, which solves a fresh operating point for each
+AC point as the gmt bench does, so the run time follows that bench and the
+size of the extracted netlist.
