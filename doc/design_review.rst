@@ -78,7 +78,7 @@ finding in this project today, or the part of the work that will.
      - Circuit faults patch the schematic and the layout script together.
      - tests/faults/comparison_diode.patch changes the schematic and the
        layout script together and must fail spec:tail_ratio in span.toml;
-       tests/faults/open_mirror_unit.patch changes the layout script only and
+       tests/faults/mistyped_mirror_gate.patch changes the layout script only and
        must fail lvs in input_stage.toml
    * - R9
      - The process allows VGS of 3.3 V at L of 0.6 um (n) and 0.5 um (p);
