@@ -43,6 +43,7 @@ source $ROOT/benches/gmt_sweep.ngs
 * the pinned operating points converge by plain Newton steps, which noopiter would skip
 option noopiter=0
 source $ROOT/benches/gmt_ac.ngs
+source $ROOT/benches/gmt_overdrive.ngs
 option noopiter
 .endc
 .end

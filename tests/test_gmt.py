@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -108,16 +111,28 @@ def test_failures():
         gmt.variation_pct(VCM, values[:-1], VDD)
 
 
-def test_post_script(tmp_path, run_post):
+CELLS = Path(__file__).resolve().parent / "cases" / "overdrive_cells.spice"
+OVERDRIVE = "vcm x7 x80 x61 x99 x29 x33 x71 x75\n1.64999 0.1877 0.1877 0.1877 0.1877 0.1314 0.1314 0.1312 0.1314\n"
+
+
+def post_inputs(folder, overdrive=OVERDRIVE):
     vcm, values = flat_gmt(20, 90)
     ibn, ibp = tails(vcm)
-    write_table(tmp_path / "gmt.dat", {"vcm": vcm, "gmt": values, "ibn": ibn, "ibp": ibp})
+    write_table(folder / "gmt.dat", {"vcm": vcm, "gmt": values, "ibn": ibn, "ibp": ibp})
+    shutil.copy(CELLS, folder / "cells.spice")
+    (folder / "overdrive.dat").write_text(overdrive)
+
+
+def test_post_script(tmp_path, run_post):
+    post_inputs(tmp_path)
     code, figures, error = run_post("post_gmt.py")
     assert code == 0, error
     assert set(figures) == {"variation_pct", "gmt_min_us", "gmt_max_us", "overlap_v",
-                            "ibn_rail_ratio", "ibp_rail_ratio"}
+                            "ibn_rail_ratio", "ibp_rail_ratio", "min_overdrive_v"}
     assert figures["overlap_v"] == pytest.approx(0.325, abs=1e-5)
     assert figures["ibn_rail_ratio"] == pytest.approx(4.0, abs=1e-5)
+    assert figures["min_overdrive_v"] == 0.1312
+    assert "x71 of the p pair (gate IP, drain BR), vgt 0.1312 V" in error
 
 
 def test_post_script_missing_column(tmp_path, run_post):
@@ -125,3 +140,26 @@ def test_post_script_missing_column(tmp_path, run_post):
     code, _, error = run_post("post_gmt.py")
     assert code != 0
     assert "missing column 'ibp'" in error
+
+
+@pytest.mark.parametrize("overdrive, message", [
+    (None, "overdrive.dat: file not found"),
+    (OVERDRIVE.replace(" x75", ""), "row has 9 values"),
+    (OVERDRIVE.replace(" x75", "").replace(" 0.1314\n", "\n"), "missing column 'x75'"),
+    (OVERDRIVE.replace("0.1312", "-"), "non-numeric"),
+])
+def test_post_script_overdrive_input(tmp_path, run_post, overdrive, message):
+    post_inputs(tmp_path, overdrive or "")
+    if overdrive is None:
+        (tmp_path / "overdrive.dat").unlink()
+    code, figures, error = run_post("post_gmt.py")
+    assert code != 0 and figures is None
+    assert message in error
+
+
+def test_post_script_needs_the_netlist(tmp_path, run_post):
+    post_inputs(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    code, _, error = run_post("post_gmt.py")
+    assert code != 0
+    assert "cells.spice" in error
