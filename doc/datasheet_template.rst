@@ -175,7 +175,7 @@ gives the -3 dB frequency.
 .. insert closed-loop
 
 The transient bench ramps the supply, REF and IBIAS together from zero in
-5 us, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
+100 ns, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
 10 us each, through 10 Ohm sources.
 
 .. insert step
@@ -251,21 +251,29 @@ Layout
 
 The input stage is drawn by one Magic Tcl script with the kit's device
 generators. Each main pair is one diffusion in ABBA order with its replica split
-on both sides in the same row, so main pair and replica share a centroid. The IB
-unit and the three 3:1 units of each tail are interleaved in one row, with the
-test copies in the row beside them, and the comparison mirrors sit in matched
-rows with dummies at the ends. The p pair and its replica share one n-well, and
-every device has a tap ring. The other five blocks have no layout yet. The
-input_stage configuration measured the block as follows:
+on both sides in the same row, so main pair and replica share a centroid. Each
+tail fills two rows with its replica tail, its comparison diode, its three 3:1
+units and its test-pin copies, one finger of every unit in each row, and the
+upper row is the lower one turned about the centre, so every reference shares
+its centroid with its copies. The comparison mirrors are three diffusions each,
+the diode in the middle and its two copies split about it. The script prints
+each reference's centroid offset against its copies and stops above 0.05 um.
+The p pair and its replica share one n-well, and every device has a tap ring.
+The other five blocks have no layout yet. The input_stage configuration
+measured the block as follows:
 
 .. insert layout
 
 Gate voltage and the hv rating
 ------------------------------
 
-sg13_hv_nmos and sg13_hv_pmos are rated 3.3 V. The process specification allows
-a gate-source voltage of 3.3 V at most, at 27 C, for L of at least 0.6 um (n)
-and 0.5 um (p). Every device whose gate can reach a rail (the decoder, the
+The SG13G2 Process Specification gives, in sections 2.4 (HV-NMOS) and 2.5
+(HV-PMOS), "VGS ≤ 3,3V (Maximum) @ 27°C for LG ≥ 0,6 µm" for the n device and
+the same for LG ≥ 0,5 µm for the p device. It states no maximum drain-source
+voltage, only a breakdown of at least 5.3 V with the gate and body at the
+source, and section 1 names the thick oxide as one for a 3.3 V supply. The
+project's stretch rows gate_voltage and drain_voltage hold the largest gate
+voltage and drain voltage of any MOS device to 3.3 V. Every device whose gate can reach a rail (the decoder, the
 transmission gates, the tail disables and the output devices) uses at least
 those lengths, and so does every other MOS device, as the lengths under the
 table show. At a supply of 3.6 V those gates still see the full supply,
@@ -288,10 +296,21 @@ ITP by at most 18 mV above VDD at fast_cold (doc/records/mode-steps-fast_cold.tx
 a run outside CI on schematic netlists.
 
 Between 3.3 and 3.6 V, therefore, the hv devices whose gates reach a rail run
-outside the kit's rating by up to 0.3 V. The kit gives no lifetime figure for
-that stress, and none was simulated here. A product that must keep every device
-inside its rating should run estuary-span at 3.3 V or below, where those gates
-see at most the rated voltage.
+outside the kit's rating by up to 0.3 V, and the rows gate_voltage and
+drain_voltage are unmet at the two 3.6 V corners. The kit gives no lifetime
+figure for that stress, and none was simulated here. A product that must keep
+every device inside its rating should run estuary-span at 3.3 V or below, where
+those gates see at most the rated voltage.
+
+The rppd resistors have their bodies on a rail. Neither the Process
+Specification (section 2.8, Rppd) nor the SG13G2 Layout Rules (section 6.3,
+Rppd) give a limit for the voltage between an rppd and its body, and the kit's
+model sets none. The model's warnings that V(i1,c) exceeds its vmax appear only
+while ngspice iterates towards an operating point, never at a solved one, and
+moving the bodies of three of those resistors to VDD in a trial removed the
+warnings and left the testpin operating points unchanged. The bodies were
+therefore not moved. The testpin bench prints max_resistor_body_v, the largest
+voltage between an rppd end and its body, which is VDD at the solved points.
 
 Open items
 ----------

@@ -191,3 +191,94 @@ finding in this project today, or the part of the work that will.
        rppd strings of gain_network are typed by a short script beside them.
      - the netlists of every cell were compared device for device with
        those of the scripts before they were deleted
+
+Review of the landed IP
+-----------------------
+
+The plan's section on work beyond the specification was read against the CPU
+time of the benches (B4, B5), and the landed IP was then read as netlists,
+layout and waveforms with single benches run outside CI (F1 to F6). No binding
+row failed. The runs named in the last column are those of the README's
+section Results unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B4
+     - Only the GmT sweep and the mc sample were budgeted. The loop benches
+       took about 80 CPU minutes over five corners and a CI run 385, because
+       every AC point solved its operating point afresh.
+     - high
+     - Every bench is budgeted (GmT sweep 20 s, mc or cmrr sample 30 s, loop
+       or model bench 60 s a corner). Each AC point starts from the DC sweep
+       step beside it, held by pins that its inductors open at every AC
+       frequency (doc/failures.rst, CPU time of the AC sweeps).
+     - .ci/run prints the wall and CPU time of make test;
+       doc/records/speed-ac27498.txt gives each bench's time
+   * - B5
+     - Agreement "within the run-to-run resolution" is zero for deterministic
+       benches, so a faster method could never pass or would pass on an
+       unstated tolerance.
+     - medium
+     - Tolerances a figure: 0.1 % on GmT variation and model agreement,
+       0.1 degree on phase margin, 0.5 % of GBW, 0.002 % on gain error.
+     - doc/records/speed-ac27498.txt, every figure of the faster benches
+       beside the same runs at ac27498
+   * - F1
+     - At 3.6 V the largest gate and drain voltage is 3.5998 V over 210 MOS
+       devices, above the 3.3 V rating; the rppd model warns that V(i1,c)
+       exceeds its vmax in summing_stage and bias.
+     - high
+     - The ratings are quoted from the SG13G2 Process Specification and
+       checked by stretch rows; the datasheet states the exposure. No rppd
+       body limit exists in the kit, and the warnings arise only during
+       iteration, so the bodies stay.
+     - stretch rows gate_voltage and drain_voltage, and max_resistor_body_v,
+       on testpin at every corner
+   * - F2
+     - The p pair's overdrive at mid-rail is 0.118 to 0.140 V, moderate
+       inversion, and GmT at slow_cold dips to 106.7 uS against 121.3 and
+       118.5 uS at the rails.
+     - high
+     - Not fixed. A resize to 0.21 V raised the offset spread to 1.8 to
+       2.0 mV and model agreement to 12.6 % (doc/failures.rst, Pair overdrive
+       at mid-rail).
+     - row pair_overdrive on gmt.min_overdrive_v, listed in signoff/pending
+   * - F3
+     - The 3:1 units and replica tails sat 31.9 um (n) and 43.8 um (p) off the
+       centroid of their tails, the comparison rows were not interleaved and
+       the test copies were in other rows.
+     - medium
+     - Each tail fills two rows with one finger of every unit in each, the
+       upper row turned about the centre; the comparison rows are split about
+       their diodes. The script stops if a centroid is off by more than
+       0.05 um.
+     - layout/input_stage.tcl prints every centroid offset (all 0.000 um);
+       LVS and the GmT row of input_stage.toml
+   * - F4
+     - The layout fault added a named special case to a loop, and the model
+       fault redrew four devices over 64 fingers (29 CPU minutes in CI).
+     - medium
+     - mistyped_mirror_gate types one gate net of a 3:1 unit as VBN in the
+       layout script's gate table; moderate_inversion types the p pair's
+       width as 340u for 34u, with the layout drawn to match.
+     - the faults check of signoff run: lvs of input_stage.toml, and
+       model_agreement of span.toml
+   * - F5
+     - The model's pair current had no limit, so a 0.5 V step slewed it at
+       18.6 V/us against 7.8 V/us for the transistors.
+     - low
+     - Each pair's current stops at its own tail current.
+     - tests/test_model.py compiles the model and checks the limit;
+       model_agreement
+   * - F6
+     - Start-up was read from the end of the bench's own 5 us REF ramp.
+     - low
+     - Supply, REF and IBIAS ramp in 100 ns.
+     - startup on the transient bench at every corner
