@@ -18,7 +18,7 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
 
 ![input_stage layout, drawn by make layout-figure](doc/figures/input_stage_layout.png)
 
-The drawn input stage, the core of the block diagram above (145 um by 118 um; the section Layout below describes it).
+The drawn input stage, the core of the block diagram above (127.5 um by 117.9 um; the section Layout below describes it).
 
 | port | direction | function |
 |---|---|---|
@@ -79,7 +79,7 @@ The crossings of MOS against the opposite passive corner were run outside CI on 
 
 ## Layout
 
-The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. The IB unit and the three 3:1 units of each tail are interleaved symmetrically in one row, the test copies in the row beside them, and the comparison mirrors sit in matched rows with dummies at the ends. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring, and the widest n device puts its diffusion 5.6 um from the ring. The script keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 145 um by 118 um (17,099 um2, as signoff's input_stage run in the CI run of the section Results measured it); its figure stands under the block diagram above.
+The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. Each tail fills two rows with its replica tail, its comparison diode, its three 3:1 units and its test-pin copies, one finger of every unit in each row, and the upper row is the lower one turned about the centre. The comparison mirrors are three diffusions each, the diode in the middle and its two copies split about it. So every reference shares its centroid with its copies, which sets the replica-to-tail match, the 3:1 ratio and the error that the tester reads as 4/(1 + 3δ); the script prints each reference's centroid offset against its copies and stops above 0.05 um (all are 0.000 um). A unit whose drain it shares with no other unit ends its diffusion beside a dummy shorted to that drain. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring. It keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 127.5 um by 117.9 um (15,033 um2 in signoff's input_stage run); its figure stands under the block diagram above.
 
 signoff checks the drawn block in its own configuration, signoff/input_stage.toml: the kit's full DRC deck (which holds the latch-up rule LU.b and the wide-metal spaces), LVS with Magic and netgen, extraction, and the GmT variation row on the extracted netlist at the five corners. The specification also asks for a script of the project's own that measures LU.b and the wide-metal spaces. No such script is written, because signoff's DRC already runs both rules from the kit's deck and the project writes no check of what signoff checks. signoff/span.toml gives input_stage its layout, so every bench there simulates the extracted input stage with the other blocks as schematics.
 
@@ -98,19 +98,19 @@ make test
 
 | target | variables | what it runs |
 |---|---|---|
-| `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, with a plot |
-| `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, ATEST and tail currents of one state |
-| `make mc` | CORNER, VDD, T | 40 fixed-seed mismatch samples of the GmT and gain sweeps |
+| `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, the mid-rail pair overdrive, and a plot with the variation against its limit |
+| `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, with the ratio, ATEST and tail currents of the state asked for and their verdicts |
+| `make mc` | CORNER, VDD, T | 40 fixed-seed mismatch samples of the GmT and gain sweeps, counting the samples as they finish |
 | `make mc-testpin` | CORNER, VDD, T | the testpin bench over 40 mismatch samples, recorded in doc/records |
 | `make layout` | | draws input_stage into build/layout (.mag and GDS) |
-| `make drc`, `make lvs`, `make pex` | | signoff's DRC, LVS and extraction of the drawn input stage, with their verdicts |
+| `make drc`, `make lvs`, `make pex` | | signoff's DRC (error count), LVS (device, port and net match) and extraction (netlist build/extracted/input_stage.spice and its device count) of the drawn input stage, each keeping its record under build/checks |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
 | `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range |
 | `make logic-sim` | | the decoder's Icarus testbench and reset test |
 | `make logic-flow` | | the decoder through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count |
-| `make datasheet` | | the datasheet's tables and curves (doc/datasheet_tables.rst, doc/figures/datasheet_*.png) from the last `signoff run` in build/signoff |
+| `make datasheet` | | doc/datasheet.rst, written whole from doc/datasheet_template.rst, and its curves (doc/figures/datasheet_*.png) from the last `signoff run` in build/signoff; without a run it names `make test` |
 
-CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature.
+CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature. VDD must lie within 2.7 to 3.6 V and T within -40 to 125 C, and both must be numbers; a target stops with a message naming the variable before it runs or empties anything.
 
 ## Layout of the repository
 
@@ -125,4 +125,4 @@ CORNER picks the process of a corner of the configuration (tt typical, ss slow_c
 | model | the Verilog-A model span_amp.va and its parameter extraction |
 | logic | the test-mode decoder in SystemVerilog, its testbenches and truth table, and the OpenROAD flow script with its constraints |
 | signoff | the configurations, the locked limits and the pending list; signoff/records holds configurations for runs made by hand outside CI |
-| doc | datasheet and its generator, design review, design failures, records and figures |
+| doc | datasheet, its template and its generator, design review, design failures, records and figures |
