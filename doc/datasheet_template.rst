@@ -297,7 +297,9 @@ a run outside CI on schematic netlists.
 
 Between 3.3 and 3.6 V, therefore, the hv devices whose gates reach a rail run
 outside the kit's rating by up to 0.3 V, and the rows gate_voltage and
-drain_voltage are unmet at the two 3.6 V corners. The kit gives no lifetime
+drain_voltage are unmet at the two 3.6 V corners. They are stretch rows, which
+signoff prints as notes and which gate nothing, so signoff/pending cannot hold
+them. The kit gives no lifetime
 figure for that stress, and none was simulated here. A product that must keep
 every device inside its rating should run estuary-span at 3.3 V or below, where
 those gates see at most the rated voltage.
