@@ -1,3 +1,5 @@
+.. Written by make datasheet (doc/datasheet.py) from doc/datasheet_template.rst and the last signoff run. Edit the template, not this file.
+
 estuary-span
 ============
 
@@ -95,16 +97,50 @@ The amplifier is specified at the five corners below. Each corner sets the MOS
 process, the supply, the temperature and the corners of the rppd resistors and
 cap_cmim capacitors.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin corners
-   :end-before: .. end corners
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - VDD (V)
+     - temperature (C)
+     - rppd
+     - cap_cmim
+   * - typical
+     - tt
+     - 3.3
+     - 27
+     - typical
+     - typical
+   * - slow_cold
+     - ss
+     - 2.7
+     - -40
+     - wcs
+     - wcs
+   * - slow_hot
+     - ss
+     - 2.7
+     - 125
+     - wcs
+     - wcs
+   * - fast_cold
+     - ff
+     - 3.6
+     - -40
+     - bcs
+     - bcs
+   * - fast_hot
+     - ff
+     - 3.6
+     - 125
+     - bcs
+     - bcs
 
 Electrical characteristics
 --------------------------
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin source
-   :end-before: .. end source
+The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 44c6e36, finished 2026-12-26 01:31 UTC, with the verdict SIGNOFF OPEN for span and SIGNOFF PASS for input_stage.
 
 The limits are those of the specification. The column "netlist" says what each
 figure was simulated on:
@@ -122,9 +158,7 @@ signoff labels every row of signoff/span.toml "met on the schematic", because
 that configuration is of kind models and judges every block from its SPICE
 netlist. Its note on the run names the five blocks that had no layout:
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin netlist
-   :end-before: .. end netlist
+signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, output_stage: simulated from the SPICE netlist, with no layout extracted".
 
 The input stage is not among them. signoff/span.toml gives it its layout, so
 every bench of that configuration simulated the extracted input stage, and the
@@ -135,15 +169,373 @@ include the extracted input stage as well. The last row is the drawn block
 alone, judged in its own configuration, signoff/input_stage.toml. Stretch rows
 are printed and gate nothing.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin spec
-   :end-before: .. end spec
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 8 14 18 16
+
+   * - row
+     - netlist
+     - limit
+     - unit
+     - worst
+     - at
+     - signoff status
+   * - GmT variation
+     - extracted core
+     - at most 30
+     - %
+     - 19.56
+     - typical
+     - met on the schematic
+   * - mismatch yield
+     - extracted core
+     - at least 0.9
+     - share of samples
+     - 1
+     - slow_cold, mean of 40 samples
+     - met on the schematic
+   * - gain error
+     - extracted core
+     - at least -1, at most 1
+     - %
+     - -0.08565
+     - fast_hot
+     - met on the schematic
+   * - phase margin, gain 10
+     - extracted core
+     - at least 55
+     - deg
+     - 64.35
+     - fast_cold
+     - met on the schematic
+   * - phase margin, test buffer
+     - extracted core
+     - at least 55
+     - deg
+     - 59.97
+     - fast_hot
+     - met on the schematic
+   * - gain-bandwidth
+     - extracted core
+     - at least 4
+     - MHz
+     - 4.546
+     - slow_hot
+     - met on the schematic
+   * - test-pin tail ratio
+     - extracted core
+     - at least 3.6, at most 4.4
+     - A/A
+     - 3.85
+     - fast_hot
+     - met on the schematic
+   * - supply current
+     - extracted core
+     - at most 600
+     - uA
+     - 435.6
+     - typical
+     - met on the schematic
+   * - offset shift (stretch)
+     - extracted core
+     - at most 3
+     - mV
+     - 0.1009
+     - typical
+     - met on the schematic (stretch)
+   * - CMRR under mismatch (stretch)
+     - extracted core
+     - at least 70
+     - dB
+     - 75.32
+     - typical sample 23
+     - met on the schematic (stretch)
+   * - transient error at typical
+     - extracted core
+     - at most 1
+     - %
+     - 0.054
+     - typical
+     - met on the schematic
+   * - transient error
+     - extracted core
+     - at most 1
+     - %
+     - 0.08235
+     - fast_hot
+     - met on the schematic
+   * - start-up time
+     - extracted core
+     - at most 20
+     - us
+     - 1.109
+     - typical
+     - met on the schematic
+   * - model against transistors
+     - model against extracted core
+     - at most 10
+     - %
+     - 7.713
+     - slow_hot
+     - met on the schematic
+   * - decoder bench failures
+     - RTL
+     - at most 0
+     - count
+     - 0
+     - typical
+     - met
+   * - unknown outputs after reset
+     - RTL
+     - at most 0
+     - count
+     - 0
+     - typical
+     - met
+   * - decoder slack, slow
+     - routed logic
+     - at least 0
+     - ns
+     - 0.8137
+     - typical
+     - met
+   * - decoder slack, fast
+     - routed logic
+     - at least 0
+     - ns
+     - 0.3124
+     - typical
+     - met
+   * - decoder route violations
+     - routed logic
+     - at most 0
+     - count
+     - 0
+     - typical
+     - met
+   * - test_mux level mismatches
+     - schematic
+     - at most 0
+     - count
+     - 0
+     - typical
+     - met on the schematic
+   * - test-pin tail ratio, p-only
+     - extracted core
+     - at least 3.6, at most 4.4
+     - A/A
+     - 3.809
+     - fast_hot
+     - met on the schematic
+   * - ATEST current, n-only
+     - extracted core
+     - at least 36, at most 44
+     - uA
+     - 41.62
+     - fast_cold
+     - met on the schematic
+   * - ATEST current, p-only
+     - extracted core
+     - at least 36, at most 44
+     - uA
+     - 41.14
+     - fast_hot
+     - met on the schematic
+   * - ATEST current, both-on readout
+     - extracted core
+     - at least 9, at most 11
+     - uA
+     - 10.8
+     - fast_hot
+     - met on the schematic
+   * - largest MOS gate voltage (stretch)
+     - extracted core
+     - at most 3.3
+     - V
+     - 3.6
+     - fast_cold
+     - missed on the schematic (stretch)
+   * - largest MOS drain voltage (stretch)
+     - extracted core
+     - at most 3.3
+     - V
+     - 3.6
+     - fast_cold
+     - missed on the schematic (stretch)
+   * - pair_overdrive
+     - extracted core
+     - at least 0.2
+     - V
+     - 0.1219
+     - fast_cold
+     - missed on the schematic
+   * - input offset sigma, mid-rail (stretch)
+     - extracted core
+     - at most 1.5
+     - mV
+     - 1.337
+     - typical, sigma of 40 samples
+     - met on the schematic (stretch)
+   * - input offset sigma, n-only (stretch)
+     - extracted core
+     - at most 1.5
+     - mV
+     - 1.587
+     - typical, sigma of 40 samples
+     - missed on the schematic (stretch)
+   * - input offset sigma, p-only (stretch)
+     - extracted core
+     - at most 1.5
+     - mV
+     - 1.208
+     - typical, sigma of 40 samples
+     - met on the schematic (stretch)
+   * - GmT variation, input_stage alone
+     - extracted core
+     - at most 30
+     - %
+     - 19.56
+     - typical
+     - met
 
 The rows with a figure at each of the five corners:
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin per-corner
-   :end-before: .. end per-corner
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - GmT variation
+     - %
+     - 19.56
+     - 19.39
+     - 18.27
+     - 19.27
+     - 19.41
+   * - gain error
+     - %
+     - -0.05468
+     - -0.05041
+     - -0.0659
+     - -0.05909
+     - -0.08565
+   * - phase margin, gain 10
+     - deg
+     - 67.75
+     - 66.49
+     - 71.66
+     - 64.35
+     - 69.66
+   * - phase margin, test buffer
+     - deg
+     - 64.05
+     - 64.91
+     - 66.77
+     - 60.35
+     - 59.97
+   * - gain-bandwidth
+     - MHz
+     - 6.141
+     - 6.143
+     - 4.546
+     - 7.918
+     - 5.822
+   * - test-pin tail ratio
+     - A/A
+     - 3.991
+     - 3.991
+     - 3.906
+     - 4.006
+     - 3.85
+   * - transient error
+     - %
+     - 0.054
+     - 0.04887
+     - 0.0559
+     - 0.05882
+     - 0.08235
+   * - start-up time
+     - us
+     - 1.109
+     - 1.058
+     - 1.033
+     - 0.9218
+     - 1.061
+   * - model against transistors
+     - %
+     - 6.949
+     - 7.403
+     - 7.713
+     - 7.555
+     - 6.082
+   * - test_mux level mismatches
+     - count
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - test-pin tail ratio, p-only
+     - A/A
+     - 3.951
+     - 3.975
+     - 3.89
+     - 3.948
+     - 3.809
+   * - ATEST current, n-only
+     - uA
+     - 41.23
+     - 40.54
+     - 40.67
+     - 41.62
+     - 41.59
+   * - ATEST current, p-only
+     - uA
+     - 40.82
+     - 40.38
+     - 40.51
+     - 41.02
+     - 41.14
+   * - ATEST current, both-on readout
+     - uA
+     - 10.33
+     - 10.16
+     - 10.41
+     - 10.39
+     - 10.8
+   * - largest MOS gate voltage
+     - V
+     - 3.3
+     - 2.7
+     - 2.7
+     - 3.6
+     - 3.6
+   * - largest MOS drain voltage
+     - V
+     - 3.3
+     - 2.7
+     - 2.7
+     - 3.6
+     - 3.6
+   * - pair_overdrive
+     - V
+     - 0.1314
+     - 0.1283
+     - 0.1452
+     - 0.1219
+     - 0.1398
+   * - GmT variation, input_stage alone
+     - %
+     - 19.56
+     - 19.39
+     - 18.27
+     - 19.27
+     - 19.41
 
 Typical characteristics
 -----------------------
@@ -155,9 +547,10 @@ other pair turns off. The peaks near each hand-over are inherent to the
 switching law, which peaks at 1.155 times the mid-rail GmT where the fading
 replica carries IB/3.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin gmt
-   :end-before: .. end gmt
+.. figure:: figures/datasheet_gmt.png
+   :width: 90%
+
+   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 01:31 UTC at 44c6e36.
 
 The Verilog-A model, described in the document Behavioural model, takes
 its parameters from block simulations at each corner and is compared with the
@@ -165,9 +558,10 @@ transistors at every point of the same sweep. The square law leaves the model
 a few percent high at mid-rail, where each pair device carries IB/2 near
 moderate inversion, and low on the 4 IB rails.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin model
-   :end-before: .. end model
+.. figure:: figures/datasheet_model.png
+   :width: 90%
+
+   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 01:31 UTC at 44c6e36.
 
 The loop gain T is taken by a Tian probe at the op-amp output with 20 pF, at
 every 25 mV of the op-amp input common mode and finer around the dips of the
@@ -176,17 +570,37 @@ measured in the both-on readout over the whole range and in the n-only and
 p-only states inside their windows. Each plot shows the sweep of least margin at
 the corner of least margin.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin loop
-   :end-before: .. end loop
+.. figure:: figures/datasheet_loop_gain10.png
+   :width: 90%
+
+   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.825 V: 64.4 deg at 0.876 MHz, loop_gain10 bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+
+.. figure:: figures/datasheet_loop_buffer.png
+   :width: 90%
+
+   Loop gain T of the test buffer at fast_hot, the corner of the least margin, at op-amp input common mode 2.525 V: 60.0 deg at 5.25 MHz, loop_buffer bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+
+The closed-loop gain against frequency comes from the loop_gain10 bench as
+well. In the run that measures the open-loop gain, INN alone carries an AC
+drive of 1 at 180 degrees, so INP - INN is 1 and OUT is the closed-loop gain,
+while the common mode moves by half the drive. The probe carries no drive in
+that run, so OUT equals the op-amp output, which the bench writes as vout. Each
+curve is the sweep at input common mode VDD/2 with OUT at REF, and its legend
+gives the -3 dB frequency.
+
+.. figure:: figures/datasheet_closed_loop.png
+   :width: 90%
+
+   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 01:31 UTC at 44c6e36. The -3 dB frequency ranges from 606 kHz to 1236 kHz.
 
 The transient bench ramps the supply, REF and IBIAS together from zero in
-5 us, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
+100 ns, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
 10 us each, through 10 Ohm sources.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin step
-   :end-before: .. end step
+.. figure:: figures/datasheet_step.png
+   :width: 90%
+
+   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 01:31 UTC at 44c6e36.
 
 Input offset
 ------------
@@ -198,9 +612,30 @@ n-only and p-only regions (vos_n_mv, vos_p_mv), where the other pair carries
 less than 1 % of GmT. The one-sigma figures are the project's own stretch rows
 offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin offset
-   :end-before: .. end offset
+.. figure:: figures/datasheet_offset.png
+   :width: 95%
+
+   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 01:31 UTC at 44c6e36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - mean (mV)
+     - one sigma (mV)
+     - largest (mV)
+   * - mid-rail
+     - -0.216
+     - 1.34
+     - -3.47
+   * - n-only
+     - -0.0681
+     - 1.59
+     - -4.18
+   * - p-only
+     - -0.354
+     - 1.21
+     - -3.34
 
 Test modes
 ----------
@@ -248,9 +683,84 @@ and the testpin bench reads the main tail's own current beside it. A negative
 current flows into ATEST (the n copy sinks it), a positive one flows out. In
 normal mode ATEST is open and the testpin bench does not read it.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin atest
-   :end-before: .. end atest
+.. figure:: figures/datasheet_atest.png
+   :width: 85%
+
+   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state (TM1 TM0)
+     - uA
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - both-on readout (1 1)
+     - ATEST
+     - -10.33
+     - -10.16
+     - -10.41
+     - -10.39
+     - -10.8
+   * - 
+     - main tail
+     - 10.22
+     - 10.02
+     - 10.3
+     - 10.27
+     - 10.67
+   * - 
+     - ip (V)
+     - 1.76
+     - 1.546
+     - 1.423
+     - 1.87
+     - 1.449
+   * - n-only (0 1)
+     - ATEST
+     - -41.23
+     - -40.54
+     - -40.67
+     - -41.62
+     - -41.59
+   * - 
+     - main tail
+     - 41.05
+     - 40.23
+     - 40.45
+     - 41.47
+     - 41.49
+   * - 
+     - ip (V)
+     - 2.475
+     - 2.025
+     - 2.025
+     - 2.7
+     - 2.7
+   * - p-only (1 0)
+     - ATEST
+     - 40.82
+     - 40.38
+     - 40.51
+     - 41.02
+     - 41.14
+   * - 
+     - main tail
+     - 40.8
+     - 40.33
+     - 40.47
+     - 41.01
+     - 41.14
+   * - 
+     - ip (V)
+     - 0.825
+     - 0.675
+     - 0.675
+     - 0.9
+     - 0.9
 
 Layout
 ------
@@ -263,32 +773,75 @@ Layout
 
 The input stage is drawn by one Magic Tcl script with the kit's device
 generators. Each main pair is one diffusion in ABBA order with its replica split
-on both sides in the same row, so main pair and replica share a centroid. The IB
-unit and the three 3:1 units of each tail are interleaved in one row, with the
-test copies in the row beside them, and the comparison mirrors sit in matched
-rows with dummies at the ends. The p pair and its replica share one n-well, and
-every device has a tap ring. The other five blocks have no layout yet. The
-input_stage configuration measured the block as follows:
+on both sides in the same row, so main pair and replica share a centroid. Each
+tail fills two rows with its replica tail, its comparison diode, its three 3:1
+units and its test-pin copies, one finger of every unit in each row, and the
+upper row is the lower one turned about the centre, so every reference shares
+its centroid with its copies. The comparison mirrors are three diffusions each,
+the diode in the middle and its two copies split about it. The script prints
+each reference's centroid offset against its copies and stops above 0.05 um.
+The p pair and its replica share one n-well, and every device has a tap ring.
+The other five blocks have no layout yet. The input_stage configuration
+measured the block as follows:
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin layout
-   :end-before: .. end layout
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - input_stage run
+     - result
+   * - area
+     - 15,033 um2
+   * - extracted wiring capacitance
+     - 1,230 fF
+   * - DRC
+     - pass: no violation
+   * - LVS
+     - pass: 42 devices and 16 ports match
+   * - extraction
+     - pass: 1230 fF and 0 resistors of wiring in build/signoff/input_stage/netlists/input_stage.spice
+   * - verdict
+     - SIGNOFF PASS
 
 Gate voltage and the hv rating
 ------------------------------
 
-sg13_hv_nmos and sg13_hv_pmos are rated 3.3 V. The process specification allows
-a gate-source voltage of 3.3 V at most, at 27 C, for L of at least 0.6 um (n)
-and 0.5 um (p). Every device whose gate can reach a rail (the decoder, the
+The SG13G2 Process Specification gives, in sections 2.4 (HV-NMOS) and 2.5
+(HV-PMOS), "VGS ≤ 3,3V (Maximum) @ 27°C for LG ≥ 0,6 µm" for the n device and
+the same for LG ≥ 0,5 µm for the p device. It states no maximum drain-source
+voltage, only a breakdown of at least 5.3 V with the gate and body at the
+source, and section 1 names the thick oxide as one for a 3.3 V supply. The
+project's stretch rows gate_voltage and drain_voltage hold the largest gate
+voltage and drain voltage of any MOS device to 3.3 V. Every device whose gate can reach a rail (the decoder, the
 transmission gates, the tail disables and the output devices) uses at least
 those lengths, and so does every other MOS device, as the lengths under the
 table show. At a supply of 3.6 V those gates still see the full supply,
 0.3 V above the rating. A gate-drive limiter was considered and not used,
 because it would open a gap in the rail-to-rail transmission gate at 2.7 V.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin voltage
-   :end-before: .. end voltage
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - testpin max_vgs_v (V)
+     - transient max_vgs_v (V)
+     - testpin max_gate_v (V)
+     - testpin max_drain_v (V)
+   * - fast_cold
+     - 3.6
+     - 3.5998
+     - 3.6
+     - 3.5998
+     - 3.5998
+   * - fast_hot
+     - 3.6
+     - 3.5998
+     - 3.6
+     - 3.5998
+     - 3.5998
+
+The shortest devices in the cells of that run's testpin bench at fast_cold have L = 0.6 um (sg13_hv_nmos) and 0.5 um (sg13_hv_pmos).
 
 max_vgs_v is the largest of VDD, VDD - v(GP) and v(GN), the gate drives of the
 output devices, in the operating points of the test states (testpin) and over
@@ -304,10 +857,23 @@ ITP by at most 18 mV above VDD at fast_cold (doc/records/mode-steps-fast_cold.tx
 a run outside CI on schematic netlists.
 
 Between 3.3 and 3.6 V, therefore, the hv devices whose gates reach a rail run
-outside the kit's rating by up to 0.3 V. The kit gives no lifetime figure for
-that stress, and none was simulated here. A product that must keep every device
-inside its rating should run estuary-span at 3.3 V or below, where those gates
-see at most the rated voltage.
+outside the kit's rating by up to 0.3 V, and the rows gate_voltage and
+drain_voltage are unmet at the two 3.6 V corners. They are stretch rows, which
+signoff prints as notes and which gate nothing, so signoff/pending cannot hold
+them. The kit gives no lifetime
+figure for that stress, and none was simulated here. A product that must keep
+every device inside its rating should run estuary-span at 3.3 V or below, where
+those gates see at most the rated voltage.
+
+The rppd resistors have their bodies on a rail. Neither the Process
+Specification (section 2.8, Rppd) nor the SG13G2 Layout Rules (section 6.3,
+Rppd) give a limit for the voltage between an rppd and its body, and the kit's
+model sets none. The model's warnings that V(i1,c) exceeds its vmax appear only
+while ngspice iterates towards an operating point, never at a solved one, and
+moving the bodies of three of those resistors to VDD in a trial removed the
+warnings and left the testpin operating points unchanged. The bodies were
+therefore not moved. The testpin bench prints max_resistor_body_v, the largest
+voltage between an rppd end and its body, which is VDD at the solved points.
 
 Open items
 ----------
@@ -317,15 +883,24 @@ whether the run above had it open. Rows that the run had open but the list no
 longer holds were taken off the list after that run, and their figures will
 appear in the next run.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin pending
-   :end-before: .. end pending
+.. list-table::
+   :header-rows: 1
+   :widths: 28 52 20
+
+   * - item
+     - reason
+     - state in the run
+   * - ``span:spec:pair_overdrive``
+     - p pair at 0.122 to 0.145 V overdrive at mid-rail over the five corners (n pair 0.179 to 0.208 V), against 0.2 V; the one resize tried so far lifts it to 0.214 V but raises the offset spread to 1.82 to 1.98 mV and model agreement to 12.6 % (design failures, Pair overdrive at mid-rail)
+     - open in this run
 
 Three points stand outside the specification's rows. The decoder's slack
 comes from the flow's own parasitics at nominal RC, not from the resistor and
 capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
 hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
 errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
-which are rules of a whole chip and are not counted in logic_route. The CI
-run took 83 minutes against an aim of 30, because each GmT sweep solves a
-fresh operating point for every AC point on the extracted input stage.
+which are rules of a whole chip and are not counted in logic_route. The
+stretch row offset_spread_n was missed at 1.59 mV in the run above, where the
+same seeds gave 1.48 mV on the earlier layout of the input stage, whose
+extracted netlist ordered the devices otherwise; its margin was thin before
+and is a sampling figure of 40 samples.

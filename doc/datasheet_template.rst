@@ -329,6 +329,8 @@ comes from the flow's own parasitics at nominal RC, not from the resistor and
 capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
 hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
 errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
-which are rules of a whole chip and are not counted in logic_route. The CI
-run took 83 minutes against an aim of 30, because each GmT sweep solves a
-fresh operating point for every AC point on the extracted input stage.
+which are rules of a whole chip and are not counted in logic_route. The
+stretch row offset_spread_n was missed at 1.59 mV in the run above, where the
+same seeds gave 1.48 mV on the earlier layout of the input stage, whose
+extracted netlist ordered the devices otherwise; its margin was thin before
+and is a sampling figure of 40 samples.

@@ -120,3 +120,9 @@ run takes about as long as the bench without it. These runs solved a fresh
 operating point for each AC point of the transistors' GmT sweep, which took
 nearly all of the time; the sweep now starts each point from its DC step
 (doc/failures.rst, CPU time of the AC sweeps).
+
+The CI run at 44c6e36 (the README's section Results), with the limited pair
+currents, the redrawn input stage and the pinned sweeps, gave 6.95, 7.40,
+7.71, 7.56 and 6.08 % at typical, slow_cold, slow_hot, fast_cold and
+fast_hot, about 20 s of CPU a corner, and the fault 42.2 to 50.5 % at the
+five corners.

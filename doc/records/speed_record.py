@@ -38,9 +38,22 @@ def cpu_seconds(tree, tag):
     return None, None
 
 
-def main(before_tree, after_tree):
+def main(before_tree, after_tree, before_commit, after_commit):
     tags = sorted(path.name for path in Path(after_tree).iterdir() if path.is_dir())
     misses = 0
+    print(f"Written by doc/records/speed_record.py from the run folders of two sets of single-bench runs.")
+    print(f"ac27498: the benches that solve every AC operating point afresh, in a clone at {before_commit}")
+    print(f"  (ac27498 with the locked limits files of the undrawn cells copied in), one command a run:")
+    print(f"  signoff sim signoff/span.toml BENCH --corner CORNER (some with -j 1, the same for one corner),")
+    print(f"  and for the sampled benches")
+    print(f"  signoff sim -j 1 signoff/span.toml BENCH --corner CORNER --samples 10.")
+    print(f"pinned: the same commands in a clone at {after_commit}, the pinned AC operating points, under")
+    print(f"  /usr/bin/time, with GLIBC_TUNABLES as the Makefile sets it.")
+    print("Both sets ran on one 8-core machine with other simulations running beside them. The old runs'")
+    print("times are wall times of single-threaded ngspice runs, the new ones CPU (user plus system) and")
+    print("wall times of the whole signoff sim command, extraction of the input stage included. The sampled")
+    print("benches ran the first 10 of their 40 (cmrr) and 80 (mc) fixed-seed samples.")
+    print()
     print(f"{'bench':12} {'point':22} {'figure':18} {'ac27498':>12} {'pinned':>12} {'difference':>11}  tolerance")
     for tag in tags:
         before = figures(Path(before_tree) / tag)
@@ -75,6 +88,6 @@ def main(before_tree, after_tree):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: speed_record.py OLD_RUNS NEW_RUNS")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 5:
+        sys.exit("usage: speed_record.py OLD_RUNS NEW_RUNS OLD_COMMIT NEW_COMMIT")
+    main(*sys.argv[1:])

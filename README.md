@@ -39,22 +39,29 @@ The drawn input stage, the core of the block diagram above (127.5 um by 117.9 um
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 3f9d5c4 on 2026-12-25, beside the locked limits, with an empty HOME and CI=true, on 8 cores. The whole run took 83 minutes (`make test` 5002 s). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault open_mirror_unit), and `signoff run signoff/span.toml` ended in SIGNOFF PASS: every row met, the three faults caught and the lock check passed. signoff/pending holds no row. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 3f9d5c4 change only documents and the datasheet generator doc/datasheet.py, whose output on that run was byte-identical before and after; `.ci/run` was not repeated on them.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 44c6e36 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 509 s of wall time and 47.7 minutes of CPU time (2695 s user, 164 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault mistyped_mirror_gate). `signoff run signoff/span.toml` ended in SIGNOFF OPEN: 22 of its 23 binding items were met, the three faults were caught and the lock check passed, and the one open item is the row pair_overdrive, which signoff/pending holds (see below). The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 44c6e36 change only documents, the record generator and the datasheet template, whose text the datasheet carries; `.ci/run` was not repeated on them.
 
 Every bench of span.toml simulated the extracted input stage (devices and wire capacitance from Magic, no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. signoff labels each row "met on the schematic", and its note names those five blocks as simulated from the SPICE netlist with no layout extracted. The column "netlist" says which rows the specification sets on the extracted core; for the rows that it sets on the schematic or transistors, these figures also include the extracted input stage.
 
 | row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| GmT variation | extracted core | at most 30 | % | 19.6 | 19.4 | 18.3 | 19.3 | 19.5 |
-| model against transistors | model, extracted core | at most 10 | % | 6.95 | 7.41 | 7.71 | 7.56 | 6.10 |
-| phase margin, gain 10 | extracted core | at least 55 | deg | 67.7 | 66.5 | 71.7 | 64.3 | 69.7 |
-| phase margin, buffer | extracted core | at least 55 | deg | 63.9 | 64.7 | 66.7 | 60.2 | 59.9 |
-| GBW | extracted core | at least 4 | MHz | 6.13 | 6.14 | 4.54 | 7.90 | 5.82 |
+| GmT variation | extracted core | at most 30 | % | 19.56 | 19.39 | 18.27 | 19.27 | 19.41 |
+| model against transistors | model, extracted core | at most 10 | % | 6.95 | 7.40 | 7.71 | 7.56 | 6.08 |
+| phase margin, gain 10 | extracted core | at least 55 | deg | 67.7 | 66.5 | 71.7 | 64.4 | 69.7 |
+| phase margin, buffer | extracted core | at least 55 | deg | 64.1 | 64.9 | 66.8 | 60.4 | 60.0 |
+| GBW | extracted core | at least 4 | MHz | 6.14 | 6.14 | 4.55 | 7.92 | 5.82 |
 | gain error | schematic | -1 to 1 | % | -0.055 | -0.050 | -0.066 | -0.059 | -0.086 |
-| test-pin tail ratio | transistors | 3.6 to 4.4 | A/A | 3.992 | 3.991 | 3.908 | 4.007 | 3.854 |
+| test-pin tail ratio | transistors | 3.6 to 4.4 | A/A | 3.991 | 3.991 | 3.906 | 4.006 | 3.850 |
 | whole-circuit transient error | transistors | at most 1 | % | 0.054 | 0.049 | 0.056 | 0.059 | 0.082 |
-| start-up | transistors | at most 20 | us | 0.48 | 0.49 | 0.56 | 0.47 | 0.49 |
+| start-up | transistors | at most 20 | us | 1.11 | 1.06 | 1.03 | 0.92 | 1.06 |
 | test_mux levels against the decoder's table (project's row) | transistors | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
+| p-only tail ratio (project's row) | transistors | 3.6 to 4.4 | A/A | 3.951 | 3.975 | 3.890 | 3.948 | 3.809 |
+| ATEST current, n-only (project's row) | transistors | 36 to 44 | uA | 41.2 | 40.5 | 40.7 | 41.6 | 41.6 |
+| ATEST current, p-only (project's row) | transistors | 36 to 44 | uA | 40.8 | 40.4 | 40.5 | 41.0 | 41.1 |
+| ATEST current, both-on readout (project's row) | transistors | 9 to 11 | uA | 10.3 | 10.2 | 10.4 | 10.4 | 10.8 |
+| pair overdrive at mid-rail (project's row, open) | extracted core | at least 0.2 | V | 0.131 | 0.128 | 0.145 | 0.122 | 0.140 |
+| largest gate voltage of any MOS (project's stretch row) | transistors | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
+| largest drain voltage of any MOS (project's stretch row) | transistors | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -67,15 +74,19 @@ Every bench of span.toml simulated the extracted input stage (devices and wire c
 | decoder slack, fast corner | at least 0 ns | 0.312 ns (hold) | stock OpenROAD flow, 5 % derate |
 | decoder routing and antenna violations | at most 0 | 0 | stock OpenROAD flow |
 | offset shift (stretch) | at most 3 mV | 0.101 mV | typical |
-| CMRR under mismatch (stretch) | at least 70 dB | 76.0 dB | worst of 40 samples at typical |
-| input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.45 mV mid-rail, 1.48 mV n-only, 1.45 mV p-only | 40 samples at typical |
-| input_stage area | | 17,099 um2 | signoff's input_stage run |
+| CMRR under mismatch (stretch) | at least 70 dB | 75.3 dB | worst of 40 samples at typical |
+| input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.34 mV mid-rail, 1.59 mV n-only (missed), 1.21 mV p-only | 40 samples at typical |
+| input_stage area | | 15,033 um2 | signoff's input_stage run |
 
-The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion by model_agreement (46.7 to 59.8 %), swapped_codes by logic_bench (84 failures) and open_mirror_unit by the LVS of input_stage. The testpin bench found no MOS device with more than the supply between any two terminals in the operating points of the three test states and normal mode (3.5998 V at both 3.6 V corners, 210 devices). The same run's gmt bench gave rail ratios (ibn_rail_ratio, ibp_rail_ratio) of 4.06 and 4.00 at typical, and between 3.87 and 4.09 at the other corners. The overlap of both pairs was 0.93 V at slow_cold. Every figure of the earlier rows came out equal to the CI runs at 5a76255 and 0feeb8e, whose circuits were the same. The GmT plot below was drawn by `python3 benches/plot_gmt.py build/signoff/span/spec/gmt doc/figures/gmt_corners.png` from the run at 5a76255, whose gmt data were the same.
+Three figures are not met, and each is written down here. The row pair_overdrive is open in signoff/pending: at mid-rail the p pair runs at 0.122 to 0.145 V of overdrive, in moderate inversion, where the specification wants both pairs in strong inversion. One resize to 0.21 V was tried and not taken, because it raised the offset spread to 1.8 to 2.0 mV and model agreement to 12.6 % (doc/failures.rst, Pair overdrive at mid-rail). The stretch rows gate_voltage and drain_voltage are missed at the two 3.6 V corners, where gates and drains that reach a rail see the whole supply, 0.3 V above the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5); the datasheet states the exposure. The stretch row offset_spread_n is missed at 1.59 mV. The redrawn input stage has another device order in the extracted netlist, so the fixed seeds fall on other devices; the same 40 seeds gave 1.45 mV mid-rail, 1.48 mV n-only and 1.45 mV p-only on the earlier layout, and a sigma over 40 samples carries about 11 % of sampling error. signoff prints stretch rows as notes that gate nothing, and signoff/pending takes only items that a check fails, so these two sets of stretch rows stand in the run's notes, here and in the datasheet.
 
-![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/gmt_corners.png)
+The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion (the p pair typed at ten times its width) by model_agreement (42.2 to 50.5 %), swapped_codes by logic_bench (84 failures) and mistyped_mirror_gate (a 3:1 unit's gate typed as VBN in the layout script) by the LVS of input_stage. The rppd resistors have no body voltage limit in the kit's documents, and their bodies stay on the rails (doc/datasheet.rst, Gate voltage and the hv rating).
 
-The crossings of MOS against the opposite passive corner were run outside CI on the extracted input stage and met every row (doc/records/crossings.txt). The CI run is well beyond its aim of 30 minutes on 8 cores. Each GmT sweep solves a fresh operating point for every AC point, about 1 s each with the extracted input stage (116 device instances where the schematic has 42), so the 80 mismatch samples took about 33 minutes, the model bench 2 to 4 minutes a corner, and the faults 22 minutes, most of it the moderate-inversion fault, whose wider pairs add 112 fingers to the extracted netlist. No sample count was reduced.
+![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/datasheet_gmt.png)
+
+The GmT plot is the datasheet's, drawn by `make datasheet` from the same run. The crossings of MOS against the opposite passive corner were run outside CI on the earlier layout of the input stage and met every row (doc/records/crossings.txt); they were not repeated on the redrawn stage.
+
+The CI run took 509 s on 8 cores against the aim of 30 minutes, and 47.7 CPU minutes against the limit of 150, so a machine with 2 cores needs about 25 minutes. The same work took 385 CPU minutes at ac27498. doc/records/speed-ac27498.txt sets every figure of the faster benches beside the same runs of the old benches on the circuit of ac27498, with the commands that made them: every figure lies within its tolerance (0.1 % on GmT variation and model agreement, 0.1 degree on phase margin, 0.5 % of GBW, 0.002 % on gain error). The largest single-bench times there are 16 s for a GmT sweep, 16.5 s for an mc sample, 7.2 s for a cmrr sample, 55 s for a loop bench and 20 s for the model bench, CPU time of the whole `signoff sim` command on a loaded machine.
 
 ## Layout
 
@@ -93,6 +104,8 @@ make test
 ```
 
 `make test` installs the Python packages of requirements.txt, writes the cell netlists from the xschem schematics, draws the input stage with Magic, runs pytest and then `signoff run` on each configuration in signoff/ (input_stage.toml, then span.toml). The machine must have ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. `.ci/run` stops with a message when one of them is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
+
+`.ci/run` prints the wall time and the CPU time (user and system, every process that `make test` waited for) of `make test`. The CPU time must stay within 150 minutes, so that a machine with 2 cores finishes in under 100 minutes. Most of it is AC analysis: the GmT, mismatch, model, offset and loop benches take an AC point at every 25 mV of the input common mode. ngspice starts every analysis from a zeroed solution, so each of those points used to solve its operating point afresh by gmin stepping, about 0.8 s. Each of those benches now sweeps DC once and writes every net, and each AC point runs with pins (a current source behind 1 mOhm and 1e12 H on every net of the bench top, written by benches/pins.py into build/netlist at `make netlist`) set to its own sweep step. The pinned operating point converges in about four Newton steps, and the inductors open the pins at every AC frequency. The Makefile also keeps glibc's heap between analyses (GLIBC_TUNABLES), which took a fifth of a loop bench's time in page faults. doc/failures.rst (CPU time of the AC sweeps) lists every method tried with its time, and doc/records/speed-ac27498.txt holds every figure of the faster benches beside the old ones.
 
 ## Tester targets
 
