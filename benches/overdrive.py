@@ -48,6 +48,7 @@ def main(arguments):
     if len(arguments) != 4:
         raise MeasurementError("usage: overdrive.py CELLS PINS HALF OUTPUT")
     cells, table, half, output = arguments
+    Path(output).unlink(missing_ok=True)
     try:
         half = float(half)
     except ValueError:

@@ -158,6 +158,8 @@ def main(arguments):
         nets = write_files(arguments[1])
         print(f"pins.py: {len(nets)} pinned nets in {arguments[1]}")
     elif len(arguments) == 4 and arguments[0] == "steps":
+        # an earlier grid's file must not be sourced again if this one fails
+        Path(arguments[3]).unlink(missing_ok=True)
         Path(arguments[3]).write_text(steps(arguments[1], arguments[2]))
     else:
         raise MeasurementError("usage: pins.py write FOLDER | pins.py steps TABLE BODY OUTPUT")

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError, loop, offset, testpin
 from measure.common import level_crossings
-from measure.spicedata import complex_column, read_table, real_column
+from measure.spicedata import complex_column, netlist_lines, read_table, real_column
 
 CONFIG = ROOT / "signoff" / "span.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -246,21 +246,11 @@ def extracted_cells(run):
                   if not path.name.endswith(".schematic.spice"))
 
 
-def spice_lines(path):
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def instantiated_cells(folder):
     # subcircuits reached from the deck's top level, through the levels that signoff inlined
     children, top, current = {}, set(), None
     for path in (need(folder / "run.sp"), need(folder / "cells.spice")):
-        for line in spice_lines(path):
+        for line in netlist_lines(path):
             words = line.lower().split()
             if words[0] == ".subckt":
                 current = words[1]
@@ -716,7 +706,7 @@ def run_state(report, key):
 def shortest_lengths(folder):
     scale = {"u": 1.0, "n": 1e-3, "": 1e6}
     shortest = {}
-    for line in spice_lines(need(folder / "cells.spice")):
+    for line in netlist_lines(need(folder / "cells.spice")):
         match = re.search(r"\b(sg13_hv_[np]mos)\b.*?\bl=([\d.]+(?:e-?\d+)?)([un]?)\b", line, re.I)
         if match:
             length = float(match[2]) * scale[match[3].lower()]

@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.spicedata import netlist_lines
+
 CELL = "input_stage"
 DRC_COUNT = re.compile(r"\S+: (\d+) of '")
 NETS = re.compile(r"^Number of nets: (\d+)\s*\|\s*Number of nets: (\d+)\s*$", re.M)
@@ -69,22 +73,12 @@ def lvs(folder):
     return lines
 
 
-def spice_lines(path):
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def pex(netlist):
     path = Path(netlist)
     if not path.is_file():
         raise ReportError(f"{path} is missing, so signoff extract wrote no netlist")
     models, capacitors, inside = {}, 0, False
-    for line in spice_lines(path):
+    for line in netlist_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

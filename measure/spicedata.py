@@ -95,3 +95,14 @@ def complex_column(table, name):
     if not np.iscomplexobj(values):
         raise MeasurementError(f"column '{name}' is real, a complex AC vector is expected")
     return values
+
+
+def netlist_lines(path):
+    # continuation lines joined, comments and blank lines left out
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
