@@ -21,7 +21,7 @@ copy of M2} 410 -205 0 0 0.2 0.2 {}
 T {replica tail,
 exact copy of M5} 260 -85 0 0 0.2 0.2 {}
 T {IBn* diode,
-60 um2} 320 -765 0 0 0.2 0.2 {}
+84 um2, 14 uA} 320 -765 0 0 0.2 0.2 {}
 T {diode cascode,
 matches copy Vds} 320 -645 0 0 0.2 0.2 {}
 T {p replica, copy of M3,
@@ -31,7 +31,7 @@ copy of M4} 1010 -645 0 0 0.2 0.2 {}
 T {replica tail,
 exact copy of M9} 880 -765 0 0 0.2 0.2 {}
 T {IBp* diode,
-24 um2} 920 -85 0 0 0.2 0.2 {}
+34 um2, 14 uA} 920 -85 0 0 0.2 0.2 {}
 T {diode cascode,
 matches copy Vds} 920 -205 0 0 0.2 0.2 {}
 T {IBn* copy
@@ -52,14 +52,14 @@ T {IBp* copy
 out of B} 2010 -85 0 0 0.2 0.2 {}
 T {node B diode, one unit
 so 3 units give 3x} 2310 -765 0 0 0.2 0.2 {}
-T {p tail, 0.21 V Vdsat
-at 10 uA spreads
-the hand-over} 2710 -770 0 0 0.2 0.2 {}
+T {p tail, 14 uA unit,
+1.4 x the IBIAS
+reference's width} 2710 -770 0 0 0.2 0.2 {}
 T {3:1 unit} 3010 -765 0 0 0.2 0.2 {}
 T {3:1 unit} 3310 -765 0 0 0.2 0.2 {}
 T {3:1 unit} 3610 -765 0 0 0.2 0.2 {}
-T {p pair, beta
-near the n pair's} 2860 -645 0 0 0.2 0.2 {}
+T {p pair, 0.21 V vgt
+at 7 uA, fast and cold} 2860 -645 0 0 0.2 0.2 {}
 T {p pair, well on its
 source, no body effect} 3460 -645 0 0 0.2 0.2 {}
 T {ties the well to
@@ -68,17 +68,18 @@ the p tail runs} 3910 -650 0 0 0.2 0.2 {}
 T {holds the idle pair's
 well at VDD, the
 source floats off} 4210 -770 0 0 0.2 0.2 {}
-T {n tail, 0.24 V Vdsat
-at 10 uA spreads
-the hand-over} 2710 -90 0 0 0.2 0.2 {}
-T {3:1 unit, 108 um2
+T {n tail, 14 uA unit,
+1.4 x the IBIAS
+reference's width} 2710 -90 0 0 0.2 0.2 {}
+T {3:1 unit, 151 um2
 for 1 % match} 3010 -85 0 0 0.2 0.2 {}
 T {3:1 unit} 3310 -85 0 0 0.2 0.2 {}
 T {3:1 unit} 3610 -85 0 0 0.2 0.2 {}
-T {n pair, 0.2 V
-overdrive at 5 uA} 2860 -205 0 0 0.2 0.2 {}
+T {n pair, 0.3 V vgt
+at 7 uA, rail GmT
+equal to the p pair's} 2860 -205 0 0 0.2 0.2 {}
 T {n pair, 120 um2
-for 0.9 mV offset} 3460 -205 0 0 0.2 0.2 {}
+for offset} 3460 -205 0 0 0.2 0.2 {}
 T {test copy
 of M9} 4510 -765 0 0 0.2 0.2 {}
 T {test copy of
@@ -422,9 +423,9 @@ C {devices/iopin.sym} 5700 -120 0 0 {name=p13 lab=ITN}
 C {devices/iopin.sym} 5700 -680 0 0 {name=p14 lab=ITP}
 C {devices/iopin.sym} -400 -200 0 1 {name=p15 lab=P_ENABLE}
 C {devices/iopin.sym} -400 -160 0 1 {name=p16 lab=P_DISABLE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 0 {name=M13 l=6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -180 0 0 {name=M14 l=6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -60 0 0 {name=M15 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 0 {name=M13 l=8.3u w=14.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -180 0 0 {name=M14 l=8.3u w=14.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -60 0 0 {name=M15 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -180 0 0 {name=l1 lab=IP}
 C {devices/lab_pin.sym} 260 -180 0 0 {name=l2 lab=IM}
 C {devices/lab_pin.sym} 110 -60 0 0 {name=l3 lab=VBN}
@@ -432,14 +433,14 @@ C {devices/lab_pin.sym} 60 -180 0 1 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 360 -180 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l6 lab=SNR}
 C {devices/lab_pin.sym} 210 -400 0 1 {name=l7 lab=NREP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 190 -740 0 1 {name=M19 l=3u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -620 0 0 {name=M20 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 190 -740 0 1 {name=M19 l=3u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -620 0 0 {name=M20 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 130 -680 0 0 {name=l8 lab=XN}
 C {devices/lab_pin.sym} 110 -620 0 0 {name=l9 lab=VBPC}
 C {devices/lab_pin.sym} 210 -620 0 1 {name=l10 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -620 0 0 {name=M16 l=3u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -620 0 0 {name=M17 l=3u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 -740 0 0 {name=M18 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -620 0 0 {name=M16 l=4u w=26u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -620 0 0 {name=M17 l=4u w=26u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 -740 0 0 {name=M18 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -620 0 0 {name=l11 lab=IP}
 C {devices/lab_pin.sym} 860 -620 0 0 {name=l12 lab=IM}
 C {devices/lab_pin.sym} 710 -740 0 0 {name=l13 lab=VBP}
@@ -447,16 +448,16 @@ C {devices/lab_pin.sym} 660 -620 0 1 {name=l14 lab=WP}
 C {devices/lab_pin.sym} 960 -620 0 1 {name=l15 lab=WP}
 C {devices/lab_pin.sym} 920 -680 0 1 {name=l16 lab=SPR}
 C {devices/lab_pin.sym} 810 -400 0 1 {name=l17 lab=PREP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 790 -60 0 1 {name=M25 l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 -180 0 0 {name=M26 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 790 -60 0 1 {name=M25 l=3u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 -180 0 0 {name=M26 l=1u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 730 -120 0 0 {name=l18 lab=XP}
 C {devices/lab_pin.sym} 710 -180 0 0 {name=l19 lab=VBNC}
 C {devices/lab_pin.sym} 810 -180 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -740 0 0 {name=M21 l=3u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -620 0 0 {name=M22 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -180 0 0 {name=M28 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M27 l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -60 0 0 {name=M31 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -740 0 0 {name=M21 l=3u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -620 0 0 {name=M22 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -180 0 0 {name=M28 l=1u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M27 l=3u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -60 0 0 {name=M31 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -680 0 0 {name=l21 lab=XNA}
 C {devices/lab_pin.sym} 1260 -740 0 0 {name=l22 lab=NREP}
 C {devices/lab_pin.sym} 1260 -620 0 0 {name=l23 lab=VBPC}
@@ -466,11 +467,11 @@ C {devices/lab_pin.sym} 1260 -180 0 0 {name=l26 lab=VBNC}
 C {devices/lab_pin.sym} 1360 -180 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1280 -120 0 0 {name=l28 lab=XPA}
 C {devices/lab_pin.sym} 1260 -60 0 0 {name=l29 lab=PREP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -740 0 0 {name=M23 l=3u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -620 0 0 {name=M24 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -180 0 0 {name=M30 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -60 0 0 {name=M29 l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -740 0 0 {name=M32 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -740 0 0 {name=M23 l=3u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -620 0 0 {name=M24 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -180 0 0 {name=M30 l=1u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -60 0 0 {name=M29 l=3u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -740 0 0 {name=M32 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -680 0 0 {name=l30 lab=XNB}
 C {devices/lab_pin.sym} 1860 -740 0 0 {name=l31 lab=NREP}
 C {devices/lab_pin.sym} 1860 -620 0 0 {name=l32 lab=VBPC}
@@ -480,17 +481,17 @@ C {devices/lab_pin.sym} 1860 -180 0 0 {name=l35 lab=VBNC}
 C {devices/lab_pin.sym} 1960 -180 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 1880 -120 0 0 {name=l37 lab=XPB}
 C {devices/lab_pin.sym} 1860 -60 0 0 {name=l38 lab=PREP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -740 0 0 {name=M9 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -740 0 0 {name=M10 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -740 0 0 {name=M11 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -740 0 0 {name=M12 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -740 0 0 {name=M9 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -740 0 0 {name=M10 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -740 0 0 {name=M11 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -740 0 0 {name=M12 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2560 -740 0 0 {name=l39 lab=VBP}
 C {devices/lab_pin.sym} 2860 -740 0 0 {name=l40 lab=B}
 C {devices/lab_pin.sym} 3160 -740 0 0 {name=l41 lab=B}
 C {devices/lab_pin.sym} 3460 -740 0 0 {name=l42 lab=B}
 C {devices/lab_wire.sym} 3670 -680 0 0 {name=l43 lab=SP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -620 0 0 {name=M3 l=3u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3350 -620 0 0 {name=M4 l=3u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -620 0 0 {name=M3 l=4u w=26u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3350 -620 0 0 {name=M4 l=4u w=26u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2710 -620 0 0 {name=l44 lab=IP}
 C {devices/lab_pin.sym} 3310 -620 0 0 {name=l45 lab=IM}
 C {devices/lab_pin.sym} 2810 -620 0 1 {name=l46 lab=WP}
@@ -500,33 +501,33 @@ C {devices/lab_pin.sym} 3760 -620 0 0 {name=l48 lab=P_DISABLE}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -740 0 0 {name=M42 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4060 -740 0 0 {name=l49 lab=P_ENABLE}
 C {devices/lab_wire.sym} 3970 -560 0 0 {name=l50 lab=WP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -60 0 0 {name=M5 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -60 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -60 0 0 {name=M7 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -60 0 0 {name=M8 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -60 0 0 {name=M5 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -60 0 0 {name=M6 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -60 0 0 {name=M7 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -60 0 0 {name=M8 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2560 -60 0 0 {name=l51 lab=VBN}
 C {devices/lab_pin.sym} 2860 -60 0 0 {name=l52 lab=A}
 C {devices/lab_pin.sym} 3160 -60 0 0 {name=l53 lab=A}
 C {devices/lab_pin.sym} 3460 -60 0 0 {name=l54 lab=A}
 C {devices/lab_pin.sym} 3520 -120 0 1 {name=l55 lab=SN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -180 0 0 {name=M1 l=6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3350 -180 0 0 {name=M2 l=6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -180 0 0 {name=M1 l=8.3u w=14.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 -180 0 0 {name=M2 l=8.3u w=14.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2710 -180 0 0 {name=l56 lab=IP}
 C {devices/lab_pin.sym} 3310 -180 0 0 {name=l57 lab=IM}
 C {devices/lab_pin.sym} 2810 -180 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 3410 -180 0 1 {name=l59 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -740 0 0 {name=M37 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -740 0 0 {name=M38 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -740 0 0 {name=M39 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -740 0 0 {name=M40 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -740 0 0 {name=M37 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -740 0 0 {name=M38 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -740 0 0 {name=M39 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -740 0 0 {name=M40 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4360 -740 0 0 {name=l60 lab=VBP}
 C {devices/lab_pin.sym} 4660 -740 0 0 {name=l61 lab=B}
 C {devices/lab_pin.sym} 4960 -740 0 0 {name=l62 lab=B}
 C {devices/lab_pin.sym} 5260 -740 0 0 {name=l63 lab=B}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -60 0 0 {name=M33 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -60 0 0 {name=M34 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -60 0 0 {name=M35 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -60 0 0 {name=M36 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -60 0 0 {name=M33 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -60 0 0 {name=M34 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -60 0 0 {name=M35 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -60 0 0 {name=M36 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4360 -60 0 0 {name=l64 lab=VBN}
 C {devices/lab_pin.sym} 4660 -60 0 0 {name=l65 lab=A}
 C {devices/lab_pin.sym} 4960 -60 0 0 {name=l66 lab=A}
