@@ -206,59 +206,59 @@ set fingers [dict create]
 # A unit with a drain of its own ends its diffusion, beside a dummy shorted to that drain.
 set layout_rows {
     n_tail_lower n {
-        {nmos 9 6 {A A VSS SN VSS ITN VSS SN VSS ITN VSS SNR SNR}
+        {nmos 12.6 6 {A A VSS SN VSS ITN VSS SN VSS ITN VSS SNR SNR}
             {dummy M31 M6 M7 M33 M36 M8 M5 M35 M34 M15 dummy} VBN A VSS}
     } {SNR -2.4 A -1.2 VSS 0 SN 1.2 ITN 2.4}
 
     n_tail_upper n {
-        {nmos 9 6 {SNR SNR VSS ITN VSS SN VSS ITN VSS SN VSS A A}
+        {nmos 12.6 6 {SNR SNR VSS ITN VSS SN VSS ITN VSS SN VSS A A}
             {dummy M15 M34 M35 M5 M8 M36 M33 M7 M6 M31 dummy} VBN A VSS}
     } {SNR -2.4 A -1.2 VSS 0 SN 1.2 ITN 2.4}
 
     n_pair n {
-        {nmos 10 6 {VSS VSS VSS} {dummy dummy} {} {} VSS}
-        {nmos 10 6 {NREP SNR NREP} {M13 M14} IP IM VSS}
-        {nmos 10 6 {TR SN TL SN TR} {M1 M2 M2 M1} IP IM VSS}
-        {nmos 10 6 {NREP SNR NREP} {M14 M13} IP IM VSS}
-        {nmos 10 6 {VSS VSS VSS} {dummy dummy} {} {} VSS}
-    } {NREP -3.6 SNR -2.4 TR -1.2 VSS 0 SN 1.2 TL 2.4}
+        {nmos 7.25 8.3 {VSS VSS VSS} {dummy dummy} {} {} VSS}
+        {nmos 7.25 8.3 {NREP SNR NREP} {M13 M14} IP IM VSS}
+        {nmos 7.25 8.3 {TR SN TL SN TR} {M1 M2 M2 M1} IP IM VSS}
+        {nmos 7.25 8.3 {NREP SNR NREP} {M14 M13} IP IM VSS}
+        {nmos 7.25 8.3 {VSS VSS VSS} {dummy dummy} {} {} VSS}
+    } {NREP -3.0 SNR -2.0 TR -1.0 VSS 0 SN 1.0 TL 2.0}
 
     n_compare n {
-        {nmos 4 3 {XPA XPA VSS XPB XPB} {dummy M27 M29 dummy} PREP {} VSS}
-        {nmos 4 3 {VSS VSS XP VSS VSS} {dummy M25 M25 dummy} PREP {} VSS}
-        {nmos 4 3 {XPB XPB VSS XPA XPA} {dummy M29 M27 dummy} PREP {} VSS}
-        {nmos 8 1 {XPA A} {M28} {} VBNC VSS}
-        {nmos 8 1 {XP PREP} {M26} {} VBNC VSS}
-        {nmos 8 1 {XPB B} {M30} {} VBNC VSS}
-    } {B -3.1 A -2.4 XPA -1.5 XP -0.8 VSS 0 XPB 0.8 PREP 2.9}
+        {nmos 5.6 3 {XPA XPA VSS XPB XPB} {dummy M27 M29 dummy} PREP {} VSS}
+        {nmos 5.6 3 {VSS VSS XP VSS VSS} {dummy M25 M25 dummy} PREP {} VSS}
+        {nmos 5.6 3 {XPB XPB VSS XPA XPA} {dummy M29 M27 dummy} PREP {} VSS}
+        {nmos 11.2 1 {XPA A} {M28} {} VBNC VSS}
+        {nmos 11.2 1 {XP PREP} {M26} {} VBNC VSS}
+        {nmos 11.2 1 {XPB B} {M30} {} VBNC VSS}
+    } {B -4.0 A -3.0 XPA -1.8 XP -0.9 VSS 0 XPB 0.9 PREP 3.8}
 
     p_compare p {
-        {pmos 10 3 {XNA XNA VDD XNB XNB} {dummy M21 M23 dummy} NREP {} VDD}
-        {pmos 10 3 {VDD VDD XN VDD VDD} {dummy M19 M19 dummy} NREP {} VDD}
-        {pmos 10 3 {XNB XNB VDD XNA XNA} {dummy M23 M21 dummy} NREP {} VDD}
-        {pmos 10 1 {XNA A XNA} {M22 M22} {} VBPC VDD}
-        {pmos 10 1 {XN NREP XN} {M20 M20} {} VBPC VDD}
-        {pmos 10 1 {XNB B XNB} {M24 M24} {} VBPC VDD}
+        {pmos 14 3 {XNA XNA VDD XNB XNB} {dummy M21 M23 dummy} NREP {} VDD}
+        {pmos 14 3 {VDD VDD XN VDD VDD} {dummy M19 M19 dummy} NREP {} VDD}
+        {pmos 14 3 {XNB XNB VDD XNA XNA} {dummy M23 M21 dummy} NREP {} VDD}
+        {pmos 14 1 {XNA A XNA} {M22 M22} {} VBPC VDD}
+        {pmos 14 1 {XN NREP XN} {M20 M20} {} VBPC VDD}
+        {pmos 14 1 {XNB B XNB} {M24 M24} {} VBPC VDD}
         {pmos 2 0.5 {VDD WP} {M42} P_ENABLE {} VDD}
     } {XNA -3.6 XN -2.8 XNB -2.0 VDD -0.45 WP 0.45 A 2.2 NREP 3.0 B 3.8}
 
     p_pair p {
-        {pmos 17 3 {WP WP WP} {dummy dummy} {} {} WP}
-        {pmos 17 3 {PREP SPR PREP} {M16 M17} IP IM WP}
-        {pmos 17 3 {BR SP BL SP BR} {M3 M4 M4 M3} IP IM WP}
-        {pmos 17 3 {PREP SPR PREP} {M17 M16} IP IM WP}
-        {pmos 17 3 {WP WP WP} {dummy dummy} {} {} WP}
+        {pmos 13 4 {WP WP WP} {dummy dummy} {} {} WP}
+        {pmos 13 4 {PREP SPR PREP} {M16 M17} IP IM WP}
+        {pmos 13 4 {BR SP BL SP BR} {M3 M4 M4 M3} IP IM WP}
+        {pmos 13 4 {PREP SPR PREP} {M17 M16} IP IM WP}
+        {pmos 13 4 {WP WP WP} {dummy dummy} {} {} WP}
         {pmos 2 0.5 {SP WP} {M41} P_DISABLE {} WP}
     } {PREP -4.0 SPR -2.5 SP -0.45 WP 0.45 BR 2.5 BL 4.0}
 
     p_tail_lower p {
-        {pmos 10 4 {VDD VDD ITP VDD SP VDD ITP VDD SP VDD B VDD SPR VDD SP VDD ITP VDD SP VDD ITP VDD VDD}
+        {pmos 14 4 {VDD VDD ITP VDD SP VDD ITP VDD SP VDD B VDD SPR VDD SP VDD ITP VDD SP VDD ITP VDD VDD}
             {dummy M37 M38 M9 M10 M39 M40 M11 M12 M32 M32 M18 M18 M12 M11 M40 M39 M10 M9 M38 M37 dummy}
             VBP B VDD}
     } {B -3.0 SPR -1.5 VDD 0 SP 1.5 ITP 3.0}
 
     p_tail_upper p {
-        {pmos 10 4 {VDD VDD ITP VDD SP VDD ITP VDD SP VDD SPR VDD B VDD SP VDD ITP VDD SP VDD ITP VDD VDD}
+        {pmos 14 4 {VDD VDD ITP VDD SP VDD ITP VDD SP VDD SPR VDD B VDD SP VDD ITP VDD SP VDD ITP VDD VDD}
             {dummy M39 M40 M11 M12 M37 M38 M9 M10 M18 M18 M32 M32 M10 M9 M38 M37 M12 M11 M40 M39 dummy}
             VBP B VDD}
     } {B -3.0 SPR -1.5 VDD 0 SP 1.5 ITP 3.0}

@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 660 -620 0 1 {name=l14 lab=WP}
 C {devices/lab_pin.sym} 960 -620 0 1 {name=l15 lab=WP}
 C {devices/lab_pin.sym} 920 -680 0 1 {name=l16 lab=SPR}
 C {devices/lab_pin.sym} 810 -400 0 1 {name=l17 lab=PREP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 790 -60 0 1 {name=M25 l=3u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 790 -60 0 1 {name=M25 l=3u w=11.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 -180 0 0 {name=M26 l=1u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 730 -120 0 0 {name=l18 lab=XP}
 C {devices/lab_pin.sym} 710 -180 0 0 {name=l19 lab=VBNC}
@@ -456,7 +456,7 @@ C {devices/lab_pin.sym} 810 -180 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -740 0 0 {name=M21 l=3u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -620 0 0 {name=M22 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -180 0 0 {name=M28 l=1u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M27 l=3u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M27 l=3u w=11.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -60 0 0 {name=M31 l=6u w=25.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -680 0 0 {name=l21 lab=XNA}
 C {devices/lab_pin.sym} 1260 -740 0 0 {name=l22 lab=NREP}
@@ -470,7 +470,7 @@ C {devices/lab_pin.sym} 1260 -60 0 0 {name=l29 lab=PREP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -740 0 0 {name=M23 l=3u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -620 0 0 {name=M24 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -180 0 0 {name=M30 l=1u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -60 0 0 {name=M29 l=3u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -60 0 0 {name=M29 l=3u w=11.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -740 0 0 {name=M32 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -680 0 0 {name=l30 lab=XNB}
 C {devices/lab_pin.sym} 1860 -740 0 0 {name=l31 lab=NREP}
