@@ -18,7 +18,7 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
 
 ![input_stage layout, drawn by make layout-figure](doc/figures/input_stage_layout.png)
 
-The drawn input stage, the core of the block diagram above (127.5 um by 117.9 um; the section Layout below describes it).
+The drawn input stage, the core of the block diagram above (143.95 um by 133.58 um; the section Layout below describes it).
 
 | port | direction | function |
 |---|---|---|
@@ -90,7 +90,7 @@ The CI run took 509 s on 8 cores against the aim of 30 minutes, and 47.7 CPU min
 
 ## Layout
 
-The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. Each tail fills two rows with its replica tail, its comparison diode, its three 3:1 units and its test-pin copies, one finger of every unit in each row, and the upper row is the lower one turned about the centre. The comparison mirrors are three diffusions each, the diode in the middle and its two copies split about it. So every reference shares its centroid with its copies, which sets the replica-to-tail match, the 3:1 ratio and the error that the tester reads as 4/(1 + 3δ); the script prints each reference's centroid offset against its copies and stops above 0.05 um (all are 0.000 um). A unit whose drain it shares with no other unit ends its diffusion beside a dummy shorted to that drain. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring. It keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 127.5 um by 117.9 um (15,033 um2 in signoff's input_stage run); its figure stands under the block diagram above.
+The input stage, the core of the design, is drawn by one Magic Tcl script, layout/input_stage.tcl, with the kit's device generators and wiring placed by the script's own coordinates. Each main pair is one diffusion in ABBA order with its replica split on both sides in the same row, so main pair and replica share a centroid. Each tail fills two rows with its replica tail, its comparison diode, its three 3:1 units and its test-pin copies, one finger of every unit in each row, and the upper row is the lower one turned about the centre. The comparison mirrors are three diffusions each, the diode in the middle and its two copies split about it. So every reference shares its centroid with its copies, which sets the replica-to-tail match, the 3:1 ratio and the error that the tester reads as 4/(1 + 3δ); the script prints each reference's centroid offset against its copies and stops above 0.05 um (all are 0.000 um). A unit whose drain it shares with no other unit ends its diffusion beside a dummy shorted to that drain. The p pair and its replica share one n-well (WP), every other pMOS row has its own n-well on VDD, and every device has a tap ring. The script stops if an N+ area would lie more than 15 um from its tap ring. It keeps the kit's wide-metal spaces (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside lines wider and longer than 10 um) as its own constants and stops if a track would come closer. The block is 143.95 um by 133.58 um, 19,229 um2, in the run of `signoff run signoff/input_stage.toml` at commit ce07679, which ended in SIGNOFF PASS with the GmT row at 15.80 to 19.57 % over the five corners. Its figure stands under the block diagram above.
 
 signoff checks the drawn block in its own configuration, signoff/input_stage.toml: the kit's full DRC deck (which holds the latch-up rule LU.b and the wide-metal spaces), LVS with Magic and netgen, extraction, and the GmT variation row on the extracted netlist at the five corners. The specification also asks for a script of the project's own that measures LU.b and the wide-metal spaces. No such script is written, because signoff's DRC already runs both rules from the kit's deck and the project writes no check of what signoff checks. signoff/span.toml gives input_stage its layout, so every bench there simulates the extracted input stage with the other blocks as schematics.
 
