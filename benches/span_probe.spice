@@ -2,8 +2,8 @@
 * keep it equal to span_opamp and span_amp but for the probes (tests/test_probe_netlist.py)
 
 .subckt span_opamp_probe VDD VSS IP IM OUT IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE P_DISABLE
-xbias VDD VSS IBIAS VBN VBP VBP1 VBPC VBNC VBNCI VABP VABN bias
-xinput VDD VSS IP IM TL_PAIR TR_PAIR BL_PAIR BR_PAIR VBN_TAIL VBP_TAIL VBPC VBNCI ITN ITP P_ENABLE P_DISABLE input_stage
+xbias VDD VSS IBIAS VBN VBP VBP1 VBPC VBNC VBNCI VABP VABN VBPCI bias
+xinput VDD VSS IP IM TL_PAIR TR_PAIR BL_PAIR BR_PAIR VBN_TAIL VBP_TAIL VBPCI VBNCI ITN ITP P_ENABLE P_DISABLE input_stage
 xsumming VDD VSS TL TR BL BR VBP1 VBPC VBNC VABP VABN GP GN summing_stage
 xoutput VDD VSS GP GN TR BR OUT VABP VABN output_stage
 

@@ -2,8 +2,8 @@
 * the tail gate lines leave the cell so that test_mux can cut and pull them
 
 .subckt span_opamp VDD VSS IP IM OUT IBIAS VBN VBP VBN_TAIL VBP_TAIL ITN ITP P_ENABLE P_DISABLE
-xbias VDD VSS IBIAS VBN VBP VBP1 VBPC VBNC VBNCI VABP VABN bias
-xinput VDD VSS IP IM TL TR BL BR VBN_TAIL VBP_TAIL VBPC VBNCI ITN ITP P_ENABLE P_DISABLE input_stage
+xbias VDD VSS IBIAS VBN VBP VBP1 VBPC VBNC VBNCI VABP VABN VBPCI bias
+xinput VDD VSS IP IM TL TR BL BR VBN_TAIL VBP_TAIL VBPCI VBNCI ITN ITP P_ENABLE P_DISABLE input_stage
 xsumming VDD VSS TL TR BL BR VBP1 VBPC VBNC VABP VABN GP GN summing_stage
 xoutput VDD VSS GP GN TR BR OUT VABP VABN output_stage
 

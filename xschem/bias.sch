@@ -27,14 +27,12 @@ T {quarter of a top source,
 T {unit copy,
 10 uA for VBPC} 1180 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 1180 -225 0 0 0.2 0.2 {}
-T {weak diode,
-top sources keep 0.4 V} 1180 -605 0 0 0.2 0.2 {}
-T {p unit copy,
-10 uA for VBNC} 2620 -605 0 0 0.2 0.2 {}
-T {bottom cascode at its
-own current density} 2650 -250 0 0 0.2 0.2 {}
-T {50 kOhm at 10 uA, bottom nodes
-0.44 to 0.58 V up at every corner} 2650 -125 0 0 0.2 0.2 {}
+T {moderate diode on 26 kOhm,
+the drop flat over temperature,
+so top sources and cascodes
+both keep 50 mV} 1180 -605 0 0 0.2 0.2 {}
+T {p unit copy, 10 uA into
+the summing stage's VBNC diode} 2620 -605 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VABP} 1540 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 1540 -225 0 0 0.2 0.2 {}
@@ -100,12 +98,7 @@ N 740 -200 760 -200 {}
 N 760 -80 760 0 {}
 N 740 -80 760 -80 {}
 N 1100 -640 1100 -610 {}
-N 1100 -580 1120 -580 {}
-N 1120 -640 1120 -580 {}
 N 1100 -380 1100 -230 {}
-N 1040 -520 1100 -520 {}
-N 1040 -580 1040 -520 {}
-N 1040 -580 1060 -580 {}
 N 1100 -380 1140 -380 {}
 N 1040 -200 1060 -200 {}
 N 1100 -140 1100 -110 {}
@@ -169,15 +162,7 @@ N 2480 -580 2500 -580 {}
 N 2540 -640 2540 -610 {}
 N 2540 -580 2560 -580 {}
 N 2560 -640 2560 -580 {}
-N 2540 -260 2540 -230 {}
-N 2480 -260 2540 -260 {}
-N 2480 -260 2480 -200 {}
-N 2480 -200 2500 -200 {}
 N 2540 -380 2580 -380 {}
-N 2540 -140 2540 -110 {}
-N 2500 -140 2540 -140 {}
-N 2540 -50 2540 0 {}
-N 2540 -200 2600 -200 {}
 N 1800 80 1800 110 {}
 N 1920 80 1920 110 {}
 N 2040 80 2040 110 {}
@@ -216,8 +201,6 @@ N 740 0 760 0 {}
 N 760 -200 760 -80 {}
 N 760 -640 1100 -640 {}
 N 1100 -640 1120 -640 {}
-N 1100 -550 1100 -520 {}
-N 1100 -520 1100 -380 {}
 N 1100 -170 1100 -140 {}
 N 760 0 1100 0 {}
 N 1100 0 1120 0 {}
@@ -248,9 +231,7 @@ N 2180 0 2200 0 {}
 N 2200 -200 2200 -80 {}
 N 2200 -640 2540 -640 {}
 N 2540 -640 2560 -640 {}
-N 2540 -380 2540 -260 {}
 N 2540 -550 2540 -380 {}
-N 2540 -170 2540 -140 {}
 N 2200 0 2540 0 {}
 N 1760 200 1800 200 {}
 N 1800 200 1920 200 {}
@@ -262,14 +243,14 @@ N 2400 200 2520 200 {}
 C {devices/iopin.sym} -200 -640 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 0 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 -260 0 1 {name=p3 lab=IBIAS}
-C {devices/iopin.sym} 2900 -560 0 0 {name=p4 lab=VBN}
-C {devices/iopin.sym} 2900 -520 0 0 {name=p5 lab=VBP}
-C {devices/iopin.sym} 2900 -480 0 0 {name=p6 lab=VBP1}
-C {devices/iopin.sym} 2900 -440 0 0 {name=p7 lab=VBPC}
-C {devices/iopin.sym} 2900 -400 0 0 {name=p8 lab=VBNC}
-C {devices/iopin.sym} 2900 -360 0 0 {name=p9 lab=VBNCI}
-C {devices/iopin.sym} 2900 -320 0 0 {name=p10 lab=VABP}
-C {devices/iopin.sym} 2900 -280 0 0 {name=p11 lab=VABN}
+C {devices/iopin.sym} 3300 -560 0 0 {name=p4 lab=VBN}
+C {devices/iopin.sym} 3300 -520 0 0 {name=p5 lab=VBP}
+C {devices/iopin.sym} 3300 -480 0 0 {name=p6 lab=VBP1}
+C {devices/iopin.sym} 3300 -440 0 0 {name=p7 lab=VBPC}
+C {devices/iopin.sym} 3300 -400 0 0 {name=p8 lab=VBNC}
+C {devices/iopin.sym} 3300 -360 0 0 {name=p9 lab=VBNCI}
+C {devices/iopin.sym} 3300 -320 0 0 {name=p10 lab=VABP}
+C {devices/iopin.sym} 3300 -280 0 0 {name=p11 lab=VABN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -140 0 0 {name=l1 lab=VBN}
@@ -282,8 +263,8 @@ C {devices/lab_pin.sym} 340 -140 0 0 {name=l4 lab=Y1}
 C {devices/lab_pin.sym} 320 -80 0 0 {name=l5 lab=VBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M7 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -500 0 0 {name=M8 l=4u w=50u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 740 -580 0 0 {name=R2 w=2u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -500 0 0 {name=M8 l=4u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 740 -580 0 0 {name=R2 w=3.84u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 740 -540 0 1 {name=l_yt lab=YT}
 C {devices/lab_pin.sym} 780 -380 0 1 {name=l6 lab=VBP1}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l7 lab=IBIAS}
@@ -291,18 +272,14 @@ C {devices/lab_pin.sym} 700 -140 0 0 {name=l8 lab=Y2}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l9 lab=VBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -80 0 0 {name=M9 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -200 0 0 {name=M10 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -580 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -480 0 0 {name=M11 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -380 0 1 {name=l10 lab=VBPC}
 C {devices/lab_pin.sym} 1040 -200 0 0 {name=l11 lab=IBIAS}
 C {devices/lab_pin.sym} 1060 -140 0 0 {name=l12 lab=Y3}
 C {devices/lab_pin.sym} 1040 -80 0 0 {name=l13 lab=VBN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -580 0 0 {name=M12 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -580 0 0 {name=l14 lab=VBP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -200 0 0 {name=M13 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -380 0 1 {name=l15 lab=VBNC}
-C {devices/lab_pin.sym} 2500 -140 0 0 {name=l16 lab=YB}
-C {devices/lab_pin.sym} 2600 -200 0 1 {name=l17 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2540 -80 0 0 {name=R1 w=1u l=192u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -80 0 0 {name=M14 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -200 0 0 {name=M15 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -460 0 0 {name=M16 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -339,3 +316,56 @@ C {devices/lab_pin.sym} 2400 80 0 1 {name=l33 lab=VBNCI}
 C {devices/lab_pin.sym} 2520 80 0 1 {name=l34 lab=VABP}
 C {devices/lab_pin.sym} 2640 80 0 1 {name=l35 lab=VABN}
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l36 lab=VSS}
+N 1100 -550 1100 -510 {}
+N 1100 -450 1100 -380 {}
+N 1040 -480 1060 -480 {}
+N 1040 -480 1040 -420 {}
+N 1040 -420 1100 -420 {}
+N 1100 -480 1120 -480 {}
+N 1120 -640 1120 -480 {}
+N 2560 -640 2900 -640 {}
+N 2540 0 2900 0 {}
+N 2900 -640 2900 -610 {}
+N 2900 -580 2920 -580 {}
+N 2920 -640 2920 -580 {}
+N 2900 -380 2900 -230 {}
+N 2840 -520 2900 -520 {}
+N 2840 -580 2840 -520 {}
+N 2840 -580 2860 -580 {}
+N 2900 -380 2940 -380 {}
+N 2840 -200 2860 -200 {}
+N 2900 -140 2900 -110 {}
+N 2860 -140 2900 -140 {}
+N 2840 -80 2860 -80 {}
+N 2900 -50 2900 0 {}
+N 2900 -200 2920 -200 {}
+N 2920 -80 2920 0 {}
+N 2900 -80 2920 -80 {}
+N 2900 -640 2920 -640 {}
+N 2900 -550 2900 -520 {}
+N 2900 -520 2900 -380 {}
+N 2900 -170 2900 -140 {}
+N 2900 0 2920 0 {}
+N 2920 -200 2920 -80 {}
+N 2760 80 2760 110 {}
+N 2760 170 2760 200 {}
+N 2640 200 2760 200 {}
+T {unit copy,
+10 uA for VBPCI} 2980 -105 0 0 0.2 0.2 {}
+T {cascode like M4} 2980 -225 0 0 0.2 0.2 {}
+T {weak diode, input stage's
+copy cascodes, 0.25 V across
+the IBn* diode} 2980 -605 0 0 0.2 0.2 {}
+T {24 kOhm, 0.24 V} 1180 -585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -580 0 0 {name=R9 w=1u l=88u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 -530 0 1 {name=l_yc lab=YC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -80 0 0 {name=M23 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -200 0 0 {name=M24 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 -580 0 0 {name=M25 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2940 -380 0 1 {name=l40 lab=VBPCI}
+C {devices/lab_pin.sym} 2840 -200 0 0 {name=l41 lab=IBIAS}
+C {devices/lab_pin.sym} 2860 -140 0 0 {name=l42 lab=Y6}
+C {devices/lab_pin.sym} 2840 -80 0 0 {name=l43 lab=VBN}
+C {devices/iopin.sym} 3300 -240 0 0 {name=p12 lab=VBPCI}
+C {devices/capa.sym} 2760 140 0 0 {name=CW9 m=1 value=20f lvs_ignore=open}
+C {devices/lab_pin.sym} 2760 80 0 1 {name=l44 lab=VBPCI}

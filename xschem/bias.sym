@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -120 -180 120 180 {fill=false}
+B 4 -120 -180 120 220 {fill=false}
 B 5 -142.5 -102.5 -137.5 -97.5 {name=VDD dir=inout}
 L 4 -140 -100 -120 -100 {}
 T {VDD} -110 -108 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {VABP} 110 92 0 1 0.2 0.2 {}
 B 5 137.5 137.5 142.5 142.5 {name=VABN dir=inout}
 L 4 140 140 120 140 {}
 T {VABN} 110 132 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=VBPCI dir=inout}
+L 4 140 180 120 180 {}
+T {VBPCI} 110 172 0 1 0.2 0.2 {}
 T {@symname} -120 -230 0 0 0.3 0.3 {}
 T {@name} -120 -205 0 0 0.25 0.25 {}

@@ -10,15 +10,16 @@ T {bottom mirror} 520 -190 0 0 0.3 0.3 {}
 T {the output stage's class-AB pair
 sits between GP and GN} 860 -550 0 0 0.2 0.2 {}
 T {wire loads} 1000 60 0 0 0.3 0.3 {}
-T {top source, 40 uA, 20 uA left at 4IB,
-800 um2 for matching} 240 -845 0 1 0.2 0.2 {}
-T {4 kOhm degeneration,
-cuts the source's offset share} 240 -925 0 1 0.2 0.2 {}
-T {top source,
-same W/L, 0.2 V Vdsat} 960 -845 0 0 0.2 0.2 {}
-T {4 kOhm degeneration,
+T {top source, 56 uA, 28 uA left at 4IB,
+1800 um2 for matching} 240 -845 0 1 0.2 0.2 {}
+T {1.8 kOhm, 0.1 V, cuts the source's
+offset share and leaves M3 its headroom} 240 -925 0 1 0.2 0.2 {}
+T {top source, same W/L,
+0.15 to 0.2 V vgt} 960 -845 0 0 0.2 0.2 {}
+T {1.8 kOhm degeneration,
 matched to R3} 960 -925 0 0 0.2 0.2 {}
-T {top cascode} 240 -725 0 1 0.2 0.2 {}
+T {wide top cascode, moderate
+inversion, low Vdsat} 240 -725 0 1 0.2 0.2 {}
 T {top cascode, drives
 the output pMOS gate} 960 -725 0 0 0.2 0.2 {}
 T {twice the class-AB p device,
@@ -27,17 +28,17 @@ LT stays below TL} 500 -610 0 0 0.2 0.2 {}
 T {4 um long, 5 to 10 uA, so M5
 stays on at 4IB and LT
 never floats} -100 -610 0 1 0.2 0.2 {}
-T {wide bottom cascode, low Vgs
-keeps the mirror saturated} 240 -385 0 1 0.2 0.2 {}
+T {wide bottom cascode,
+weak inversion at 27 to 56 uA} 240 -385 0 1 0.2 0.2 {}
 T {bottom cascode, drives
 the output nMOS gate} 960 -385 0 0 0.2 0.2 {}
-T {bottom mirror, 20 to 60 uA,
-320 um2 for matching} 240 -245 0 1 0.2 0.2 {}
-T {same W/L; 1.6 um, not longer,
-so LB's gate load keeps the buffer margin} 960 -245 0 0 0.2 0.2 {}
-T {4 kOhm degeneration, cuts the
-mirror's offset share} 240 -105 0 1 0.2 0.2 {}
-T {4 kOhm degeneration, 3900 um2
+T {bottom mirror, 27 to 84 uA,
+1280 um2 for matching} 240 -245 0 1 0.2 0.2 {}
+T {same W/L, 3.2 um long,
+LB's load checked in the buffer loop} 960 -245 0 0 0.2 0.2 {}
+T {2 kOhm degeneration, cuts the
+mirror's offset share, 0.17 V at 84 uA} 240 -105 0 1 0.2 0.2 {}
+T {2 kOhm degeneration, 2000 um2
 so its own mismatch stays small} 960 -105 0 0 0.2 0.2 {}
 T {5 pF bypasses, the mirror
 keeps its phase near the crossing} 540 20 0 0 0.2 0.2 {}
@@ -128,8 +129,8 @@ C {devices/iopin.sym} -700 -480 0 1 {name=p10 lab=VABP}
 C {devices/iopin.sym} -700 -440 0 1 {name=p11 lab=VABN}
 C {devices/iopin.sym} 1200 -600 0 0 {name=p12 lab=GP}
 C {devices/iopin.sym} 1200 -460 0 0 {name=p13 lab=GN}
-C {sg13g2_pr/rppd.sym} 380 -905 0 1 {name=R3 w=8u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 820 -905 0 0 {name=R4 w=8u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -905 0 1 {name=R3 w=21.5u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -905 0 0 {name=R4 w=21.5u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 380 -865 0 0 {name=l_tsl lab=TSL}
 C {devices/lab_pin.sym} 820 -865 0 1 {name=l_tsr lab=TSR}
 C {sg13g2_pr/cap_cmim.sym} 560 -80 0 0 {name=C1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
@@ -140,11 +141,11 @@ N 560 -50 560 0 {}
 N 660 -150 820 -150 {}
 N 660 -150 660 -110 {}
 N 660 -50 660 0 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=4u w=200u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=4u w=200u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=4u w=448u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=4u w=448u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -820 0 0 {name=l1 lab=VBP1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 1 {name=M3 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M4 l=0.8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 1 {name=M3 l=0.8u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M4 l=0.8u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -700 0 0 {name=l2 lab=VBPC}
 C {devices/lab_pin.sym} 300 -700 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 900 -700 0 1 {name=l4 lab=VDD}
@@ -157,21 +158,21 @@ C {devices/lab_pin.sym} -60 -560 0 0 {name=l8 lab=VABN}
 C {devices/lab_pin.sym} 100 -560 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 200 -620 0 1 {name=l10 lab=LT}
 C {devices/lab_pin.sym} 200 -500 0 1 {name=l11 lab=LB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -360 0 1 {name=M7 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=M8 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -360 0 1 {name=M7 l=0.6u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=M8 l=0.6u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -360 0 0 {name=l12 lab=VBNC}
 C {devices/lab_pin.sym} 300 -360 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 900 -360 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 900 -290 0 1 {name=l15 lab=BR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=1.6u w=200u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=1.6u w=200u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=3.2u w=400u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=3.2u w=400u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -220 0 0 {name=l16 lab=LB}
 C {devices/lab_pin.sym} 300 -220 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 900 -220 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l19 lab=SL}
 C {devices/lab_pin.sym} 860 -150 0 1 {name=l20 lab=SR}
-C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=16u l=246u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=16u l=246u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=16u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=16u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/capa.sym} 1040 200 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
 C {devices/capa.sym} 1160 200 0 0 {name=CW2 m=1 value=30f lvs_ignore=open}
 C {devices/capa.sym} 1280 200 0 0 {name=CW3 m=1 value=30f lvs_ignore=open}
@@ -181,3 +182,20 @@ C {devices/lab_pin.sym} 1160 140 0 1 {name=l22 lab=LB}
 C {devices/lab_pin.sym} 1280 140 0 1 {name=l23 lab=GP}
 C {devices/lab_pin.sym} 1400 140 0 1 {name=l24 lab=GN}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l25 lab=VSS}
+T {cascode bias} -420 -330 0 0 0.3 0.3 {}
+T {diode at M7's current density,
+its source rides on SL and SR, so the
+mirror keeps its Vds as its current moves} -500 -120 0 0 0.2 0.2 {}
+T {50 kOhm each, 5 uA
+into each mirror source} -260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 -200 0 0 {name=M11 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -400 -200 0 0 {name=l26 lab=VBNC}
+C {devices/lab_pin.sym} -360 -230 0 1 {name=l27 lab=VBNC}
+C {devices/lab_pin.sym} -360 -200 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} -360 -170 0 1 {name=l29 lab=YB}
+C {sg13g2_pr/rppd.sym} -240 -140 0 0 {name=R5 w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 -140 0 0 {name=R6 w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -240 -170 0 0 {name=l30 lab=YB}
+C {devices/lab_pin.sym} -240 -110 0 0 {name=l31 lab=SL}
+C {devices/lab_pin.sym} -140 -170 0 1 {name=l32 lab=YB}
+C {devices/lab_pin.sym} -140 -110 0 1 {name=l33 lab=SR}
