@@ -15,8 +15,13 @@ VDD ?= 3.3
 T ?= 27
 TM ?= both
 
-# supply and temperature are checked against the specification's range before any target runs
+# every condition is checked before any target runs or empties anything; make itself drops a leading
+# space, so a trailing one is dropped too, for all four alike
 CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check
+override CORNER := $(strip $(CORNER))
+override VDD := $(strip $(VDD))
+override T := $(strip $(T))
+override TM := $(strip $(TM))
 quote = '$(subst ','\'',$(1))'
 range_check = $(shell awk -v name=$(1) -v value=$(call quote,$(2)) -v low=$(3) -v high=$(4) -v unit=$(5) 'BEGIN { \
   if (value !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$/) \
@@ -24,25 +29,45 @@ range_check = $(shell awk -v name=$(1) -v value=$(call quote,$(2)) -v low=$(3) -
   else if (value + 0 < low + 0 || value + 0 > high + 0) \
     printf "%s=%s is outside the specification\047s %s to %s %s", name, value, low, high, unit; \
   else printf "ok" }')
+choice_check = $(if $(and $(filter 1,$(words $(2))),$(filter $(3),$(2))),ok,$(1) must be $(4), got '$(2)')
+CORNERS_TEXT := tt, ss or ff
+STATES_TEXT := both, nonly or ponly
 ifneq ($(filter $(CONDITION_GOALS),$(MAKECMDGOALS)),)
+  CORNER_CHECK := $(call choice_check,CORNER,$(CORNER),tt ss ff,$(CORNERS_TEXT))
   VDD_CHECK := $(call range_check,VDD,$(VDD),2.7,3.6,V)
   T_CHECK := $(call range_check,T,$(T),-40,125,C)
+  $(if $(filter ok,$(CORNER_CHECK)),,$(error $(CORNER_CHECK)))
   $(if $(filter ok,$(VDD_CHECK)),,$(error $(or $(VDD_CHECK),VDD could not be checked because awk did not run)))
   $(if $(filter ok,$(T_CHECK)),,$(error $(or $(T_CHECK),T could not be checked because awk did not run)))
 endif
+ifneq ($(filter testmode,$(MAKECMDGOALS)),)
+  TM_CHECK := $(call choice_check,TM,$(TM),both nonly ponly,$(STATES_TEXT))
+  $(if $(filter ok,$(TM_CHECK)),,$(error $(TM_CHECK)))
+endif
 
 # process letter to the configuration's corner of that process; VDD and T then override its supply and temperature
-CORNER_NAME = $(if $(filter tt,$(CORNER)),typical,$(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_cold,$(error CORNER must be tt, ss or ff))))
-STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filter ponly,$(TM)),3,$(error TM must be both, nonly or ponly))))
+CORNER_NAME = $(if $(filter tt,$(CORNER)),typical,$(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_cold,$(error CORNER must be $(CORNERS_TEXT), got '$(CORNER)'))))
+STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filter ponly,$(TM)),3,$(error TM must be $(STATES_TEXT), got '$(TM)'))))
 AT = --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(T)
 SIM_FOLDER = build/signoff/span.sim
+
+# signoff names a run by its corner even away from that corner's supply and temperature
+CONDITIONS = $(CORNER), $(VDD) V, $(T) C
+SAY_CONDITIONS = @echo "$@ at $(CONDITIONS) (signoff's corner $(CORNER_NAME) at that supply and temperature)"
 
 .PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check datasheet clean
 
 all: netlist
 
-setup:
+# pip runs once, and again only when requirements.txt changes
+SETUP := build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
 	python3 -m pip install --quiet -r requirements.txt
+	@mkdir -p $(@D)
+	touch $@
 
 netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice) build/netlist/pins.spice
 
@@ -59,28 +84,40 @@ build/netlist/%.lvs.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist -N $*.lvs.spice --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' $<
 	@test -s $@
 
-test: setup netlist layout
+test: $(SETUP) netlist layout
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-gm-sweep: setup netlist layout
-	signoff sim $(CONFIG) gmt $(AT)
-	python3 benches/plot_gmt.py $(SIM_FOLDER).gmt/spec/gmt build/gm-sweep-$(CORNER)-$(VDD)V-$(T)C.png
+# the figures, limits, verdicts and plot come whatever signoff's status, and the target then exits with it,
+# or fails if the script does; the bench's folder and plot go first, so a run that wrote nothing plots nothing
+SHOW_THEN_EXIT = status=$$?; $(1) || status=1; exit $$status
 
-testmode: setup netlist layout
-	signoff sim $(CONFIG) testpin $(AT)
-	python3 benches/show_state.py $(SIM_FOLDER).testpin/spec/testpin $(STATE_tm)
+GM_PLOT = build/gm-sweep-$(CORNER)-$(VDD)V-$(T)C.png
+
+gm-sweep: $(SETUP) netlist layout
+	$(SAY_CONDITIONS)
+	rm -rf $(SIM_FOLDER).gmt $(GM_PLOT)
+	signoff sim $(CONFIG) gmt $(AT); \
+	  $(call SHOW_THEN_EXIT,python3 benches/plot_gmt.py $(SIM_FOLDER).gmt/spec/gmt $(GM_PLOT))
+
+testmode: $(SETUP) netlist layout
+	$(SAY_CONDITIONS)
+	rm -rf $(SIM_FOLDER).testpin
+	signoff sim $(CONFIG) testpin $(AT); \
+	  $(call SHOW_THEN_EXIT,python3 benches/show_state.py $(SIM_FOLDER).testpin/spec/testpin $(STATE_tm))
 
 # signoff prints nothing until the last sample, so the sample count goes to stderr as they finish
 SAMPLES := 40
-WATCH = python3 benches/watch_samples.py $(SIM_FOLDER).$(1)/spec/$(1) $(SAMPLES) --
+WATCH = python3 benches/watch_samples.py $(SIM_FOLDER).$(1)/spec/$(1) $(SAMPLES) "$(1) at $(CONDITIONS)" --
 
-mc: setup netlist layout
+mc: $(SETUP) netlist layout
+	$(SAY_CONDITIONS)
 	$(call WATCH,mc) signoff sim $(CONFIG) mc $(AT) --samples $(SAMPLES)
 
-mc-testpin: setup netlist layout
+mc-testpin: $(SETUP) netlist layout
 	@mkdir -p doc/records
-	{ echo "make mc-testpin CORNER=$(CORNER) VDD=$(VDD) T=$(T), run on $$(date -u +%F)"; \
+	{ echo "make mc-testpin at $(CONDITIONS) (signoff's corner $(CORNER_NAME) at that supply and temperature)," \
+	    "run on $$(date -u +%F)"; \
 	  $(call WATCH,testpin) signoff sim $(CONFIG) testpin $(AT) --samples $(SAMPLES); } \
 	  | tee doc/records/mc-testpin-$(CORNER)-$(VDD)V-$(T)C.txt
 
@@ -134,12 +171,14 @@ pex: netlist build/layout/input_stage.gds
 	signoff extract $(LAYOUT_CONFIG) input_stage --out $(CHECKS)/pex --to build/extracted; status=$$?; \
 	  $(SHOW_CHECKS) pex build/extracted/input_stage.spice && exit $$status
 
-model-check: setup netlist layout
-	signoff sim $(CONFIG) model $(AT)
-	python3 benches/show_model.py $(SIM_FOLDER).model/spec/model
+model-check: $(SETUP) netlist layout
+	$(SAY_CONDITIONS)
+	rm -rf $(SIM_FOLDER).model
+	signoff sim $(CONFIG) model $(AT); \
+	  $(call SHOW_THEN_EXIT,python3 benches/show_model.py $(SIM_FOLDER).model/spec/model)
 
 # doc/datasheet.rst, written whole from doc/datasheet_template.rst and the last signoff run in build/signoff
-datasheet: setup
+datasheet: $(SETUP)
 	python3 doc/datasheet.py
 
 clean:

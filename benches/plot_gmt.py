@@ -2,7 +2,6 @@
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -13,44 +12,19 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError
+from measure import MeasurementError, limits
+from measure.conditions import label, run_conditions
 from measure.gmt import RAIL_MARGIN, gmt_in_window, variation_pct
 from measure.spicedata import read_table, real_column
 
-CONFIG = ROOT / "signoff" / "span.toml"
-SUFFIX = re.compile(r"_(temp|vdd)_[-+0-9.e]+|_sample_\d+")
+FIGURE = "gmt.variation_pct"
 
 
-def variation_limit(config=CONFIG):
-    with open(config, "rb") as stream:
-        top = tomllib.load(stream)
-    rows = list(top.get("spec", []))
-    if "include" in top:
-        with open(ROOT / top["include"], "rb") as stream:
-            rows += tomllib.load(stream).get("spec", [])
-    for row in rows:
-        if row.get("name") == "gmt_variation" and "max" in row:
-            return float(row["max"])
-    raise MeasurementError(f"{config} gives no gmt_variation row with a max")
-
-
-def conditions(folder):
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise MeasurementError(f"{deck}: file not found")
-    text = deck.read_text()
-    supplies = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M | re.I)
-    temperatures = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M | re.I)
-    process = re.search(r"cornerMOShv\.lib\s+mos_(\w+)", text)
-    if not supplies or not temperatures or not process:
-        raise MeasurementError(f"{deck}: no .param vdd, .temp or cornerMOShv.lib line")
-    try:
-        # signoff repeats the supply after the deck's own lines, so the last one holds
-        vdd, temp = float(supplies[-1]), float(temperatures[-1])
-    except ValueError:
-        raise MeasurementError(f"{deck}: supply '{supplies[-1]}' or temperature '{temperatures[-1]}' "
-                               "is not a number") from None
-    return {"corner": SUFFIX.sub("", folder.name), "process": process[1], "vdd": vdd, "temp": temp}
+def variation_row(config=limits.CONFIG):
+    rows = [row for row in limits.figure_rows(limits.spec_rows(config), FIGURE) if "max" in row]
+    if len(rows) != 1:
+        raise MeasurementError(f"{config} gives {len(rows)} rows with a max on {FIGURE}, not one")
+    return rows[0]
 
 
 def spread(vcm, gmt, vdd):
@@ -78,11 +52,14 @@ def commit(folder):
     return f"commit {found[0]}" + (" with uncommitted changes" if changed else "")
 
 
-def label(run):
-    return f"{run['corner']}, {run['vdd']:g} V, {run['temp']:g} C"
+def judged(run, row):
+    if not limits.judged_at(row, run["corner"]):
+        return f"not judged at {run['corner']}"
+    return limits.verdict(row, run["spread"]["pct"])
 
 
-def draw(runs, limit, image):
+def draw(runs, row, image):
+    limit = row["max"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(10, 8), sharex=True, height_ratios=(3, 2))
     single = len(runs) == 1
     for index, run in enumerate(runs):
@@ -122,10 +99,11 @@ def draw(runs, limit, image):
     first = runs[0]
     if single:
         stats = first["spread"]
-        title = (f"GmT at {first['corner']} ({first['process']}), VDD {first['vdd']:g} V, {first['temp']:g} C, "
-                 f"{first['commit']}\nGmT variation {stats['pct']:.1f} % against the limit of {limit:g} %")
+        title = (f"GmT at {first['process']}, VDD {first['vdd']:g} V, {first['temp']:g} C, rppd {first['res']}, "
+                 f"cap_cmim {first['cap']}, {first['commit']}\nGmT variation {stats['pct']:.1f} %, limit "
+                 f"{limits.limit_text(row)} ({row['name']}): {judged(first, row)}")
     else:
-        title = f"GmT at {len(runs)} corners, {first['commit']}\nGmT variation limit {limit:g} %"
+        title = f"GmT at {len(runs)} conditions, {first['commit']}\nGmT variation limit {limit:g} %"
     figure.suptitle(title, fontsize=13)
     figure.tight_layout()
     image.parent.mkdir(parents=True, exist_ok=True)
@@ -137,7 +115,7 @@ def load(folder):
     runs = []
     for path in sorted(folder.rglob("gmt.dat")):
         table = read_table(path)
-        run = conditions(path.parent)
+        run = run_conditions(path.parent)
         run.update({name: real_column(table, name) for name in ("vcm", "gmt", "ibn", "ibp")})
         try:
             run["spread"] = spread(run["vcm"], run["gmt"], run["vdd"])
@@ -156,13 +134,17 @@ def main(argv):
     folder, image = Path(argv[0]), Path(argv[1])
     try:
         runs = load(folder)
-        limit = variation_limit()
-    except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
+        row = variation_row()
+        verdicts = [judged(run, row) for run in runs]
+    except (MeasurementError, OSError) as error:
         sys.exit(f"plot_gmt.py: {error}")
-    draw(runs, limit, image)
-    for run in runs:
-        print(f"{label(run)}: GmT variation {run['spread']['pct']:.2f} % (limit {limit:g} %)")
+    draw(runs, row, image)
+    for run, verdict in zip(runs, verdicts):
+        print(f"{label(run)}: GmT variation {run['spread']['pct']:.2f} %, limit {limits.limit_text(row)} "
+              f"({row['name']}): {verdict}")
     print(f"plot: {image}")
+    if "missed" in verdicts and not row.get("stretch"):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -20,9 +21,14 @@ def exit_status(code):
     return 128 - code if code < 0 else code
 
 
-def watch(folder, total, command, poll=POLL_SECONDS, stream=sys.stderr):
+def watch(folder, total, name, command, poll=POLL_SECONDS, stream=sys.stderr, output=None):
+    output = output or sys.stdout.buffer
     start = time.time()
-    child = subprocess.Popen(command)
+    # the command's own output is held back until the last count, so its verdict comes after the progress
+    child = subprocess.Popen(command, stdout=subprocess.PIPE)
+    held = []
+    reader = threading.Thread(target=lambda: held.append(child.stdout.read()), daemon=True)
+    reader.start()
 
     # an interrupt from the terminal reaches the command too, which then ends and gives the status
     previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
@@ -39,17 +45,21 @@ def watch(folder, total, command, poll=POLL_SECONDS, stream=sys.stderr):
             if count != shown:
                 shown = count
                 minutes = (time.time() - start) / 60
-                print(f"{count} of {total} samples finished, {minutes:.1f} min", file=stream, flush=True)
+                print(f"{name}: {count} of {total} samples finished, {minutes:.1f} min", file=stream, flush=True)
             if not running:
-                return exit_status(child.returncode)
+                break
     finally:
         signal.signal(signal.SIGINT, previous)
+    reader.join()
+    output.write(b"".join(held))
+    output.flush()
+    return exit_status(child.returncode)
 
 
 def main(argv):
-    if len(argv) < 4 or argv[2] != "--" or not argv[1].isdigit():
-        sys.exit("usage: watch_samples.py BENCH_FOLDER SAMPLES -- COMMAND ...")
-    sys.exit(watch(argv[0], int(argv[1]), argv[3:]))
+    if len(argv) < 5 or argv[3] != "--" or not argv[1].isdigit():
+        sys.exit("usage: watch_samples.py BENCH_FOLDER SAMPLES NAME -- COMMAND ...")
+    sys.exit(watch(argv[0], int(argv[1]), argv[2], argv[4:]))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 import importlib.util
-import io
 import os
 import sys
 import time
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("watch_samples", ROOT / "benches" / "watch_samples.py")
@@ -28,20 +29,41 @@ def test_finished_counts_only_new_logs(tmp_path):
     assert watch_samples.finished(tmp_path, time.time() - 60) == 1
 
 
-def test_progress_and_status(tmp_path):
+class Events:
+    # progress text and the command's bytes in the order they were written
+    def __init__(self):
+        self.lines = []
+
+    def write(self, data):
+        text = data.decode() if isinstance(data, bytes) else data
+        self.lines += [line for line in text.splitlines() if line]
+
+    def flush(self):
+        pass
+
+
+def test_progress_then_the_command_output_then_status(tmp_path):
     script = ("import pathlib, sys, time\n"
               "for number in (1, 2):\n"
               "    time.sleep(0.3)\n"
               f"    folder = pathlib.Path({str(tmp_path)!r}) / f'typical_sample_{{number}}'\n"
               "    folder.mkdir()\n"
               "    (folder / 'post.log').write_text('pass = 1')\n"
+              "print('row mismatch_yield, missed', flush=True)\n"
               "sys.exit(3)\n")
-    stream = io.StringIO()
-    status = watch_samples.watch(tmp_path, 2, [sys.executable, "-c", script], poll=0.05, stream=stream)
+    events = Events()
+    status = watch_samples.watch(tmp_path, 2, "mc at ss, 3.3 V, 125 C", [sys.executable, "-c", script],
+                                 poll=0.05, stream=events, output=events)
     assert status == 3
-    lines = stream.getvalue().splitlines()
-    assert lines[0].startswith("1 of 2 samples finished")
-    assert lines[-1].startswith("2 of 2 samples finished")
+    assert events.lines[0].startswith("mc at ss, 3.3 V, 125 C: 1 of 2 samples finished")
+    assert events.lines[-2].startswith("mc at ss, 3.3 V, 125 C: 2 of 2 samples finished")
+    assert events.lines[-1] == "row mismatch_yield, missed"
+
+
+@pytest.mark.parametrize("argv", [["folder", "40", "--", "true"], ["folder", "forty", "mc", "--", "true"]])
+def test_usage(argv):
+    with pytest.raises(SystemExit, match="usage"):
+        watch_samples.main(argv)
 
 
 def test_status_of_a_signal():
