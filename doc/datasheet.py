@@ -246,6 +246,15 @@ def extracted_cells(run):
                   if not path.name.endswith(".schematic.spice"))
 
 
+def schematic_cells(run):
+    folder = need(run / "netlists")
+    return sorted(path.name.removesuffix(".schematic.spice") for path in folder.glob("*.schematic.spice"))
+
+
+def spoken_list(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def instantiated_cells(folder):
     # subcircuits reached from the deck's top level, through the levels that signoff inlined
     children, top, current = {}, set(), None
@@ -278,7 +287,11 @@ def netlist_mark(run, bench, extracted):
     reached = instantiated_cells(folders[0])
     if reached & {cell.lower() for cell in extracted}:
         return "extracted core"
-    return "schematic"
+    # a testbench without the input stage holds only some blocks, between devices of its own
+    cells = sorted(cell for cell in schematic_cells(run) if cell.lower() in reached)
+    if not cells:
+        raise DatasheetError(f"bench {bench} instantiates no cell of {relative(CONFIG)}")
+    return f"schematic of {spoken_list(cells)}"
 
 
 # tables
@@ -494,9 +507,17 @@ def sweep_at(folder, name, level):
     return frequency[nearest], vout[nearest], float(vcm[nearest][0])
 
 
+def floor_crossing(frequency, decibels, floor=FLOOR_DB):
+    # the drawn curve leaves the plot at the first point below the floor after its last point above it
+    above = np.flatnonzero(np.asarray(decibels) >= floor)
+    if above.size == 0:
+        raise DatasheetError(f"the closed-loop gain lies below {floor} dB over the whole sweep")
+    return float(frequency[min(above[-1] + 1, len(frequency) - 1)])
+
+
 def closed_loop_figure(run, corners, origin):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    bandwidths = {}
+    bandwidths, starts, ends = {}, [], []
     for index, corner in enumerate(corners):
         folder = corner_folder(run, "loop_gain10", corner["name"])
         frequency, vout, level = sweep_at(folder, "loop_gain10", corner["vdd"] / 2)
@@ -508,12 +529,15 @@ def closed_loop_figure(run, corners, origin):
         colour = f"C{index}"
         label = f"{corner_label(corner)}, -3 dB at {bandwidths[corner['name']] / 1e3:.0f} kHz"
         decibels = 20 * np.log10(np.abs(gain))
+        starts.append(float(frequency[0]))
+        ends.append(floor_crossing(frequency, decibels))
         top.semilogx(frequency, decibels, color=colour, label=label)
         # the phase of a gain that has fallen below the plotted range is not drawn
         shown = decibels >= FLOOR_DB
         bottom.semilogx(frequency[shown], np.degrees(np.unwrap(np.angle(gain)))[shown], color=colour)
     top.axhline(20 * math.log10(GAIN), color="0.3", linewidth=0.8)
     top.set_ylim(bottom=FLOOR_DB)
+    top.set_xlim(min(starts), max(ends))
     top.set_ylabel("OUT / (INP - INN) (dB)")
     top.set_title("closed-loop gain at input common mode VDD/2, OUT at REF, 20 pF", fontsize=9)
     top.legend(fontsize=7, loc="lower left")

@@ -102,14 +102,19 @@ Electrical characteristics
 
 .. insert source
 
-The limits are those of the specification. The column "netlist" says what each
-figure was simulated on:
+The limits are those of the specification. The column "netlist" names the
+netlist that each figure was simulated on:
 
-- extracted core: the input stage as extracted from its layout by Magic
-  (devices and wire capacitance, no wire resistance), with the other five blocks
-  as schematic netlists with junction areas and estimated wire loads
-- schematic: every block as its schematic netlist
-- model against extracted core: the Verilog-A model, compared with the transistors (extracted input stage)
+- extracted core: the input stage as extracted from its layout by Magic (devices
+  with their junction areas, and wire capacitance with no wire resistance), with
+  the other five blocks as schematic netlists with junction areas and estimated
+  wire loads
+- model against extracted core: the Verilog-A model, compared point by point
+  with the transistors of the extracted core
+- schematic of the blocks named: those blocks alone as schematic netlists, with
+  junction areas and estimated wire loads, between devices of the testbench's
+  own (the tm_levels testbench holds test_mux and gain_network with devices in
+  place of the op-amp's inputs and tails, and has no input stage)
 - RTL and routed logic: the test-mode decoder in SystemVerilog under Icarus,
   and after the stock OpenROAD flow
 - not run: the run has no figure for the row
@@ -121,13 +126,13 @@ netlist. Its note on the run names the five blocks that had no layout:
 .. insert netlist
 
 The input stage is not among them. signoff/span.toml gives it its layout, so
-every bench of that configuration simulated the extracted input stage, and the
-label "on the schematic" refers to the other five blocks. The specification
-sets the gain error and the mismatch yield on the schematic and the test-pin
-ratio, supply current and whole-circuit rows on transistors; these figures
-include the extracted input stage as well. The last row is the drawn block
-alone, judged in its own configuration, signoff/input_stage.toml. Stretch rows
-are printed and gate nothing.
+every testbench of that configuration that contains the input stage simulated
+it extracted, and the label "on the schematic" refers to the other blocks.
+Where the specification sets a row on the schematic (gain error, mismatch
+yield) or on transistors (test-pin ratio, supply current, whole-circuit rows),
+the figure below is still that of the extracted core. The last row is the
+drawn block alone, judged in its own configuration, signoff/input_stage.toml,
+on the same netlists. Stretch rows are printed and gate nothing.
 
 .. insert spec
 

@@ -210,3 +210,68 @@ def test_template_names_every_part():
 
 def test_corner_label():
     assert datasheet.corner_label({"name": "slow_cold", "vdd": 2.7, "temp": -40}) == "slow_cold, 2.7 V, -40 C"
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_closed_loop_case_matches_its_generator(tmp_path):
+    sys.path.insert(0, str(CASES))
+    import closed_loop_case
+    closed_loop_case.write_case(tmp_path)
+    assert (tmp_path / "closed_loop.dat").read_text() == (CASES / "closed_loop.dat").read_text()
+
+
+def loop_run(tmp_path, names):
+    for name in names:
+        folder = tmp_path / "spec" / "loop_gain10" / name
+        folder.mkdir(parents=True)
+        (folder / "loop_gain10.dat").write_text((CASES / "closed_loop.dat").read_text())
+    return tmp_path
+
+
+def test_closed_loop_axis_ends_with_the_drawn_data(tmp_path):
+    corners = [{"name": "typical", "vdd": 3.3, "temp": 27}]
+    origin = {"commit": "0000000", "date": "2026-01-01 00:00 UTC"}
+    datasheet.FIGURES.clear()
+    name, bandwidths = datasheet.closed_loop_figure(loop_run(tmp_path, ["typical"]), corners, origin)
+    figure = datasheet.FIGURES.pop()[0]
+    # the VDD/2 sweep has poles at 1 and 20 MHz and falls through -40 dB between 10**8.1 and 10**8.2 Hz
+    assert bandwidths["typical"] == pytest.approx(1e6, rel=0.02)
+    assert figure.axes[0].get_xlim() == pytest.approx((1e3, 10 ** 8.2))
+    assert figure.axes[1].get_xlim() == pytest.approx((1e3, 10 ** 8.2))
+    assert name == "figures/datasheet_closed_loop.png"
+    datasheet.plt.close(figure)
+
+
+def test_floor_crossing():
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    assert datasheet.floor_crossing(frequency, np.array([20, 0, -45, -60])) == 1e5
+    assert datasheet.floor_crossing(frequency, np.array([20, 10, 0, -10])) == 1e6
+    with pytest.raises(datasheet.DatasheetError, match="below"):
+        datasheet.floor_crossing(frequency, np.array([-50, -60, -70, -80]))
+
+
+def netlist_run(tmp_path, deck):
+    (tmp_path / "netlists").mkdir(parents=True)
+    for name in ("input_stage.spice", "test_mux.schematic.spice", "gain_network.schematic.spice",
+                 "bias.schematic.spice"):
+        (tmp_path / "netlists" / name).write_text("")
+    folder = tmp_path / "spec" / "bench" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(".subckt input_stage a b\n.ends\n.subckt test_mux a b\n.ends\n"
+                                        ".subckt gain_network a b\n.ends\n.subckt bias a b\n.ends\n")
+    return tmp_path
+
+
+def test_netlist_marks(tmp_path):
+    run = netlist_run(tmp_path / "core", "title\nxcore 1 2 input_stage\nxbias 1 2 bias\n")
+    assert datasheet.netlist_mark(run, "bench", ["input_stage"]) == "extracted core"
+    run = netlist_run(tmp_path / "mux", "title\nxmux 1 2 test_mux\nxnet 1 2 gain_network\nxm1 1 2 0 0 sg13_hv_nmos\n")
+    assert datasheet.netlist_mark(run, "bench", ["input_stage"]) == "schematic of gain_network and test_mux"
+    (run / "spec" / "model" / "typical").mkdir(parents=True)
+    assert datasheet.netlist_mark(run, "model", ["input_stage"]) == "model against extracted core"
+    run = netlist_run(tmp_path / "none", "title\nxm1 1 2 0 0 sg13_hv_nmos\n")
+    with pytest.raises(datasheet.DatasheetError, match="no cell"):
+        datasheet.netlist_mark(run, "bench", ["input_stage"])
