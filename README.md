@@ -39,29 +39,29 @@ The drawn input stage, the core of the block diagram above (127.5 um by 117.9 um
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 44c6e36 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 509 s of wall time and 47.7 minutes of CPU time (2695 s user, 164 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault mistyped_mirror_gate). `signoff run signoff/span.toml` ended in SIGNOFF OPEN: 22 of its 23 binding items were met, the three faults were caught and the lock check passed, and the one open item is the row pair_overdrive, which signoff/pending holds (see below). The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 44c6e36 change only documents, the record generator and the datasheet template, whose text the datasheet carries; `.ci/run` was not repeated on them.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 44c6e36 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 509 s of wall time and 47.7 minutes of CPU time (2695 s user, 164 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault mistyped_mirror_gate). `signoff run signoff/span.toml` ended in SIGNOFF OPEN: 22 of its 23 binding items were met, the three faults were caught and the lock check passed, and the one open item is the row pair_overdrive, which signoff/pending holds (see below). The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 44c6e36 were not run through `.ci/run` for these figures. They change documents, the datasheet and record generators, the tester targets and their scripts, and in d35a556 benches/pins.py and benches/overdrive.py (which now delete their output before writing it) and the netlist line reader of measure/spicedata.py. The log of that run was not kept, so doc/records holds no record of it. The record of a later run is written from its log (the standard output and error of `.ci/run` together) by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, in doc/records/ci-COMMIT.txt. It stops with a message when the log lacks a verdict or a time line.
 
-Every bench of span.toml simulated the extracted input stage (devices and wire capacitance from Magic, no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. signoff labels each row "met on the schematic", and its note names those five blocks as simulated from the SPICE netlist with no layout extracted. The column "netlist" says which rows the specification sets on the extracted core; for the rows that it sets on the schematic or transistors, these figures also include the extracted input stage.
+The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the five blocks without a layout as simulated from the SPICE netlist with no layout extracted.
 
 | row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | GmT variation | extracted core | at most 30 | % | 19.56 | 19.39 | 18.27 | 19.27 | 19.41 |
-| model against transistors | model, extracted core | at most 10 | % | 6.95 | 7.40 | 7.71 | 7.56 | 6.08 |
+| model against transistors | model against extracted core | at most 10 | % | 6.95 | 7.40 | 7.71 | 7.56 | 6.08 |
 | phase margin, gain 10 | extracted core | at least 55 | deg | 67.7 | 66.5 | 71.7 | 64.4 | 69.7 |
 | phase margin, buffer | extracted core | at least 55 | deg | 64.1 | 64.9 | 66.8 | 60.4 | 60.0 |
 | GBW | extracted core | at least 4 | MHz | 6.14 | 6.14 | 4.55 | 7.92 | 5.82 |
-| gain error | schematic | -1 to 1 | % | -0.055 | -0.050 | -0.066 | -0.059 | -0.086 |
-| test-pin tail ratio | transistors | 3.6 to 4.4 | A/A | 3.991 | 3.991 | 3.906 | 4.006 | 3.850 |
-| whole-circuit transient error | transistors | at most 1 | % | 0.054 | 0.049 | 0.056 | 0.059 | 0.082 |
-| start-up | transistors | at most 20 | us | 1.11 | 1.06 | 1.03 | 0.92 | 1.06 |
-| test_mux levels against the decoder's table (project's row) | transistors | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
-| p-only tail ratio (project's row) | transistors | 3.6 to 4.4 | A/A | 3.951 | 3.975 | 3.890 | 3.948 | 3.809 |
-| ATEST current, n-only (project's row) | transistors | 36 to 44 | uA | 41.2 | 40.5 | 40.7 | 41.6 | 41.6 |
-| ATEST current, p-only (project's row) | transistors | 36 to 44 | uA | 40.8 | 40.4 | 40.5 | 41.0 | 41.1 |
-| ATEST current, both-on readout (project's row) | transistors | 9 to 11 | uA | 10.3 | 10.2 | 10.4 | 10.4 | 10.8 |
+| gain error | extracted core | -1 to 1 | % | -0.055 | -0.050 | -0.066 | -0.059 | -0.086 |
+| test-pin tail ratio | extracted core | 3.6 to 4.4 | A/A | 3.991 | 3.991 | 3.906 | 4.006 | 3.850 |
+| whole-circuit transient error | extracted core | at most 1 | % | 0.054 | 0.049 | 0.056 | 0.059 | 0.082 |
+| start-up | extracted core | at most 20 | us | 1.11 | 1.06 | 1.03 | 0.92 | 1.06 |
+| test_mux levels against the decoder's table (project's row) | schematic of gain_network and test_mux | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
+| p-only tail ratio (project's row) | extracted core | 3.6 to 4.4 | A/A | 3.951 | 3.975 | 3.890 | 3.948 | 3.809 |
+| ATEST current, n-only (project's row) | extracted core | 36 to 44 | uA | 41.2 | 40.5 | 40.7 | 41.6 | 41.6 |
+| ATEST current, p-only (project's row) | extracted core | 36 to 44 | uA | 40.8 | 40.4 | 40.5 | 41.0 | 41.1 |
+| ATEST current, both-on readout (project's row) | extracted core | 9 to 11 | uA | 10.3 | 10.2 | 10.4 | 10.4 | 10.8 |
 | pair overdrive at mid-rail (project's row, open) | extracted core | at least 0.2 | V | 0.131 | 0.128 | 0.145 | 0.122 | 0.140 |
-| largest gate voltage of any MOS (project's stretch row) | transistors | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
-| largest drain voltage of any MOS (project's stretch row) | transistors | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
+| largest gate voltage of any MOS (project's stretch row) | extracted core | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
+| largest drain voltage of any MOS (project's stretch row) | extracted core | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -103,7 +103,7 @@ make gm-sweep
 make test
 ```
 
-`make test` installs the Python packages of requirements.txt, writes the cell netlists from the xschem schematics, draws the input stage with Magic, runs pytest and then `signoff run` on each configuration in signoff/ (input_stage.toml, then span.toml). The machine must have ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. `.ci/run` stops with a message when one of them is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
+`make test` installs the Python packages of requirements.txt (once, and again when that file changes, by the stamp build/setup.stamp), writes the cell netlists from the xschem schematics, draws the input stage with Magic, runs pytest and then `signoff run` on each configuration in signoff/ (input_stage.toml, then span.toml). The machine must have ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool. `.ci/run` stops with a message when one of them is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which the run prints.
 
 `.ci/run` prints the wall time and the CPU time (user and system, every process that `make test` waited for) of `make test`. The CPU time must stay within 150 minutes, so that a machine with 2 cores finishes in under 100 minutes. Most of it is AC analysis: the GmT, mismatch, model, offset and loop benches take an AC point at every 25 mV of the input common mode. ngspice starts every analysis from a zeroed solution, so each of those points used to solve its operating point afresh by gmin stepping, about 0.8 s. Each of those benches now sweeps DC once and writes every net, and each AC point runs with pins (a current source behind 1 mOhm and 1e12 H on every net of the bench top, written by benches/pins.py into build/netlist at `make netlist`) set to its own sweep step. The pinned operating point converges in about four Newton steps, and the inductors open the pins at every AC frequency. The Makefile also keeps glibc's heap between analyses (GLIBC_TUNABLES), which took a fifth of a loop bench's time in page faults. doc/failures.rst (CPU time of the AC sweeps) lists every method tried with its time, and doc/records/speed-ac27498.txt holds every figure of the faster benches beside the old ones.
 
@@ -112,18 +112,20 @@ make test
 | target | variables | what it runs |
 |---|---|---|
 | `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, the mid-rail pair overdrive, and a plot with the variation against its limit |
-| `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, with the ratio, ATEST and tail currents of the state asked for and their verdicts |
+| `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, with the ratio, ATEST and tail currents of the state asked for, each with its limit from signoff/span.toml and its verdict |
 | `make mc` | CORNER, VDD, T | 40 fixed-seed mismatch samples of the GmT and gain sweeps, counting the samples as they finish |
 | `make mc-testpin` | CORNER, VDD, T | the testpin bench over 40 mismatch samples, recorded in doc/records |
 | `make layout` | | draws input_stage into build/layout (.mag and GDS) |
 | `make drc`, `make lvs`, `make pex` | | signoff's DRC (error count), LVS (device, port and net match) and extraction (netlist build/extracted/input_stage.spice and its device count) of the drawn input stage, each keeping its record under build/checks |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
-| `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range |
+| `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range, and the largest error against its limit |
 | `make logic-sim` | | the decoder's Icarus testbench and reset test |
 | `make logic-flow` | | the decoder through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count |
 | `make datasheet` | | doc/datasheet.rst, written whole from doc/datasheet_template.rst, and its curves (doc/figures/datasheet_*.png) from the last `signoff run` in build/signoff; without a run it names `make test` |
 
-CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature. VDD must lie within 2.7 to 3.6 V and T within -40 to 125 C, and both must be numbers; a target stops with a message naming the variable before it runs or empties anything.
+CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature. CORNER must be tt, ss or ff and TM both, nonly or ponly. VDD must be a number within 2.7 to 3.6 V and T a number within -40 to 125 C. Spaces around any of the four are dropped. A target whose variable breaks a rule stops with a message naming the variable before it runs or empties anything. Each of these targets first prints the process, supply and temperature that it runs at, because signoff names the run by the configuration's corner (for example slow_cold for `CORNER=ss T=125`).
+
+The targets gm-sweep, testmode, mc, mc-testpin and model-check print every figure with its limit and verdict, and gm-sweep draws its plot, whatever the verdict. Only then does the target exit non-zero, if a row was missed. A bench that crashed or wrote no figure fails the target too. gm-sweep, testmode and model-check delete the bench's run folder (and gm-sweep its plot) before they start, so their plot and figure lines never come from an earlier run. The mc targets print every sample count before signoff's figures and verdicts.
 
 ## Layout of the repository
 
