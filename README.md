@@ -41,7 +41,7 @@ The drawn input stage, the core of the block diagram above (127.5 um by 117.9 um
 
 The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 44c6e36 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 509 s of wall time and 47.7 minutes of CPU time (2695 s user, 164 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault mistyped_mirror_gate). `signoff run signoff/span.toml` ended in SIGNOFF OPEN: 22 of its 23 binding items were met, the three faults were caught and the lock check passed, and the one open item is the row pair_overdrive, which signoff/pending holds (see below). The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 44c6e36 were not run through `.ci/run` for these figures. They change documents, the datasheet and record generators, the tester targets and their scripts, and in d35a556 benches/pins.py and benches/overdrive.py (which now delete their output before writing it) and the netlist line reader of measure/spicedata.py. The log of that run was not kept, so doc/records holds no record of it. The record of a later run is written from its log (the standard output and error of `.ci/run` together) by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, in doc/records/ci-COMMIT.txt. It stops with a message when the log lacks a verdict or a time line.
 
-The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the five blocks without a layout as simulated from the SPICE netlist with no layout extracted.
+The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the five blocks without a layout as simulated from the SPICE netlist with no layout extracted. doc/datasheet.rst was written from the run at 44c6e36 before these labels and calls the tm_levels row "schematic". The next `make datasheet` writes them.
 
 | row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
