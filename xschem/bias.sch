@@ -27,7 +27,7 @@ T {quarter of a top source,
 T {unit copy,
 10 uA for VBPC} 1180 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 1180 -225 0 0 0.2 0.2 {}
-T {moderate diode on 26 kOhm,
+T {moderate diode on 22 kOhm,
 the drop flat over temperature,
 so top sources and cascodes
 both keep 50 mV} 1180 -605 0 0 0.2 0.2 {}
@@ -356,8 +356,8 @@ T {cascode like M4} 2980 -225 0 0 0.2 0.2 {}
 T {weak diode, input stage's
 copy cascodes, 0.25 V across
 the IBn* diode} 2980 -605 0 0 0.2 0.2 {}
-T {24 kOhm, 0.24 V} 1180 -585 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -580 0 0 {name=R9 w=1u l=88u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {22 kOhm, 0.22 V} 1180 -585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -580 0 0 {name=R9 w=1u l=86u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -530 0 1 {name=l_yc lab=YC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -80 0 0 {name=M23 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -200 0 0 {name=M24 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

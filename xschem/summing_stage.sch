@@ -33,12 +33,12 @@ weak inversion at 27 to 56 uA} 240 -385 0 1 0.2 0.2 {}
 T {bottom cascode, drives
 the output nMOS gate} 960 -385 0 0 0.2 0.2 {}
 T {bottom mirror, 27 to 84 uA,
-1280 um2 for matching} 240 -245 0 1 0.2 0.2 {}
-T {same W/L, 3.2 um long,
-LB's load checked in the buffer loop} 960 -245 0 0 0.2 0.2 {}
-T {2 kOhm degeneration, cuts the
-mirror's offset share, 0.17 V at 84 uA} 240 -105 0 1 0.2 0.2 {}
-T {2 kOhm degeneration, 2000 um2
+630 um2, twice the old area} 240 -245 0 1 0.2 0.2 {}
+T {same W/L, 2.24 um long, not longer,
+so LB's gate load keeps the buffer margin} 960 -245 0 0 0.2 0.2 {}
+T {2.5 kOhm degeneration, cuts the
+mirror's offset share, 0.21 V at 84 uA} 240 -105 0 1 0.2 0.2 {}
+T {2.5 kOhm degeneration, 2500 um2
 so its own mismatch stays small} 960 -105 0 0 0.2 0.2 {}
 T {5 pF bypasses, the mirror
 keeps its phase near the crossing} 540 20 0 0 0.2 0.2 {}
@@ -164,15 +164,15 @@ C {devices/lab_wire.sym} 600 -360 0 0 {name=l12 lab=VBNC}
 C {devices/lab_pin.sym} 300 -360 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 900 -360 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 900 -290 0 1 {name=l15 lab=BR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=3.2u w=400u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=3.2u w=400u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -220 0 1 {name=M9 l=2.24u w=280u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -220 0 0 {name=M10 l=2.24u w=280u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -220 0 0 {name=l16 lab=LB}
 C {devices/lab_pin.sym} 300 -220 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 900 -220 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l19 lab=SL}
 C {devices/lab_pin.sym} 860 -150 0 1 {name=l20 lab=SR}
-C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=16u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=16u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -80 0 1 {name=R1 w=16u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -80 0 0 {name=R2 w=16u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/capa.sym} 1040 200 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
 C {devices/capa.sym} 1160 200 0 0 {name=CW2 m=1 value=30f lvs_ignore=open}
 C {devices/capa.sym} 1280 200 0 0 {name=CW3 m=1 value=30f lvs_ignore=open}
