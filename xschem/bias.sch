@@ -20,10 +20,10 @@ T {p tail unit as diode} 460 -605 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VBP1} 820 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 820 -225 0 0 0.2 0.2 {}
-T {16 kOhm, four times a top source's,
-same 0.16 V drop} 820 -605 0 0 0.2 0.2 {}
-T {quarter of a top source,
-40 uA there} 820 -525 0 0 0.2 0.2 {}
+T {8.3 kOhm, 5.6 times a top source's,
+same 0.08 V drop} 820 -605 0 0 0.2 0.2 {}
+T {a top source over 5.6,
+56 uA there} 820 -525 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VBPC} 1180 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 1180 -225 0 0 0.2 0.2 {}

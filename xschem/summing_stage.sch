@@ -12,11 +12,11 @@ sits between GP and GN} 860 -550 0 0 0.2 0.2 {}
 T {wire loads} 1000 60 0 0 0.3 0.3 {}
 T {top source, 56 uA, 28 uA left at 4IB,
 1800 um2 for matching} 240 -845 0 1 0.2 0.2 {}
-T {1.8 kOhm, 0.1 V, cuts the source's
+T {1.5 kOhm, 0.08 V, cuts the source's
 offset share and leaves M3 its headroom} 240 -925 0 1 0.2 0.2 {}
 T {top source, same W/L,
 0.15 to 0.2 V vgt} 960 -845 0 0 0.2 0.2 {}
-T {1.8 kOhm degeneration,
+T {1.5 kOhm degeneration,
 matched to R3} 960 -925 0 0 0.2 0.2 {}
 T {wide top cascode, moderate
 inversion, low Vdsat} 240 -725 0 1 0.2 0.2 {}
