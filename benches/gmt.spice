@@ -38,7 +38,14 @@ option klu
 set bench_root = $ROOT
 set pins_folder = $ROOT/build/netlist
 source $ROOT/benches/supply.ngs
+
+* saturation margin of the summing stage, saved at every step of the sweep
+shell python3 $ROOT/benches/saturation.py cells.spice run.sp
+source saturation_vectors.ngs
+* a save inside a sourced file does not take, so the sourced file only names the vectors
+save all $saturation_vectors
 source $ROOT/benches/gmt_sweep.ngs
+source saturation_write.ngs
 
 * the pinned operating points converge by plain Newton steps, which noopiter would skip
 option noopiter=0

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import bench, gmt, overdrive
+from measure import bench, gmt, overdrive, saturation
 
 
 def measure():
@@ -18,6 +18,11 @@ def measure():
     vcm = overdrive.single(table, "vcm")
     print(f"smallest pair overdrive at VCM {vcm:.4f} V: {finger['name']} of the {finger['side']} pair "
           f"(gate {finger['gate']}, drain {finger['drain']}), vgt {vgt:.4f} V", file=sys.stderr)
+
+    margin, device, level = saturation.smallest(bench.table(saturation.TABLE), saturation.DEVICES)
+    figures["min_saturation_margin_v"] = margin
+    print(f"smallest saturation margin of the summing stage at VCM {level:.4f} V: {device['name']} "
+          f"({device['role']}), vds - vdsat {margin:.4f} V", file=sys.stderr)
     return figures
 
 

@@ -63,6 +63,7 @@ TITLES = {
     "logic_slack_fast": "decoder slack, fast",
     "logic_route": "decoder route violations",
     "tm_levels": "test_mux level mismatches",
+    "saturation_margin": "summing-stage saturation margin",
     "offset_spread_mid": "input offset sigma, mid-rail",
     "offset_spread_n": "input offset sigma, n-only",
     "offset_spread_p": "input offset sigma, p-only",

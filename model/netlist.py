@@ -58,6 +58,22 @@ def pair_device(text, cell, gate, drain):
     return fingers
 
 
+def named_devices(text, cell, names):
+    """Device lines of cell by instance name, every name required."""
+    lines = _joined(text)
+    start, end = _subckt_range(lines, cell)
+    found = {}
+    for line in lines[start + 1:end]:
+        tokens = _mos(line)
+        if tokens is not None and tokens[0].lower() in names:
+            found[tokens[0].lower()] = {"line": line, "model": tokens[5].lower(), "drain": tokens[1],
+                                        "gate": tokens[2], "source": tokens[3], "bulk": tokens[4]}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{cell}: no MOS device {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
 def device_lines(fingers, prefix, drain, gate, source, bulk):
     """The fingers again, on the nodes of a test fixture."""
     lines = []

@@ -115,12 +115,18 @@ CELLS = Path(__file__).resolve().parent / "cases" / "overdrive_cells.spice"
 OVERDRIVE = "vcm x7 x80 x61 x99 x29 x33 x71 x75\n1.64999 0.1877 0.1877 0.1877 0.1877 0.1314 0.1314 0.1312 0.1314\n"
 
 
-def post_inputs(folder, overdrive=OVERDRIVE):
+SATURATION = (" v-sweep vcm xm1 xm2 xm3 xm4 xm7 xm8 xm9 xm10\n"
+              "-0.11 0.05 0.159 0.158 0.216 0.156 0.0638 0.222 0.329 0.332\n"
+              "-0.0825 0.075 0.159 0.158 -0.021 0.156 0.0639 0.222 0.329 0.332\n")
+
+
+def post_inputs(folder, overdrive=OVERDRIVE, saturation=SATURATION):
     vcm, values = flat_gmt(20, 90)
     ibn, ibp = tails(vcm)
     write_table(folder / "gmt.dat", {"vcm": vcm, "gmt": values, "ibn": ibn, "ibp": ibp})
     shutil.copy(CELLS, folder / "cells.spice")
     (folder / "overdrive.dat").write_text(overdrive)
+    (folder / "saturation.dat").write_text(saturation)
 
 
 def test_post_script(tmp_path, run_post):
@@ -128,11 +134,28 @@ def test_post_script(tmp_path, run_post):
     code, figures, error = run_post("post_gmt.py")
     assert code == 0, error
     assert set(figures) == {"variation_pct", "gmt_min_us", "gmt_max_us", "overlap_v",
-                            "ibn_rail_ratio", "ibp_rail_ratio", "min_overdrive_v"}
+                            "ibn_rail_ratio", "ibp_rail_ratio", "min_overdrive_v", "min_saturation_margin_v"}
     assert figures["overlap_v"] == pytest.approx(0.325, abs=1e-5)
     assert figures["ibn_rail_ratio"] == pytest.approx(4.0, abs=1e-5)
     assert figures["min_overdrive_v"] == 0.1312
     assert "x71 of the p pair (gate IP, drain BR), vgt 0.1312 V" in error
+    assert figures["min_saturation_margin_v"] == -0.021
+    assert "at VCM 0.0750 V: xm3 (top cascode), vds - vdsat -0.0210 V" in error
+
+
+@pytest.mark.parametrize("saturation, message", [
+    (None, "saturation.dat: file not found"),
+    (SATURATION.replace(" xm10\n", "\n").replace(" 0.332\n", "\n"), "missing column 'xm10'"),
+    (SATURATION.replace("-0.021", "nan"), "non-numeric"),
+    (SATURATION.replace(" 0.332\n", "\n", 1), "row has 9 values"),
+])
+def test_post_script_saturation_input(tmp_path, run_post, saturation, message):
+    post_inputs(tmp_path, saturation=saturation or "")
+    if saturation is None:
+        (tmp_path / "saturation.dat").unlink()
+    code, figures, error = run_post("post_gmt.py")
+    assert code != 0 and figures is None
+    assert message in error
 
 
 def test_post_script_missing_column(tmp_path, run_post):

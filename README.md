@@ -111,7 +111,7 @@ make test
 
 | target | variables | what it runs |
 |---|---|---|
-| `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, the mid-rail pair overdrive, and a plot with the variation against its limit |
+| `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, the mid-rail pair overdrive, the smallest saturation margin of the summing stage's sources and cascodes, and a plot with the variation against its limit |
 | `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, with the ratio, ATEST and tail currents of the state asked for and their verdicts |
 | `make mc` | CORNER, VDD, T | 40 fixed-seed mismatch samples of the GmT and gain sweeps, counting the samples as they finish |
 | `make mc-testpin` | CORNER, VDD, T | the testpin bench over 40 mismatch samples, recorded in doc/records |
