@@ -16,7 +16,7 @@ T ?= 27
 TM ?= both
 
 # supply and temperature are checked against the specification's range before any target runs
-CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check
+CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check offset-budget
 quote = '$(subst ','\'',$(1))'
 range_check = $(shell awk -v name=$(1) -v value=$(call quote,$(2)) -v low=$(3) -v high=$(4) -v unit=$(5) 'BEGIN { \
   if (value !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$/) \
@@ -37,7 +37,7 @@ STATE_tm = $(if $(filter both,$(TM)),1,$(if $(filter nonly,$(TM)),2,$(if $(filte
 AT = --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(T)
 SIM_FOLDER = build/signoff/span.sim
 
-.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check datasheet clean
+.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check offset-budget datasheet clean
 
 all: netlist
 
@@ -137,6 +137,13 @@ pex: netlist build/layout/input_stage.gds
 model-check: setup netlist layout
 	signoff sim $(CONFIG) model $(AT)
 	python3 benches/show_model.py $(SIM_FOLDER).model/spec/model
+
+# the table follows signoff's figures, and the target keeps signoff's exit status
+offset-budget: setup netlist layout
+	signoff sim $(CONFIG) offset_budget $(AT); status=$$?; \
+	  tables=$$(ls $(SIM_FOLDER).offset_budget/spec/offset_budget/*/offset_budget.txt 2>/dev/null); \
+	  if [ $$(echo "$$tables" | grep -c .) -ne 1 ]; then echo "offset-budget: no single budget table was written"; exit 1; fi; \
+	  cat $$tables; exit $$status
 
 # doc/datasheet.rst, written whole from doc/datasheet_template.rst and the last signoff run in build/signoff
 datasheet: setup

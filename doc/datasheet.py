@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, loop, offset, testpin
+from measure import MeasurementError, budget, loop, offset, testpin
 from measure.common import level_crossings
 from measure.spicedata import complex_column, netlist_lines, read_table, real_column
 
@@ -67,10 +67,12 @@ TITLES = {
     "offset_spread_mid": "input offset sigma, mid-rail",
     "offset_spread_n": "input offset sigma, n-only",
     "offset_spread_p": "input offset sigma, p-only",
+    "offset_budget": "input offset budget, one sigma",
 }
 
 # command benches carry no netlist of cells in their run folders
-COMMAND_MARKS = {"model": "model against extracted core", "logic_sim": "RTL", "logic_flow": "routed logic"}
+COMMAND_MARKS = {"model": "model against extracted core", "offset_budget": "extracted core", "logic_sim": "RTL",
+                 "logic_flow": "routed logic"}
 
 STATE_NAMES = {testpin.BOTH: ("1 1", "both-on readout"), testpin.N_ONLY: ("0 1", "n-only"),
                testpin.P_ONLY: ("1 0", "p-only")}
@@ -117,8 +119,8 @@ def show(value, digits=4):
 
 # run inputs
 
-def printed(folder, names=None):
-    log = need(folder / "post.log")
+def printed(folder, names=None, log_name="post.log"):
+    log = need(folder / log_name)
     figures = {}
     for line in log.read_text().splitlines():
         match = re.fullmatch(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
@@ -668,6 +670,70 @@ def offset_table(figures, values):
     return rst_table(["region", "mean (mV)", "one sigma (mV)", "largest (mV)"], body)
 
 
+def budget_rows(folder):
+    try:
+        rows = budget.read_csv(need(folder / "offset_budget.csv"))
+        total = budget.total_mv(rows)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    figure = printed(folder, ["total_mv"], "command.log")["total_mv"]
+    if abs(total - figure) > 1e-3 * figure:
+        raise DatasheetError(f"{relative(folder)}: offset_budget.csv adds up to {total:.6g} mV, "
+                             f"command.log prints total_mv = {figure}")
+    return rows, total
+
+
+def same_or_each(values, digits):
+    shown = [f"{value:.{digits}f}" for value in values]
+    return shown[0] if len(set(shown)) == 1 else " / ".join(shown)
+
+
+def budget_table(rows, total):
+    body = []
+    for entry in budget.groups(rows):
+        members = entry["members"]
+        if entry["matched"]:
+            vt = [row["vt_sensitivity"] for row in members]
+            body.append([entry["label"], "; ".join(row["devices"] for row in members),
+                         same_or_each([row["area_um2"] for row in members], 0),
+                         "" if None in vt else same_or_each(vt, 3),
+                         same_or_each([row["factor_sensitivity_mv_pct"] for row in members], 3),
+                         f"{entry['sigma_mv']:.3f}"])
+        else:
+            body.append([entry["label"], f"{len(members)} devices, lumped", "", "", "", f"{entry['sigma_mv']:.3f}"])
+    body.append(["total, root sum of squares", "", "", "", "", f"{total:.3f}"])
+    return rst_table(["group", "devices", "area of each (um2)", "dVos/dVt of each (mV/mV)",
+                      "dVos/dβ or dVos/dR of each (mV/%)", "one sigma (mV)"], body, [22, 20, 12, 14, 16, 12])
+
+
+def budget_corner_table(budgets, corners):
+    names = [corner["name"] for corner in corners]
+    sums = {name: {entry["group"]: entry for entry in budget.groups(budgets[name][0])} for name in names}
+    body = []
+    for key, label in budget.GROUPS.items():
+        if any(key in sums[name] for name in names):
+            body.append([label] + [f"{sums[name][key]['sigma_mv']:.3f}" if key in sums[name] else "none"
+                                   for name in names])
+    body.append(["total"] + [f"{budgets[name][1]:.3f}" for name in names])
+    return rst_table(["group, one sigma (mV)"] + names, body)
+
+
+def budget_part(run, corners, values, origin):
+    typical = corners[0]["name"]
+    budgets = {corner["name"]: budget_rows(corner_folder(run, "offset_budget", corner["name"])) for corner in corners}
+    measured = []
+    for row, label in (("offset_spread_mid", "mid-rail"), ("offset_spread_n", "n-only"),
+                       ("offset_spread_p", "p-only")):
+        found = dict(values.get(row, []))
+        measured.append([f"{label} ({row})", show(found[typical], 3) if typical in found else NOT_MEASURED])
+    comparison = rst_table(["one sigma at typical", "mV"],
+                           [["budget total, mid-rail (offset_budget)", f"{budgets[typical][1]:.3f}"]] + measured)
+    return (f"Budget at {corner_label(corners[0])}, offset_budget bench, run of {origin['date']} at "
+            f"{origin['commit']}:\n\n" + budget_table(*budgets[typical]) + "\n"
+            f"The budget total beside the one-sigma spread of the cmrr bench's mismatch samples in the same run:"
+            f"\n\n" + comparison + "\nThe budget by group at every corner:\n\n" + budget_corner_table(budgets, corners))
+
+
 def length_text(run, corners):
     corner = max(corners, key=lambda corner: corner["vdd"])["name"]
     shortest = shortest_lengths(corner_folder(run, "testpin", corner))
@@ -860,6 +926,7 @@ def main():
         "step": f".. figure:: {step_png}\n   :width: 90%\n\n   Power-up and sense steps at typical, and the "
                 f"falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of "
                 f"{origin['date']} at {origin['commit']}.",
+        "offset-budget": budget_part(run, corners, values, origin),
         "offset": f".. figure:: {offset_png}\n   :width: 95%\n\n   Input offset against input common mode, and "
                   f"vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, {samples} samples at "
                   f"typical, run of {origin['date']} at {origin['commit']}.\n\n"

@@ -192,6 +192,39 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
 
 .. insert offset
 
+The offset_budget bench splits the input offset at mid-rail into the mismatch
+of each device, at the operating point of the gmt bench (gain-10
+configuration, both inputs and REF at VDD/2, so the op-amp input is at
+mid-rail and OUT at REF). A copy of the netlist gets a voltage source in
+series with the gate of every MOS device, a current source across its drain
+and source, and a voltage source in series with every rppd resistor or
+resistor string. With every net held at the operating point by the pins, each
+source in turn gets an AC magnitude of one at 1 Hz, and the change of
+(OUT - REF)/10 is the sensitivity of the input offset to a shift of that
+device's threshold. The current source, scaled by the drain current, gives
+the sensitivity to a relative change of the current factor, and the series
+source, scaled by the resistor's voltage, the sensitivity to a relative change
+of resistance. Parallel fingers of a device count as one device.
+
+The one-sigma mismatch of each device comes from the kit's mismatch models:
+the threshold, the current factor and the drawn width and length of each hv
+MOS instance, and the sheet resistance, width and length of each rppd, scaled
+with the device's size as the models scale them. Each device's contribution is
+the root sum of squares of its terms, and the total is the root sum of squares
+over every device, because each device draws its mismatch alone.
+
+A unit step on the gate of one main pair device moves v(ip) - v(im) by that
+device's share of GmT (its gm over half the sum of the gm of the four main
+pair devices), and the bench stops if any of the four is more than 5 % off.
+The input offset moves by 1.1 times as much, because the op-amp's offset
+reaches OUT with the non-inverting gain 1 + R2/R1 = 11 and is read over the
+nominal gain of 10. The gain network carries no current at this operating
+point, so its mismatch adds nothing to the offset there and sets the CMRR
+instead. The budget is linear about the nominal operating point, and a sigma
+over 40 samples has a standard error of about 11 %.
+
+.. insert offset-budget
+
 Test modes
 ----------
 

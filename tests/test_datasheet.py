@@ -210,3 +210,44 @@ def test_template_names_every_part():
 
 def test_corner_label():
     assert datasheet.corner_label({"name": "slow_cold", "vdd": 2.7, "temp": -40}) == "slow_cold, 2.7 V, -40 C"
+
+
+BUDGET = ROOT / "tests" / "cases" / "offset_budget.csv"
+CORNERS = [{"name": "typical", "vdd": 3.3, "temp": 27}, {"name": "fast_hot", "vdd": 3.6, "temp": 125}]
+
+
+def budget_run(tmp_path, totals=("1.71464", "1.71464")):
+    for corner, total in zip(CORNERS, totals):
+        folder = tmp_path / "spec" / "offset_budget" / corner["name"]
+        folder.mkdir(parents=True)
+        (folder / "offset_budget.csv").write_text(BUDGET.read_text())
+        (folder / "command.log").write_text(f"table\ntotal_mv = {total}\nvos_mv = -0.01\n")
+    return tmp_path
+
+
+def test_budget_part(tmp_path):
+    run = budget_run(tmp_path)
+    values = {"offset_spread_mid": [("typical", 1.34)], "offset_spread_n": [("typical", 1.59)]}
+    text = datasheet.budget_part(run, CORNERS, values, {"date": "2026-12-26 03:00 UTC", "commit": "abc1234"})
+    assert "Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:00 UTC at abc1234" in text
+    lines = text.splitlines()
+    total = lines.index("   * - total, root sum of squares")
+    assert lines[total + 5] == "     - 1.715"
+    assert "     - 0.591 / 0.592" not in text and "     - 1.686 / 1.687" in text
+    assert "     - x9 x16" not in text and "     - 1 devices, lumped" in text
+    assert "     - 1.34" in text and datasheet.NOT_MEASURED in text
+    corner_total = lines.index("   * - total")
+    assert lines[corner_total + 1:corner_total + 3] == ["     - 1.715", "     - 1.715"]
+
+
+def test_budget_total_must_match_the_printed_figure(tmp_path):
+    run = budget_run(tmp_path, ("1.71464", "1.9"))
+    with pytest.raises(datasheet.DatasheetError, match="adds up to 1.71464 mV, command.log prints total_mv = 1.9"):
+        datasheet.budget_part(run, CORNERS, {}, {"date": "d", "commit": "c"})
+
+
+def test_budget_missing_corner(tmp_path):
+    run = budget_run(tmp_path)
+    (run / "spec" / "offset_budget" / "fast_hot" / "offset_budget.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="offset_budget.csv is missing"):
+        datasheet.budget_part(run, CORNERS, {}, {"date": "d", "commit": "c"})

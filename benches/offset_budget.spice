@@ -1,0 +1,39 @@
+offset_budget: input offset at mid-rail against a unit shift of each device, gain-10 configuration, output at REF
+.include @header@
+.include @netlist@
+.include @root@/benches/span_probe.spice
+.include @root@/build/netlist/pins.spice
+
+vsupply vdd_raw 0 {vdd}
+rsupply vdd_raw VDD 0.5
+ibias_ref VDD IBIAS 10u
+rbias_ref VDD IBIAS 10meg
+vrefsrc ref_raw 0 {vdd/2}
+rref ref_raw REF 10
+
+* both inputs at REF put the op-amp input at mid-rail and leave the gain network without current
+vcm_src cm 0 {vdd/2}
+rinp cm INP 10
+rinn cm INN 10
+
+rtm1 TM1 0 1k
+rtm0 TM0 0 1k
+vatest atest_raw 0 {vdd/2}
+ratest atest_raw ATEST 100
+
+xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST span_probe
+cload OUT 0 20p
+
+.control
+set num_threads=1
+option klu
+op
+source @operating@
+
+* every single-source run starts from this operating point, held by the pins
+source @hold@
+source @root@/build/netlist/pins_on.ngs
+option noopiter=0
+source @runs@
+.endc
+.end

@@ -119,6 +119,7 @@ make test
 | `make drc`, `make lvs`, `make pex` | | signoff's DRC (error count), LVS (device, port and net match) and extraction (netlist build/extracted/input_stage.spice and its device count) of the drawn input stage, each keeping its record under build/checks |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
 | `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range |
+| `make offset-budget` | CORNER, VDD, T | the input offset budget at mid-rail by matched pair: each device's sensitivity from single-source runs, its mismatch from the kit's models, one sigma of each pair and their root sum of squares, as a table |
 | `make logic-sim` | | the decoder's Icarus testbench and reset test |
 | `make logic-flow` | | the decoder through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count |
 | `make datasheet` | | doc/datasheet.rst, written whole from doc/datasheet_template.rst, and its curves (doc/figures/datasheet_*.png) from the last `signoff run` in build/signoff; without a run it names `make test` |
