@@ -19,6 +19,7 @@ def measure():
     print(f"smallest pair overdrive at VCM {vcm:.4f} V: {finger['name']} of the {finger['side']} pair "
           f"(gate {finger['gate']}, drain {finger['drain']}), vgt {vgt:.4f} V", file=sys.stderr)
 
+    saturation.check_steps(bench.run_dir() / saturation.STEPS, saturation.DEVICES)
     margin, device, level = saturation.smallest(bench.table(saturation.TABLE), saturation.DEVICES)
     figures["min_saturation_margin_v"] = margin
     print(f"smallest saturation margin of the summing stage at VCM {level:.4f} V: {device['name']} "

@@ -23,7 +23,7 @@ def netlist_text(paths):
 def main(arguments):
     if not arguments:
         raise MeasurementError("usage: saturation.py NETLIST...")
-    for name in (SAVE, WRITE, saturation.TABLE):
+    for name in (SAVE, WRITE, saturation.TABLE, saturation.STEPS):
         Path(name).unlink(missing_ok=True)
     devices = saturation.devices(netlist_text(arguments))
     Path(SAVE).write_text(saturation.save_script(devices))

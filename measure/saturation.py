@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 from measure import MeasurementError
 from model import netlist
@@ -13,6 +14,7 @@ ROLES = {
 }
 DEVICES = [{"name": name, "role": role} for name, role in ROLES.items()]
 TABLE = "saturation.dat"
+STEPS = "saturation_steps.txt"
 
 
 def devices(text):
@@ -30,11 +32,37 @@ def save_script(devices):
 
 
 def write_script(devices):
-    lines = ["*ng_script", "setplot $dcplot"]
-    lines += [f"let {device['name']} = {vsat_reference(device)}" for device in devices]
+    # a reference to a vector that the sweep did not save reads the device's last value instead, so the
+    # length of every vector is written beside the table and checked
+    lines = ["*ng_script", "setplot $dcplot", "let saturation_length = length(vcm)",
+             f'echo "vcm $&saturation_length" > {STEPS}']
+    for device in devices:
+        name = device["name"]
+        lines += [f"let {name} = {vsat_reference(device)}", f"let saturation_length = length({name})",
+                  f'echo "{name} $&saturation_length" >> {STEPS}']
     lines += ["set wr_singlescale", "set wr_vecnames",
               f"wrdata {TABLE} vcm {' '.join(device['name'] for device in devices)}", "setplot const"]
     return "\n".join(lines) + "\n"
+
+
+def check_steps(path, devices):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lengths = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 or not words[1].isdigit():
+            raise MeasurementError(f"{path}:{number}: cannot read '{line}'")
+        lengths[words[0]] = int(words[1])
+    for name in ["vcm"] + [device["name"] for device in devices]:
+        if name not in lengths:
+            raise MeasurementError(f"{path}: no length of {name}")
+    short = [name for name in lengths if lengths[name] != lengths["vcm"]]
+    if short:
+        raise MeasurementError(f"vsat of {', '.join(short)} was not saved at every step of the sweep "
+                               f"({', '.join(str(lengths[name]) for name in short)} values against "
+                               f"{lengths['vcm']} steps)")
 
 
 def smallest(table, devices):

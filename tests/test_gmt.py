@@ -120,6 +120,9 @@ SATURATION = (" v-sweep vcm xm1 xm2 xm3 xm4 xm7 xm8 xm9 xm10\n"
               "-0.0825 0.075 0.159 0.158 -0.021 0.156 0.0639 0.222 0.329 0.332\n")
 
 
+STEPS = ("vcm", "xm1", "xm2", "xm3", "xm4", "xm7", "xm8", "xm9", "xm10")
+
+
 def post_inputs(folder, overdrive=OVERDRIVE, saturation=SATURATION):
     vcm, values = flat_gmt(20, 90)
     ibn, ibp = tails(vcm)
@@ -127,6 +130,7 @@ def post_inputs(folder, overdrive=OVERDRIVE, saturation=SATURATION):
     shutil.copy(CELLS, folder / "cells.spice")
     (folder / "overdrive.dat").write_text(overdrive)
     (folder / "saturation.dat").write_text(saturation)
+    (folder / "saturation_steps.txt").write_text("".join(f"{name} 2\n" for name in STEPS))
 
 
 def test_post_script(tmp_path, run_post):
@@ -178,6 +182,14 @@ def test_post_script_overdrive_input(tmp_path, run_post, overdrive, message):
     code, figures, error = run_post("post_gmt.py")
     assert code != 0 and figures is None
     assert message in error
+
+
+def test_post_script_unsaved_margin(tmp_path, run_post):
+    post_inputs(tmp_path)
+    (tmp_path / "saturation_steps.txt").write_text("vcm 2\n" + "".join(f"{name} 1\n" for name in STEPS[1:]))
+    code, figures, error = run_post("post_gmt.py")
+    assert code != 0 and figures is None
+    assert "vsat of xm1, xm2, xm3, xm4, xm7, xm8, xm9, xm10 was not saved at every step" in error
 
 
 def test_post_script_needs_the_netlist(tmp_path, run_post):

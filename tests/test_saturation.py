@@ -49,6 +49,8 @@ def test_scripts_name_every_device():
     assert save[1].count("[vsat]") == 8
     write = saturation.write_script(devices).splitlines()
     assert "let xm7 = @n.xdut.xopamp.xsumming.xm7.nsg13_hv_nmos[vsat]" in write
+    assert write.index('echo "xm7 $&saturation_length" >> saturation_steps.txt') == \
+        write.index("let saturation_length = length(xm7)") + 1
     assert "wrdata saturation.dat vcm " + " ".join(NAMES) in write
 
 
@@ -103,3 +105,23 @@ def test_writer_fails_without_the_summing_stage(tmp_path, monkeypatch):
     assert not (tmp_path / writer.SAVE).exists()
     with pytest.raises(MeasurementError, match="run.sp: netlist not found"):
         writer.main(["cells.spice", "run.sp"])
+
+
+def steps_file(path, lengths):
+    path.write_text("".join(f"{name} {length}\n" for name, length in lengths.items()))
+    return path
+
+
+def test_steps_of_every_vector(tmp_path):
+    lengths = dict.fromkeys(["vcm"] + NAMES, 129)
+    saturation.check_steps(steps_file(tmp_path / "steps.txt", lengths), saturation.DEVICES)
+    with pytest.raises(MeasurementError, match=r"vsat of xm9 was not saved at every step of the sweep \(1 values"):
+        saturation.check_steps(steps_file(tmp_path / "steps.txt", dict(lengths, xm9=1)), saturation.DEVICES)
+    with pytest.raises(MeasurementError, match="no length of xm4"):
+        saturation.check_steps(steps_file(tmp_path / "steps.txt", {name: 129 for name in lengths if name != "xm4"}),
+                               saturation.DEVICES)
+    (tmp_path / "steps.txt").write_text("vcm 1.29e+02\n")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        saturation.check_steps(tmp_path / "steps.txt", saturation.DEVICES)
+    with pytest.raises(MeasurementError, match="file not found"):
+        saturation.check_steps(tmp_path / "none.txt", saturation.DEVICES)
