@@ -1,17 +1,17 @@
-* rppd and rhigh cut to their mismatch lines, in the form of the kit's library
+* two resistor cards cut to their mismatch lines, in the layout of the kit's library, figures typed for the tests
 .subckt rhigh 1 2 bn
-.param w=0.5e-6 l=0.96e-6 mm_ok=1 b=0 trise=0 m=1 sw_et=0
+.param w=0.5e-6 l=0.96e-6 b=0 m=1
 .model res_rhigh r3_cmc
-+smm_rsh=5  ; relative standard deviation for rsh [%]
-+smm_w=0.01 ; absolute standard deviation for w [um]
-+smm_l=0.01 ; absolute standard deviation for l [um]
++smm_rsh=5 ; sheet, percent um
++smm_w=0.01
++smm_l=0.01
 .ends rhigh
 
 .subckt rppd 1 2 bn
-.param w=0.5e-6 l=0.5e-6 mm_ok=1 b=0 ps=0.18e-6 trise=0 m=1 sw_et=0
+.param w=0.5e-6 l=0.5e-6 b=0 m=1
 .model res_rppd r3_cmc
 +rsh=rsh_rppd
-+smm_rsh=1.5 ; relative standard deviation for rsh [%]
-+smm_w=0.01  ; absolute standard deviation for w [um]
-+smm_l=0.01  ; absolute standard deviation for l [um]
++smm_rsh=1.5 ; sheet, percent um
++smm_w=0.01
++smm_l=0.01
 .ends rppd
