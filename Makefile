@@ -17,7 +17,7 @@ TM ?= both
 
 # every condition is checked before any target runs or empties anything; make itself drops a leading
 # space, so a trailing one is dropped too, for all four alike
-CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check
+CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check offset-budget
 override CORNER := $(strip $(CORNER))
 override VDD := $(strip $(VDD))
 override T := $(strip $(T))
@@ -55,7 +55,7 @@ SIM_FOLDER = build/signoff/span.sim
 CONDITIONS = $(CORNER), $(VDD) V, $(T) C
 SAY_CONDITIONS = @echo "$@ at $(CONDITIONS) (signoff's corner $(CORNER_NAME) at that supply and temperature)"
 
-.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check datasheet clean
+.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check offset-budget datasheet clean
 
 all: netlist
 
@@ -176,6 +176,15 @@ model-check: $(SETUP) netlist layout
 	rm -rf $(SIM_FOLDER).model
 	signoff sim $(CONFIG) model $(AT); \
 	  $(call SHOW_THEN_EXIT,python3 benches/show_model.py $(SIM_FOLDER).model/spec/model)
+
+# the table follows signoff's figures, and the target keeps signoff's exit status
+offset-budget: $(SETUP) netlist layout
+	$(SAY_CONDITIONS)
+	rm -rf $(SIM_FOLDER).offset_budget
+	signoff sim $(CONFIG) offset_budget $(AT); status=$$?; \
+	  tables=$$(ls $(SIM_FOLDER).offset_budget/spec/offset_budget/*/offset_budget.txt 2>/dev/null); \
+	  if [ $$(echo "$$tables" | grep -c .) -ne 1 ]; then echo "offset-budget: no single budget table was written"; exit 1; fi; \
+	  cat $$tables; exit $$status
 
 # doc/datasheet.rst, written whole from doc/datasheet_template.rst and the last signoff run in build/signoff
 datasheet: $(SETUP)

@@ -14,7 +14,7 @@ GATE = {"name": "gate_voltage", "figure": "testpin.max_gate_v", "max": 3.3, "str
 def test_rows_of_the_configuration_and_its_limits_file():
     rows = {row["name"]: row for row in limits.spec_rows()}
     assert (rows["tail_ratio"]["min"], rows["tail_ratio"]["max"]) == (3.6, 4.4)
-    assert rows["atest_n_only"]["min"] == 36
+    assert rows["atest_n_only"]["min"] == 50.4
     assert rows["gmt_variation"]["max"] == 30
 
 

@@ -111,7 +111,7 @@ make test
 
 | target | variables | what it runs |
 |---|---|---|
-| `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, the mid-rail pair overdrive, and a plot with the variation against its limit |
+| `make gm-sweep` | CORNER (tt, ss, ff), VDD, T | GmT and both tail currents over the op-amp input range, the mid-rail pair overdrive, the smallest saturation margin of the summing stage's sources and cascodes, and a plot with the variation against its limit |
 | `make testmode` | TM (both, nonly, ponly), CORNER, VDD, T | the testpin bench, with the ratio, ATEST and tail currents of the state asked for, each with its limit from signoff/span.toml and its verdict |
 | `make mc` | CORNER, VDD, T | 40 fixed-seed mismatch samples of the GmT and gain sweeps, counting the samples as they finish |
 | `make mc-testpin` | CORNER, VDD, T | the testpin bench over 40 mismatch samples, recorded in doc/records |
@@ -119,6 +119,7 @@ make test
 | `make drc`, `make lvs`, `make pex` | | signoff's DRC (error count), LVS (device, port and net match) and extraction (netlist build/extracted/input_stage.spice and its device count) of the drawn input stage, each keeping its record under build/checks |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
 | `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range, and the largest error against its limit |
+| `make offset-budget` | CORNER, VDD, T | the input offset budget at mid-rail by matched pair: each device's sensitivity from single-source runs, its mismatch from the kit's models, one sigma of each pair and their root sum of squares, as a table |
 | `make logic-sim` | | the decoder's Icarus testbench and reset test |
 | `make logic-flow` | | the decoder through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count |
 | `make datasheet` | | doc/datasheet.rst, written whole from doc/datasheet_template.rst, and its curves (doc/figures/datasheet_*.png) from the last `signoff run` in build/signoff; without a run it names `make test` |
