@@ -104,11 +104,13 @@ def single(table, name):
     return float(values[0])
 
 
-def model_card(tails, betas, vos, gain, smooth):
+def model_card(tails, laws, vos, gain, smooth):
     n, p = tails
     input_values = {f"in_{key}": value for key, value in n.items()}
     input_values.update({f"ip_{key}": value for key, value in p.items()})
-    input_values.update(beta_n=betas[0], beta_p=betas[1], vos=vos, smooth=smooth)
+    (beta_n, theta_n), (beta_p, theta_p) = laws
+    input_values.update(beta_n=beta_n, theta_n=theta_n, beta_p=beta_p, theta_p=theta_p)
+    input_values.update(vos=vos, smooth=smooth)
     text = " ".join(f"{key}={value:.9g}" for key, value in input_values.items())
     lines = [f".model span_input_fit span_input {text}",
              f".model span_gain_fit span_gain r_sum={gain[0]:.9g} c_sum={gain[1]:.9g}"]
@@ -151,11 +153,11 @@ def measure():
 
     # parameters
     window = extract.strong_inversion_window(temperature())
-    betas, thresholds = [], []
+    laws, thresholds = [], []
     for side in ("n", "p"):
         table = read_table(folder / f"pair_{side}.dat")
-        beta, threshold = extract.square_law(real_column(table, "vgs"), real_column(table, "id"), window)
-        betas.append(beta)
+        beta, theta, threshold = extract.pair_law(real_column(table, "vgs"), real_column(table, "id"), window)
+        laws.append((beta, theta))
         thresholds.append(threshold)
 
     tails = read_table(folder / "tails.dat")
@@ -167,11 +169,11 @@ def measure():
     vcm_mid = single(operating, "vcm")
     openloop = read_table(folder / "openloop.dat")
     a0, pole = extract.open_loop(real_column(openloop, "frequency"), column(openloop, "gain"))
-    gmt_mid = float(extract.model_gmt(vcm_mid, vdd, tail_n, tail_p, betas, extract.SMOOTH))
+    gmt_mid = float(extract.model_gmt(vcm_mid, vdd, tail_n, tail_p, laws, extract.SMOOTH))
     r_sum = a0 / gmt_mid
     c_sum = 1 / (2 * math.pi * pole * r_sum)
     parameters = folder / "model_parameters.spice"
-    parameters.write_text(model_card((tail_n, tail_p), betas, vos, (r_sum, c_sum), extract.SMOOTH))
+    parameters.write_text(model_card((tail_n, tail_p), laws, vos, (r_sum, c_sum), extract.SMOOTH))
 
     # the model, compiled here and run over the same common-mode points
     osdi = folder / "span_amp.osdi"
@@ -202,8 +204,10 @@ def measure():
     return {
         "gmt_error_pct": abs(errors[worst]),
         "gmt_error_vcm_v": points[worst],
-        "beta_n_ua_v2": betas[0] * 1e6,
-        "beta_p_ua_v2": betas[1] * 1e6,
+        "beta_n_ua_v2": laws[0][0] * 1e6,
+        "beta_p_ua_v2": laws[1][0] * 1e6,
+        "theta_n_per_v": laws[0][1],
+        "theta_p_per_v": laws[1][1],
         "vt_n_v": thresholds[0],
         "vt_p_v": thresholds[1],
         "a0_db": 20 * math.log10(a0),

@@ -5,13 +5,13 @@ from measure import MeasurementError
 from measure.common import complex_array, real_array, same_length
 from measure.gmt import variation_window
 
-# The square law is fitted where it claims to hold: from 6 thermal voltages of overdrive above the
-# device's own threshold, where moderate inversion has ended (0.155 V at 27 C), up to 0.4 V, below the
-# overdrive where mobility reduction bends the curve. A window set by the pair's operating currents
-# would follow the device into moderate inversion and give a beta that hides a pair drawn too wide
-# for the square law.
+# The pair law is fitted from 6 thermal voltages of overdrive above the device's own threshold, where
+# moderate inversion has ended (0.155 V at 27 C), up to 0.9 V. Each pair device works from IB/2 at
+# mid-rail to 2 IB on the 4 IB rails, and 2 IB takes it to 0.50 to 0.79 V over the five corners, so the
+# window covers every current it carries. Both ends are the device's own and not the pair's, so a
+# pair drawn too wide for the law still runs below the window and shows up as a model error.
 STRONG_INVERSION_THERMAL = 6
-STRONG_INVERSION_TOP = 0.4
+STRONG_INVERSION_TOP = 0.9
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 MIN_WINDOW_POINTS = 8
 THRESHOLD_TOLERANCE = 1e-5
@@ -71,6 +71,58 @@ def square_law(vgs, current, window):
     raise MeasurementError("the threshold of the square-law fit does not settle")
 
 
+def law_current(vov, beta, theta):
+    """Drain current of the pair law at an overdrive, zero below the threshold."""
+    on = np.clip(np.asarray(vov, dtype=float), 0, None)
+    return beta / 2 * on ** 2 / (1 + theta * on)
+
+
+def law_overdrive(current, beta, theta):
+    """Overdrive of the pair law at a drain current."""
+    current = np.asarray(current, dtype=float)
+    return 2 * current / (np.sqrt((theta * current) ** 2 + 2 * beta * current) - theta * current)
+
+
+def law_gm(current, beta, theta):
+    """Transconductance of one device under the pair law at a drain current."""
+    vov = law_overdrive(current, beta, theta)
+    return beta / 2 * vov * (2 + theta * vov) / (1 + theta * vov) ** 2
+
+
+def pair_law(vgs, current, window):
+    """beta, theta and threshold of I = beta/2 Vov^2/(1 + theta Vov) over an overdrive window in volts."""
+    vgs, current = _sweep("drain current", vgs, current, MIN_WINDOW_POINTS)
+    low, high = window
+    beta, threshold = square_law(vgs, current, window)
+    theta = 0.0
+    root = np.sqrt(np.abs(current))
+
+    # as in the square law, the window moves with the fitted threshold until the two agree
+    for _ in range(MAX_ITERATIONS):
+        if threshold + high > vgs[-1]:
+            raise MeasurementError(f"the sweep ends at {vgs[-1]:.3f} V, below the top of the window "
+                                   f"at {threshold + high:.3f} V")
+        inside = (vgs >= threshold + low) & (vgs <= threshold + high)
+        if np.count_nonzero(inside) < MIN_WINDOW_POINTS:
+            raise MeasurementError(f"{np.count_nonzero(inside)} points in the pair-law window, "
+                                   f"at least {MIN_WINDOW_POINTS} needed")
+
+        def residual(values):
+            return np.sqrt(law_current(vgs[inside] - values[2], values[0], values[1])) - root[inside]
+
+        # theta stays above -1/high, where the law would have its pole inside the window
+        result = least_squares(residual, [beta, theta, threshold],
+                                bounds=([0, -0.99 / high, -np.inf], [np.inf, np.inf, np.inf]),
+                                x_scale=[beta, 0.1, 0.01])
+        if not result.success:
+            raise MeasurementError(f"pair-law fit failed: {result.message}")
+        beta, theta, fitted = (float(value) for value in result.x)
+        if abs(fitted - threshold) < THRESHOLD_TOLERANCE:
+            return beta, theta, fitted
+        threshold = fitted
+    raise MeasurementError("the threshold of the pair-law fit does not settle")
+
+
 def tail_curve(x, sat, slope, edge, width, power, supply):
     """Replica tail against the distance x of the common mode from its pair's cut-off rail."""
     x = np.asarray(x, dtype=float)
@@ -96,13 +148,14 @@ def switched_tails(ibn_rep, ibp_rep, smooth=SMOOTH):
     return ibn, ibp
 
 
-def model_gmt(vcm, supply, tail_n, tail_p, betas, smooth=SMOOTH):
-    """GmT of span_amp.va at the common mode vcm."""
+def model_gmt(vcm, supply, tail_n, tail_p, laws, smooth=SMOOTH):
+    """GmT of span_amp.va at the common mode vcm; laws holds (beta, theta) of the n and the p pair."""
     vcm = np.asarray(vcm, dtype=float)
     ibn_rep = tail_curve(vcm, **tail_n, supply=supply)
     ibp_rep = tail_curve(supply - vcm, **tail_p, supply=supply)
     ibn, ibp = switched_tails(ibn_rep, ibp_rep, smooth)
-    return np.sqrt(betas[0] * (ibn + 1e-15)) + np.sqrt(betas[1] * (ibp + 1e-15))
+    (beta_n, theta_n), (beta_p, theta_p) = laws
+    return law_gm((ibn + 1e-15) / 2, beta_n, theta_n) + law_gm((ibp + 1e-15) / 2, beta_p, theta_p)
 
 
 def fit_tail(x, current, supply):

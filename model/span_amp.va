@@ -4,7 +4,7 @@
 `include "disciplines.vams"
 
 // input stage: replica tails against the op-amp input common mode, the 3:1 switching law
-// and the square-law current of both pairs, delivered as one current into sum
+// and the current of both pairs under the pair law, delivered as one current into sum
 module span_input(ip, im, sum, vdd, vss);
     inout ip, im, sum, vdd, vss;
     electrical ip, im, sum, vdd, vss;
@@ -23,8 +23,11 @@ module span_input(ip, im, sum, vdd, vss);
     parameter real ip_width = 0.05 from (0:inf);
     parameter real ip_power = 1 from (0:inf);
 
+    // pair law
     parameter real beta_n = 250e-6 from (0:inf);
     parameter real beta_p = 250e-6 from (0:inf);
+    parameter real theta_n = 0 from (-10:10);
+    parameter real theta_p = 0 from (-10:10);
     parameter real vos = 0 from (-1:1);
 
     // rounding of max(0, x) in the switching law
@@ -44,17 +47,51 @@ module span_input(ip, im, sum, vdd, vss);
         smooth_max = 0.5 * (x + sqrt(x * x + width * width));
     endfunction
 
-    // drain current difference of a square-law pair, all of its tail beyond sqrt(2 tail / beta)
-    analog function real pair_current;
-        input beta, tail, v;
-        real beta, tail, v;
+    // drain current of one device, zero below its threshold
+    analog function real law_current;
+        input beta, theta, vov;
+        real beta, theta, vov, on;
         begin
-            if (abs(v) < sqrt(2.0 * tail / beta))
-                pair_current = 0.5 * beta * v * sqrt(4.0 * tail / beta - v * v);
-            else if (v > 0.0)
-                pair_current = tail;
-            else
-                pair_current = -tail;
+            on = max(vov, 0.0);
+            law_current = 0.5 * beta * on * on / (1.0 + theta * on);
+        end
+    endfunction
+
+    analog function real law_gm;
+        input beta, theta, vov;
+        real beta, theta, vov, on;
+        begin
+            on = max(vov, 0.0);
+            law_gm = 0.5 * beta * on * (2.0 + theta * on) / ((1.0 + theta * on) * (1.0 + theta * on));
+        end
+    endfunction
+
+    // overdrive at a drain current, written so that neither sign of theta cancels
+    analog function real law_overdrive;
+        input beta, theta, current;
+        real beta, theta, current;
+        law_overdrive = 2.0 * current
+            / (sqrt(theta * theta * current * current + 2.0 * beta * current) - theta * current);
+    endfunction
+
+    // drain current difference of a pair on its tail, which it reaches at v = law_overdrive(tail)
+    analog function real pair_current;
+        input beta, theta, tail, v;
+        real beta, theta, tail, v, common, plus, minus, excess;
+        integer step;
+        begin
+            // Newton steps on the common overdrive, from where the side driven higher carries the whole
+            // tail. The sum of both currents is convex and rising in it, so the steps fall onto the root
+            // from above and never reach the pole of a negative theta. Eight reach rounding error for any
+            // tail from 1 fA up.
+            common = law_overdrive(beta, theta, tail) - 0.5 * abs(v);
+            for (step = 0; step < 8; step = step + 1) begin
+                plus = common + 0.5 * v;
+                minus = common - 0.5 * v;
+                excess = law_current(beta, theta, plus) + law_current(beta, theta, minus) - tail;
+                common = common - excess / (law_gm(beta, theta, plus) + law_gm(beta, theta, minus));
+            end
+            pair_current = law_current(beta, theta, common + 0.5 * v) - law_current(beta, theta, common - 0.5 * v);
         end
     endfunction
 
@@ -72,11 +109,12 @@ module span_input(ip, im, sum, vdd, vss);
         ibn = ibn_rep + 3.0 * smooth_max(ibn_rep - ibp_rep, smooth);
         ibp = ibp_rep + 3.0 * smooth_max(ibp_rep - ibn_rep, smooth);
 
-        // 1 fA on each tail keeps the square roots off zero where a tail is fully off
+        // 1 fA on each tail keeps the overdrive off 0/0 where a tail is fully off
         tail_n = ibn + 1e-15;
         tail_p = ibp + 1e-15;
 
-        I(vss, sum) <+ pair_current(beta_n, tail_n, vd - vos) + pair_current(beta_p, tail_p, vd - vos);
+        I(vss, sum) <+ pair_current(beta_n, theta_n, tail_n, vd - vos)
+            + pair_current(beta_p, theta_p, tail_p, vd - vos);
     end
 endmodule
 

@@ -32,7 +32,7 @@ WINDOW = extract.strong_inversion_window(27)
 
 
 def test_strong_inversion_window_starts_by_thermal_voltage():
-    assert WINDOW == pytest.approx((0.1552, 0.4), abs=2e-4)
+    assert WINDOW == pytest.approx((0.1552, 0.9), abs=2e-4)
     cold, hot = extract.strong_inversion_window(-40), extract.strong_inversion_window(125)
     assert cold[0] == pytest.approx(WINDOW[0] * 233.15 / 300.15)
     assert hot[0] == pytest.approx(WINDOW[0] * 398.15 / 300.15)
@@ -73,7 +73,7 @@ def test_square_law_ignores_the_current_scale_of_the_window():
 
 def test_square_law_needs_points_in_its_window():
     vgs, current = pair()
-    coarse = slice(None, None, 20)
+    coarse = slice(None, None, 25)
     with pytest.raises(MeasurementError, match="points between"):
         extract.square_law(vgs[coarse], current[coarse], WINDOW)
 
@@ -96,6 +96,64 @@ def test_square_law_rejects_nan():
     current[100] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         extract.square_law(vgs, current, WINDOW)
+
+
+# pair law
+
+def test_pair_law_known_answer():
+    # 0.5 V of overdrive at beta 200 uA/V2
+    assert extract.law_current(0.5, 200e-6, 0.5) == pytest.approx(20e-6, rel=1e-12)
+    assert extract.law_current(0.5, 200e-6, -0.5) == pytest.approx(100e-6 / 3, rel=1e-12)
+    assert extract.law_overdrive(20e-6, 200e-6, 0.5) == pytest.approx(0.5, rel=1e-12)
+    assert extract.law_overdrive(100e-6 / 3, 200e-6, -0.5) == pytest.approx(0.5, rel=1e-12)
+    assert extract.law_gm(20e-6, 200e-6, 0.5) == pytest.approx(72e-6, rel=1e-12)
+    assert extract.law_gm(100e-6 / 3, 200e-6, -0.5) == pytest.approx(1.4e-4 / 0.9, rel=1e-12)
+    assert extract.law_gm(20e-6, 200e-6, 0.0) == pytest.approx(np.sqrt(2 * 200e-6 * 20e-6), rel=1e-12)
+
+
+def test_law_current_is_zero_below_the_threshold():
+    assert extract.law_current(np.array([-0.3, 0.0]), 200e-6, 0.5) == pytest.approx([0, 0], abs=1e-30)
+
+
+def pair_theta(name):
+    table = read_table(CASES / "model_pair_theta.dat")
+    return real_column(table, "vgs"), real_column(table, f"id_{name}")
+
+
+@pytest.mark.parametrize("name", sorted(model_cases.THETAS))
+def test_pair_law_recovers_theta(name):
+    beta, theta, threshold = extract.pair_law(*pair_theta(name), WINDOW)
+    assert theta == pytest.approx(model_cases.THETAS[name], abs=2e-3)
+    assert beta == pytest.approx(model_cases.BETA, rel=1e-3)
+    assert threshold == pytest.approx(model_cases.THRESHOLD, abs=1e-3)
+
+
+def test_pair_law_of_a_square_law_has_no_theta():
+    beta, theta, threshold = extract.pair_law(*pair(), WINDOW)
+    assert abs(theta) < 2e-3
+    assert beta == pytest.approx(model_cases.BETA, rel=1e-3)
+    assert threshold == pytest.approx(model_cases.THRESHOLD, abs=1e-3)
+
+
+def test_pair_law_needs_the_whole_window_in_the_sweep():
+    vgs, current = pair_theta("reduced")
+    short = vgs <= 1.5
+    with pytest.raises(MeasurementError, match="below the top of the window"):
+        extract.pair_law(vgs[short], current[short], WINDOW)
+
+
+def test_pair_law_rejects_nan():
+    vgs, current = pair_theta("raised")
+    current = current.copy()
+    current[250] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        extract.pair_law(vgs, current, WINDOW)
+
+
+def test_pair_law_rejects_a_flat_current():
+    vgs, _ = pair_theta("raised")
+    with pytest.raises(MeasurementError):
+        extract.pair_law(vgs, np.zeros_like(vgs), WINDOW)
 
 
 # replica tails
@@ -135,15 +193,30 @@ def test_switching_law():
     assert ibp == pytest.approx([5e-6, 25e-6, 7e-6], rel=1e-6)
 
 
-def test_model_gmt_is_the_square_law_of_both_tails():
+def test_model_gmt_without_theta_is_the_square_law_of_both_tails():
     tail_n = dict(model_cases.TAIL)
     tail_p = dict(model_cases.TAIL)
     vcm = np.array([VDD / 2])
     ibn_rep = extract.tail_curve(vcm, **tail_n, supply=VDD)
     ibp_rep = extract.tail_curve(VDD - vcm, **tail_p, supply=VDD)
     ibn, ibp = extract.switched_tails(ibn_rep, ibp_rep)
-    gmt = extract.model_gmt(vcm, VDD, tail_n, tail_p, (200e-6, 300e-6))
+    gmt = extract.model_gmt(vcm, VDD, tail_n, tail_p, ((200e-6, 0.0), (300e-6, 0.0)))
     assert gmt == pytest.approx(np.sqrt(200e-6 * ibn) + np.sqrt(300e-6 * ibp), rel=1e-6)
+
+
+def test_model_gmt_takes_each_law_on_its_own_tail():
+    # near the top rail the n pair carries about 4 IB, half of it in each device, and the p pair a trace
+    tail = dict(model_cases.TAIL)
+    vcm = np.array([VDD - 0.05])
+    ibn, ibp = extract.switched_tails(extract.tail_curve(vcm, **tail, supply=VDD),
+                                      extract.tail_curve(VDD - vcm, **tail, supply=VDD))
+    assert ibn == pytest.approx(4 * tail["sat"] * (1 + tail["slope"] * (VDD / 2 - 0.05)), rel=1e-3)
+    gmt_n = extract.law_gm(ibn / 2, 200e-6, 0.5)
+    gmt_p = extract.law_gm(ibp / 2, 300e-6, -0.3)
+    assert gmt_p < 0.01 * gmt_n
+    gmt = extract.model_gmt(vcm, VDD, tail, tail, ((200e-6, 0.5), (300e-6, -0.3)))
+    assert gmt == pytest.approx(gmt_n + gmt_p, rel=1e-6)
+    assert gmt < np.sqrt(200e-6 * ibn)
 
 
 # open loop
@@ -264,7 +337,7 @@ def test_model_bench_fails_without_its_netlist(tmp_path):
 
 PAIR_DECK = """span_input at a fixed common mode, differential input swept
 .model pair span_input in_sat=10e-6 ip_sat=10e-6 in_edge=0.7 ip_edge=0.7 in_width=0.05 ip_width=0.05
-+ beta_n=250e-6 beta_p=250e-6 smooth=1e-12
++ beta_n=250e-6 beta_p=250e-6 theta_n={theta} theta_p={theta} smooth=1e-12
 vsupply vdd 0 3.3
 vdiff diff 0 0
 eip ip mid diff 0 0.5
@@ -284,25 +357,50 @@ wrdata pair.dat isum
 .end
 """
 
+# both tails at 10 uA far from either rail
+TAIL = 10e-6
+
+
+def pair_sweep(folder, theta):
+    subprocess.run(["openvaf", str(ROOT / "model" / "span_amp.va"), "-o", str(folder / "span_amp.osdi")],
+                   check=True, capture_output=True, timeout=60)
+    (folder / "pair.sp").write_text(PAIR_DECK.format(theta=theta))
+    subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    table = read_table(folder / "pair.dat")
+    return real_column(table, "v-sweep"), real_column(table, "isum")
+
 
 def test_pair_current_stops_at_the_tail_current(tmp_path):
-    subprocess.run(["openvaf", str(ROOT / "model" / "span_amp.va"), "-o", str(tmp_path / "span_amp.osdi")],
-                   check=True, capture_output=True, timeout=60)
-    (tmp_path / "pair.sp").write_text(PAIR_DECK)
-    subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
-    table = read_table(tmp_path / "pair.dat")
-    vd, current = real_column(table, "v-sweep"), real_column(table, "isum")
+    vd, current = pair_sweep(tmp_path, 0)
 
-    # both tails at 10 uA far from either rail, so GmT = 2 sqrt(beta I) = 100 uS
-    tail = 10e-6
+    # GmT = 2 sqrt(beta I) = 100 uS
     gmt = np.gradient(current, vd)[np.argmin(np.abs(vd))]
-    assert gmt == pytest.approx(2 * np.sqrt(250e-6 * tail), rel=1e-3)
+    assert gmt == pytest.approx(2 * np.sqrt(250e-6 * TAIL), rel=1e-3)
 
     # each pair switches fully at sqrt(2 I / beta) = 0.283 V
-    assert current[vd >= 0.3] == pytest.approx(2 * tail, rel=1e-3)
-    assert current[vd <= -0.3] == pytest.approx(-2 * tail, rel=1e-3)
+    assert current[vd >= 0.3] == pytest.approx(2 * TAIL, rel=1e-3)
+    assert current[vd <= -0.3] == pytest.approx(-2 * TAIL, rel=1e-3)
 
     # below that, each pair gives (beta/2) v sqrt(4 I / beta - v^2)
-    share = 250e-6 / 2 * 0.1 * np.sqrt(4 * tail / 250e-6 - 0.1 ** 2)
+    share = 250e-6 / 2 * 0.1 * np.sqrt(4 * TAIL / 250e-6 - 0.1 ** 2)
     assert np.interp(0.1, vd, current) == pytest.approx(2 * share, rel=1e-3)
     assert np.interp(-0.1, vd, current) == pytest.approx(-2 * share, rel=1e-3)
+
+
+@pytest.mark.parametrize("theta", [0.5, -0.3])
+def test_pair_current_follows_the_pair_law(tmp_path, theta):
+    vd, current = pair_sweep(tmp_path, theta)
+
+    gmt = np.gradient(current, vd)[np.argmin(np.abs(vd))]
+    assert gmt == pytest.approx(2 * extract.law_gm(TAIL / 2, 250e-6, theta), rel=1e-3)
+
+    # a pair splits its tail 3:1 where its gates differ by the overdrives of 3/4 and 1/4 of it
+    split = float(extract.law_overdrive(0.75 * TAIL, 250e-6, theta)
+                  - extract.law_overdrive(0.25 * TAIL, 250e-6, theta))
+    assert np.interp(split, vd, current) == pytest.approx(TAIL, rel=2e-3)
+    assert np.interp(-split, vd, current) == pytest.approx(-TAIL, rel=2e-3)
+
+    # and switches fully at the overdrive of its whole tail
+    full = float(extract.law_overdrive(TAIL, 250e-6, theta))
+    assert current[vd >= full + 0.002] == pytest.approx(2 * TAIL, rel=1e-3)
+    assert current[vd <= -full - 0.002] == pytest.approx(-2 * TAIL, rel=1e-3)
