@@ -149,9 +149,11 @@ replica carries IB/3.
 
 The Verilog-A model, described in the document Behavioural model, takes
 its parameters from block simulations at each corner and is compared with the
-transistors at every point of the same sweep. The square law leaves the model
-a few percent high at mid-rail, where each pair device carries IB/2 near
-moderate inversion, and low on the 4 IB rails.
+transistors at every point of the same sweep. Each pair device follows
+beta/(1 + theta Vov), fitted to its drain current over the overdrive it
+reaches from mid-rail to the 4 IB rails. The model runs highest against the
+transistors at the ends of the transitions, where the fitted tail of the pair
+that turns off stays above the transistors' tail.
 
 .. insert model
 

@@ -7,9 +7,9 @@ from measure.gmt import variation_window
 
 # The pair law is fitted from 6 thermal voltages of overdrive above the device's own threshold, where
 # moderate inversion has ended (0.155 V at 27 C), up to 0.9 V. Each pair device works from IB/2 at
-# mid-rail to 2 IB on the 4 IB rails, and 2 IB takes it to 0.50 to 0.79 V over the five corners, so the
-# window covers every current it carries. Both ends are the device's own and not the pair's, so a
-# pair drawn too wide for the law still runs below the window and shows up as a model error.
+# mid-rail to 2 IB on the 4 IB rails, which takes it to 0.78 V at slow_hot, so the window covers every
+# current it carries. Both ends are the device's own and not the pair's, so a pair drawn too wide for
+# the law still runs below the window and shows up as a model error.
 STRONG_INVERSION_THERMAL = 6
 STRONG_INVERSION_TOP = 0.9
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
