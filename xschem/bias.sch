@@ -20,14 +20,14 @@ T {p tail unit as diode} 460 -605 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VBP1} 820 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 820 -225 0 0 0.2 0.2 {}
-T {8.3 kOhm, 5.6 times a top source's,
-same 0.08 V drop} 820 -605 0 0 0.2 0.2 {}
+T {6.7 kOhm, 5.6 times a top source's,
+same 0.07 V drop} 820 -605 0 0 0.2 0.2 {}
 T {a top source over 5.6,
 56 uA there} 820 -525 0 0 0.2 0.2 {}
 T {unit copy,
 10 uA for VBPC} 1180 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 1180 -225 0 0 0.2 0.2 {}
-T {moderate diode on 22 kOhm,
+T {moderate diode on 21 kOhm,
 the drop flat over temperature,
 so top sources and cascodes
 both keep 50 mV} 1180 -605 0 0 0.2 0.2 {}
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 320 -80 0 0 {name=l5 lab=VBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M7 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -500 0 0 {name=M8 l=4u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 740 -580 0 0 {name=R2 w=3.84u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 -580 0 0 {name=R2 w=4.8u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 740 -540 0 1 {name=l_yt lab=YT}
 C {devices/lab_pin.sym} 780 -380 0 1 {name=l6 lab=VBP1}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l7 lab=IBIAS}
@@ -356,8 +356,8 @@ T {cascode like M4} 2980 -225 0 0 0.2 0.2 {}
 T {weak diode, input stage's
 copy cascodes, 0.25 V across
 the IBn* diode} 2980 -605 0 0 0.2 0.2 {}
-T {22 kOhm, 0.22 V} 1180 -585 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -580 0 0 {name=R9 w=1u l=86u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {21 kOhm, 0.21 V} 1180 -585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -580 0 0 {name=R9 w=1u l=82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -530 0 1 {name=l_yc lab=YC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -80 0 0 {name=M23 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -200 0 0 {name=M24 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -12,11 +12,11 @@ sits between GP and GN} 860 -550 0 0 0.2 0.2 {}
 T {wire loads} 1000 60 0 0 0.3 0.3 {}
 T {top source, 56 uA, 28 uA left at 4IB,
 1800 um2 for matching} 240 -845 0 1 0.2 0.2 {}
-T {1.5 kOhm, 0.08 V, cuts the source's
+T {1.2 kOhm, 0.07 V, cuts the source's
 offset share and leaves M3 its headroom} 240 -925 0 1 0.2 0.2 {}
 T {top source, same W/L,
 0.15 to 0.2 V vgt} 960 -845 0 0 0.2 0.2 {}
-T {1.5 kOhm degeneration,
+T {1.2 kOhm degeneration,
 matched to R3} 960 -925 0 0 0.2 0.2 {}
 T {wide top cascode, moderate
 inversion, low Vdsat} 240 -725 0 1 0.2 0.2 {}
@@ -129,8 +129,8 @@ C {devices/iopin.sym} -700 -480 0 1 {name=p10 lab=VABP}
 C {devices/iopin.sym} -700 -440 0 1 {name=p11 lab=VABN}
 C {devices/iopin.sym} 1200 -600 0 0 {name=p12 lab=GP}
 C {devices/iopin.sym} 1200 -460 0 0 {name=p13 lab=GN}
-C {sg13g2_pr/rppd.sym} 380 -905 0 1 {name=R3 w=21.5u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 820 -905 0 0 {name=R4 w=21.5u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -905 0 1 {name=R3 w=26.88u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -905 0 0 {name=R4 w=26.88u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 380 -865 0 0 {name=l_tsl lab=TSL}
 C {devices/lab_pin.sym} 820 -865 0 1 {name=l_tsr lab=TSR}
 C {sg13g2_pr/cap_cmim.sym} 560 -80 0 0 {name=C1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
