@@ -26,6 +26,7 @@ GROUPS = {
     "bottom_cascodes": "bottom cascodes M7, M8",
     "r3_r4": "summing stage R3, R4",
     "r1_r2": "summing stage R1, R2",
+    "r5_r6": "summing stage R5, R6",
     "gain_network": "gain network R1 to R4",
     "n_replica": "n replica pair",
     "p_replica": "p replica pair",
@@ -39,11 +40,12 @@ SUMMING_NAMES = {
     "xm1": "top_sources", "xm2": "top_sources", "xm9": "bottom_mirror", "xm10": "bottom_mirror",
     "xm3": "top_cascodes", "xm4": "top_cascodes", "xm7": "bottom_cascodes", "xm8": "bottom_cascodes",
     "xm5": "floating_source", "xm6": "floating_source",
-    "xr3": "r3_r4", "xr4": "r3_r4", "xr1": "r1_r2", "xr2": "r1_r2",
+    "xr3": "r3_r4", "xr4": "r3_r4", "xr1": "r1_r2", "xr2": "r1_r2", "xr5": "r5_r6", "xr6": "r5_r6",
+    "xm11": "bias",
 }
 # matched pairs of two devices each, the other groups are lumped
 MATCHED = ("n_pair", "p_pair", "top_sources", "bottom_mirror", "top_cascodes", "bottom_cascodes", "r3_r4", "r1_r2",
-           "n_replica", "p_replica")
+           "r5_r6", "n_replica", "p_replica")
 PAIR_DRAINS = {"tl": "n_pair", "tr": "n_pair", "bl": "p_pair", "br": "p_pair", "nrep": "n_replica",
                "prep": "p_replica"}
 COLUMNS = ("group", "cell", "devices", "kind", "area_um2", "sigma_vt_mv", "vt_sensitivity", "sigma_factor_pct",

@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 340 -140 0 0 {name=l4 lab=Y1}
 C {devices/lab_pin.sym} 320 -80 0 0 {name=l5 lab=VBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=M6 l=6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M7 l=1u w=36u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -500 0 0 {name=M8 l=4u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -500 0 0 {name=M8 l=8u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 740 -580 0 0 {name=R2 w=4.8u l=123u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 740 -540 0 1 {name=l_yt lab=YT}
 C {devices/lab_pin.sym} 780 -380 0 1 {name=l6 lab=VBP1}

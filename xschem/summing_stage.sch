@@ -11,7 +11,7 @@ T {the output stage's class-AB pair
 sits between GP and GN} 860 -550 0 0 0.2 0.2 {}
 T {wire loads} 1000 60 0 0 0.3 0.3 {}
 T {top source, 56 uA, 28 uA left at 4IB,
-1800 um2 for matching} 240 -845 0 1 0.2 0.2 {}
+7200 um2, 0.3 mV of offset} 240 -845 0 1 0.2 0.2 {}
 T {1.2 kOhm, 0.07 V, cuts the source's
 offset share and leaves M3 its headroom} 240 -925 0 1 0.2 0.2 {}
 T {top source, same W/L,
@@ -141,8 +141,8 @@ N 560 -50 560 0 {}
 N 660 -150 820 -150 {}
 N 660 -150 660 -110 {}
 N 660 -50 660 0 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=4u w=448u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=4u w=448u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 1 {name=M1 l=8u w=896u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -820 0 0 {name=M2 l=8u w=896u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -820 0 0 {name=l1 lab=VBP1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 1 {name=M3 l=0.8u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M4 l=0.8u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -59,6 +59,9 @@ XM9 BL LB SL VSS sg13_hv_nmos w=200u l=1.6u ng=16
 XM10 BR LB SR VSS sg13_hv_nmos w=200u l=1.6u ng=16 m=1
 XR1 SL VSS VSS rppd w=16u l=246u m=1 b=0
 XR2 SR VSS VSS rppd w=16u l=246u m=1 b=0
+XM11 VBNC VBNC YB VSS sg13_hv_nmos w=15u l=0.6u ng=1 m=1
+XR5 YB SL VSS rppd w=1u l=190u m=1 b=0
+XR6 YB SR VSS rppd w=1u l=190u m=1 b=0
 CW1 LT VSS 20f m=1
 .ends
 
