@@ -246,10 +246,10 @@ section Results unless another is named.
        inversion, and GmT at slow_cold dips to 106.7 uS against 121.3 and
        118.5 uS at the rails.
      - high
-     - Not fixed. A resize to 0.21 V raised the offset spread to 1.8 to
-       2.0 mV and model agreement to 12.6 % (doc/failures.rst, Pair overdrive
-       at mid-rail).
-     - row pair_overdrive on gmt.min_overdrive_v, listed in signoff/pending
+     - Fixed under G1 below. A first resize to 0.21 V at IB = 10 uA raised
+       the offset spread to 1.8 to 2.0 mV and model agreement to 12.6 %
+       (doc/failures.rst, Pair overdrive at mid-rail).
+     - row pair_overdrive on gmt.min_overdrive_v at every corner
    * - F3
      - The 3:1 units and replica tails sat 31.9 um (n) and 43.8 um (p) off the
        centroid of their tails, the comparison rows were not interleaved and
@@ -267,7 +267,8 @@ section Results unless another is named.
      - medium
      - mistyped_mirror_gate types one gate net of a 3:1 unit as VBN in the
        layout script's gate table; moderate_inversion types the p pair's
-       width as 340u for 34u, with the layout drawn to match.
+       width at ten times its value (now 260u for 26u), with the layout drawn
+       to match.
      - the faults check of signoff run: lvs of input_stage.toml, and
        model_agreement of span.toml
    * - F5
@@ -282,3 +283,127 @@ section Results unless another is named.
      - low
      - Supply, REF and IBIAS ramp in 100 ns.
      - startup on the transient bench at every corner
+
+Review of the IP with both pairs in moderate inversion
+--------------------------------------------------------
+
+The IP that closed the CPU budget was read again as netlists, operating points
+and layout, with single operating-point, sensitivity and gmt runs outside CI
+(G1 to G4), and every tester target was tried in a clean clone as a new user
+would (U1 to U7). The last column names the row, bench or test that covers
+each finding in the README's CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - GmT = (gm/ID) IB, so at IB = 10 uA pairs at 0.2 V of overdrive lose
+       about 30 % of GmT, the offset rises as 1/GmT and smaller Miller
+       capacitors cost the buffer margin. No single lever at 10 uA holds every
+       row.
+     - high
+     - The tail unit IB is 14 uA: every tail, replica-tail, comparison and
+       test-pin copy unit is 1.4 times wider on the same bias lines, with the
+       10 uA reference unchanged. The pairs keep their gate area, n 14.5/8.3 um
+       and p 26/4 um, so that the n-only and p-only rail GmT match. The top
+       sources carry 56 uA, so the n-rail folding branch keeps 28 uA at 4 IB.
+       The Miller capacitors stay.
+     - pair_overdrive (gmt.min_overdrive_v) and every row of span.toml at the
+       five corners
+   * - G2
+     - The summing stage's bottom mirror ran at 0.054 V of overdrive and gave
+       about 65 % of the offset variance.
+     - high
+     - Twice the gate area (280/2.24 um); four times (400/3.2 um) cost the
+       buffer loop its margin through the load on LB (52.3 degrees at
+       fast_cold). The degeneration is 2.5 kOhm, because the headroom of G3
+       leaves no more, so the mirror still gives most of the budget. The top
+       sources are four times their gate area.
+     - offset_budget at every corner; offset_spread_mid, offset_spread_n and
+       offset_spread_p over 40 samples; phase_margin_buffer at fast_cold
+   * - G3
+     - The summing stage's top cascodes left saturation at the hot corners
+       (Vsd 0.12 V against Vdsat 0.26 V at fast_hot), and the larger top
+       current of G1 made it worse. The bottom cascode M7 left saturation at
+       the n rail, where the bottom mirror's current falls to a third of its
+       value at the p rail.
+     - medium
+     - Wider top sources and cascodes on 1.2 kOhm, VBPC from a diode on
+       21 kOhm whose drop stays flat over temperature, and the input stage's
+       copy cascodes on a line of their own (VBPCI). The bottom cascodes'
+       diode sits in the summing stage with its source on SL and SR, so the
+       mirror's Vds follows its own current (doc/failures.rst, Saturation of
+       the summing stage).
+     - saturation_margin (gmt.min_saturation_margin_v) at every corner, at
+       least 50 mV
+   * - G4
+     - doc/failures.rst gave the offset of an older run beside newer figures,
+       and a sigma of 40 samples cannot tell 1.45 from 1.5 mV.
+     - low
+     - The note is corrected, and the offset is sized from a budget by
+       matched pair, with the 40-sample rows as the check.
+     - offset_budget bench (make offset-budget), its table in the datasheet
+   * - G5
+     - The plan expects mobility reduction to lower the rail GmT, but over
+       the overdrive the pairs reach (0.25 to 0.8 V) the square root of the
+       drain current rises faster than linearly with the gate voltage, so
+       the square-law model read 11 to 15 % low at the rails.
+     - medium
+     - The model's pair law is beta/(1 + theta Vov) with theta fitted to the
+       pair devices' I-V curve over that window, and theta comes out
+       negative at every corner (doc/model.rst).
+     - model_agreement at every corner; tests/test_model.py
+   * - U1
+     - make gm-sweep, the README's first set-up command, exited at a missed
+       row before it drew its plot.
+     - high
+     - Every tester target prints its figures with limits and verdicts and
+       draws its plot whatever the verdict, then exits non-zero on a missed
+       row; a run with no figures still fails.
+     - tests/test_plot_gmt.py; make gm-sweep on a clean clone
+   * - U2
+     - CORNER and TM were checked only after set-up and stale prerequisites
+       had run.
+     - medium
+     - All four variables are checked when the Makefile is read, and spaces
+       around them are dropped alike.
+     - make testmode TM=bad and make gm-sweep CORNER=" ss" stop before
+       anything runs
+   * - U3
+     - testmode printed no limits or verdicts for the state asked for.
+     - medium
+     - Each figure of the state is printed with its row's limit, taken from
+       the configuration, and its verdict.
+     - tests/test_show_state.py, tests/test_limits.py
+   * - U4
+     - A run away from its corner's supply and temperature was named by the
+       corner alone.
+     - low
+     - Targets name the process, supply and temperature they ran at.
+     - tests/test_watch_samples.py, tests/test_plot_gmt.py
+   * - U5
+     - The README and the datasheet disagreed on which netlist each row used.
+     - low
+     - Both use one set of labels: extracted core, model against extracted
+       core, and the schematic of gain_network and test_mux for tm_levels.
+     - tests/test_datasheet.py
+   * - U6
+     - The CI run behind the README's figures was in no file.
+     - low
+     - doc/records/ci_record.py writes a record of each configuration's
+       verdict and stage lines and the time lines from the log of .ci/run.
+     - tests/test_ci_record.py; the record under doc/records
+   * - U7
+     - Every target reran pip, mc's last progress line followed its verdict,
+       and the closed-loop figure's axis ran to 1 GHz with data to 50 MHz.
+     - low
+     - pip runs once behind a stamp, progress lines come first, and the axis
+       ends where the curves leave the plot.
+     - tests/test_watch_samples.py, tests/test_datasheet.py
+
