@@ -21,6 +21,13 @@ tester can check each pair and the 4:1 tail ratio.
 Every device is sg13_hv MOS, rppd or cap_cmim. Bias comes from a 10 uA reference
 current at IBIAS.
 
+The tail unit IB is 14 uA. Each tail, replica-tail, comparison and copy unit is
+1.4 times the width of the reference's diode on the same bias line. A 10 uA
+unit could not give both pairs 0.2 V of overdrive at IB/2, which the square law
+of the switching needs, and still hold GmT = (gm/ID) IB near 100 uS for the
+bandwidth and the offset. ATEST therefore carries 4 IB = 56 uA in a single-pair
+state and IB = 14 uA in the both-on readout.
+
 Features:
 
 - fixed gain of 10 V/V, untrimmed

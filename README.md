@@ -2,6 +2,8 @@
 
 estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chips. It measures shunts and bridges at either rail with a fixed gain of 10 V/V, so OUT = REF + 10 (INP - INN), from 2.7 to 3.6 V and -40 to 125 C. The op-amp's complementary input stage keeps its total transconductance GmT flat over the whole common-mode range by gradual tail-current switching. Replica pairs copy the n and p tail currents, the copies are compared on two nodes, and a 3:1 mirror raises the tail of the surviving pair from IB towards 4 IB while the other pair turns off.
 
+The tail unit IB is 14 uA, a copy of the 10 uA reference at IBIAS 1.4 times its width. It was 10 uA until both pairs were sized for at least 0.2 V of overdrive at IB/2 at every corner, so that the square law of the switching holds. Because GmT = (gm/ID) IB and gm/ID falls with the overdrive, a 10 uA unit would have lost about 30 % of GmT, and with it bandwidth and offset. ATEST reads 4 IB = 56 uA in a single-pair state and IB = 14 uA in the both-on readout.
+
 ```
  INP --R3--+-- ip ----------------+
  REF --R4--+                      |
