@@ -37,7 +37,9 @@ def hold_script(pins_text):
         raise MeasurementError("pins.spice holds no pin, run make netlist")
     lines = ["*ng_script"]
     for number, net in found:
-        lines += [f"let budget_hold = v({net})/{pins.PIN_ON:g}", f"alter ipin{number} dc = $&budget_hold"]
+        # the last point of the sweep that brings the input to mid-rail
+        lines += [f"let budget_hold = v({net})[length(v({net})) - 1]/{pins.PIN_ON:g}",
+                  f"alter ipin{number} dc = $&budget_hold"]
     return "\n".join(lines) + "\n"
 
 

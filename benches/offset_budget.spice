@@ -11,8 +11,9 @@ rbias_ref VDD IBIAS 10meg
 vrefsrc ref_raw 0 {vdd/2}
 rref ref_raw REF 10
 
-* both inputs at REF put the op-amp input at mid-rail and leave the gain network without current
-vcm_src cm 0 {vdd/2}
+* both inputs at REF put the op-amp input at mid-rail and leave the gain network without current;
+* the sweep starts at VSS, where the operating point converges, as in the gmt bench
+vcm_src cm 0 0
 rinp cm INP 10
 rinn cm INN 10
 
@@ -27,13 +28,17 @@ cload OUT 0 20p
 .control
 set num_threads=1
 option klu
-op
-source @operating@
+source @root@/benches/supply.ngs
+let step = half/40
+dc vcm_src 0 $&half $&step
 
-* every single-source run starts from this operating point, held by the pins
+* every single-source run starts from the sweep's mid-rail point, held by the pins
+alter vcm_src dc = $&half
 source @hold@
 source @root@/build/netlist/pins_on.ngs
 option noopiter=0
+op
+source @operating@
 source @runs@
 .endc
 .end

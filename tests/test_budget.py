@@ -300,7 +300,8 @@ def test_hold_script():
     command = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(command)
     text = command.hold_script("* note\nlpin1 vdd pin1 1e12\nrpin1 pin1 0 1e15\nlpin12 xdut.ip pin12 1e12\n")
-    assert text.splitlines()[1:] == ["let budget_hold = v(vdd)/0.001", "alter ipin1 dc = $&budget_hold",
-                                     "let budget_hold = v(xdut.ip)/0.001", "alter ipin12 dc = $&budget_hold"]
+    assert text.splitlines()[1:] == [
+        "let budget_hold = v(vdd)[length(v(vdd)) - 1]/0.001", "alter ipin1 dc = $&budget_hold",
+        "let budget_hold = v(xdut.ip)[length(v(xdut.ip)) - 1]/0.001", "alter ipin12 dc = $&budget_hold"]
     with pytest.raises(MeasurementError, match="no pin"):
         command.hold_script("* empty\n")
