@@ -748,8 +748,9 @@ def budget_part(run, corners, values, origin):
     measured = []
     for row, label in (("offset_spread_mid", "mid-rail"), ("offset_spread_n", "n-only"),
                        ("offset_spread_p", "p-only")):
-        found = dict(values.get(row, []))
-        measured.append([f"{label} ({row})", show(found[typical], 3) if typical in found else NOT_MEASURED])
+        # a sampled row is placed as "typical, sigma of 40 samples"
+        found = [value for where, value in values.get(row, []) if where.split(",")[0].strip() == typical]
+        measured.append([f"{label} ({row})", show(found[0], 3) if found else NOT_MEASURED])
     comparison = rst_table(["one sigma at typical", "mV"],
                            [["budget total, mid-rail (offset_budget)", f"{budgets[typical][1]:.3f}"]] + measured)
     return (f"Budget at {corner_label(corners[0])}, offset_budget bench, run of {origin['date']} at "

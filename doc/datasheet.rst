@@ -23,6 +23,13 @@ tester can check each pair and the 4:1 tail ratio.
 Every device is sg13_hv MOS, rppd or cap_cmim. Bias comes from a 10 uA reference
 current at IBIAS.
 
+The tail unit IB is 14 uA. Each tail, replica-tail, comparison and copy unit is
+1.4 times the width of the reference's diode on the same bias line. A 10 uA
+unit could not give both pairs 0.2 V of overdrive at IB/2, which the square law
+of the switching needs, and still hold GmT = (gm/ID) IB near 100 uS for the
+bandwidth and the offset. ATEST therefore carries 4 IB = 56 uA in a single-pair
+state and IB = 14 uA in the both-on readout.
+
 Features:
 
 - fixed gain of 10 V/V, untrimmed
@@ -140,16 +147,21 @@ cap_cmim capacitors.
 Electrical characteristics
 --------------------------
 
-The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 44c6e36, finished 2026-12-26 01:31 UTC, with the verdict SIGNOFF OPEN for span and SIGNOFF PASS for input_stage.
+The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 1821230, finished 2026-12-26 03:54 UTC, with the verdict SIGNOFF PASS for span and SIGNOFF PASS for input_stage.
 
-The limits are those of the specification. The column "netlist" says what each
-figure was simulated on:
+The limits are those of the specification. The column "netlist" names the
+netlist that each figure was simulated on:
 
-- extracted core: the input stage as extracted from its layout by Magic
-  (devices and wire capacitance, no wire resistance), with the other five blocks
-  as schematic netlists with junction areas and estimated wire loads
-- schematic: every block as its schematic netlist
-- model against extracted core: the Verilog-A model, compared with the transistors (extracted input stage)
+- extracted core: the input stage as extracted from its layout by Magic (devices
+  with their junction areas, and wire capacitance with no wire resistance), with
+  the other five blocks as schematic netlists with junction areas and estimated
+  wire loads
+- model against extracted core: the Verilog-A model, compared point by point
+  with the transistors of the extracted core
+- schematic of the blocks named: those blocks alone as schematic netlists, with
+  junction areas and estimated wire loads, between devices of the testbench's
+  own (the tm_levels testbench holds test_mux and gain_network with devices in
+  place of the op-amp's inputs and tails, and has no input stage)
 - RTL and routed logic: the test-mode decoder in SystemVerilog under Icarus,
   and after the stock OpenROAD flow
 - not run: the run has no figure for the row
@@ -161,13 +173,13 @@ netlist. Its note on the run names the five blocks that had no layout:
 signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, output_stage: simulated from the SPICE netlist, with no layout extracted".
 
 The input stage is not among them. signoff/span.toml gives it its layout, so
-every bench of that configuration simulated the extracted input stage, and the
-label "on the schematic" refers to the other five blocks. The specification
-sets the gain error and the mismatch yield on the schematic and the test-pin
-ratio, supply current and whole-circuit rows on transistors; these figures
-include the extracted input stage as well. The last row is the drawn block
-alone, judged in its own configuration, signoff/input_stage.toml. Stretch rows
-are printed and gate nothing.
+every testbench of that configuration that contains the input stage simulated
+it extracted, and the label "on the schematic" refers to the other blocks.
+Where the specification sets a row on the schematic (gain error, mismatch
+yield) or on transistors (test-pin ratio, supply current, whole-circuit rows),
+the figure below is still that of the extracted core. The last row is the
+drawn block alone, judged in its own configuration, signoff/input_stage.toml,
+on the same netlists. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -184,8 +196,8 @@ are printed and gate nothing.
      - extracted core
      - at most 30
      - %
-     - 19.56
-     - typical
+     - 19.55
+     - fast_cold
      - met on the schematic
    * - mismatch yield
      - extracted core
@@ -198,84 +210,84 @@ are printed and gate nothing.
      - extracted core
      - at least -1, at most 1
      - %
-     - -0.08565
+     - -0.06967
      - fast_hot
      - met on the schematic
    * - phase margin, gain 10
      - extracted core
      - at least 55
      - deg
-     - 64.35
+     - 64.74
      - fast_cold
      - met on the schematic
    * - phase margin, test buffer
      - extracted core
      - at least 55
      - deg
-     - 59.97
-     - fast_hot
+     - 56.83
+     - fast_cold
      - met on the schematic
    * - gain-bandwidth
      - extracted core
      - at least 4
      - MHz
-     - 4.546
+     - 4.457
      - slow_hot
      - met on the schematic
    * - test-pin tail ratio
      - extracted core
      - at least 3.6, at most 4.4
      - A/A
-     - 3.85
+     - 3.851
      - fast_hot
      - met on the schematic
    * - supply current
      - extracted core
      - at most 600
      - uA
-     - 435.6
+     - 428.9
      - typical
      - met on the schematic
    * - offset shift (stretch)
      - extracted core
      - at most 3
      - mV
-     - 0.1009
+     - 0.1529
      - typical
      - met on the schematic (stretch)
    * - CMRR under mismatch (stretch)
      - extracted core
      - at least 70
      - dB
-     - 75.32
-     - typical sample 23
+     - 77
+     - typical sample 32
      - met on the schematic (stretch)
    * - transient error at typical
      - extracted core
      - at most 1
      - %
-     - 0.054
+     - 0.05606
      - typical
      - met on the schematic
    * - transient error
      - extracted core
      - at most 1
      - %
-     - 0.08235
+     - 0.07075
      - fast_hot
      - met on the schematic
    * - start-up time
      - extracted core
      - at most 20
      - us
-     - 1.109
-     - typical
+     - 3.407
+     - slow_cold
      - met on the schematic
    * - model against transistors
      - model against extracted core
      - at most 10
      - %
-     - 7.713
+     - 6.375
      - slow_hot
      - met on the schematic
    * - decoder bench failures
@@ -314,7 +326,7 @@ are printed and gate nothing.
      - typical
      - met
    * - test_mux level mismatches
-     - schematic
+     - schematic of gain_network and test_mux
      - at most 0
      - count
      - 0
@@ -324,28 +336,28 @@ are printed and gate nothing.
      - extracted core
      - at least 3.6, at most 4.4
      - A/A
-     - 3.809
+     - 3.78
      - fast_hot
      - met on the schematic
    * - ATEST current, n-only
      - extracted core
-     - at least 36, at most 44
+     - at least 50.4, at most 61.6
      - uA
-     - 41.62
+     - 58.7
      - fast_cold
      - met on the schematic
    * - ATEST current, p-only
      - extracted core
-     - at least 36, at most 44
+     - at least 50.4, at most 61.6
      - uA
-     - 41.14
+     - 57.51
      - fast_hot
      - met on the schematic
    * - ATEST current, both-on readout
      - extracted core
-     - at least 9, at most 11
+     - at least 12.6, at most 15.4
      - uA
-     - 10.8
+     - 15.21
      - fast_hot
      - met on the schematic
    * - largest MOS gate voltage (stretch)
@@ -366,36 +378,50 @@ are printed and gate nothing.
      - extracted core
      - at least 0.2
      - V
-     - 0.1219
+     - 0.2146
      - fast_cold
-     - missed on the schematic
+     - met on the schematic
+   * - summing-stage saturation margin
+     - extracted core
+     - at least 0.05
+     - V
+     - 0.05429
+     - fast_hot
+     - met on the schematic
    * - input offset sigma, mid-rail (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.337
+     - 1.162
      - typical, sigma of 40 samples
      - met on the schematic (stretch)
    * - input offset sigma, n-only (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.587
+     - 1.227
      - typical, sigma of 40 samples
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - input offset sigma, p-only (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.208
+     - 1.34
      - typical, sigma of 40 samples
      - met on the schematic (stretch)
+   * - input offset budget, one sigma (stretch)
+     - extracted core
+     - at most 1.5
+     - mV
+     - 1.526
+     - fast_hot
+     - missed on the schematic (stretch)
    * - GmT variation, input_stage alone
      - extracted core
      - at most 30
      - %
-     - 19.56
-     - typical
+     - 19.55
+     - fast_cold
      - met
 
 The rows with a figure at each of the five corners:
@@ -412,67 +438,67 @@ The rows with a figure at each of the five corners:
      - fast_hot
    * - GmT variation
      - %
-     - 19.56
-     - 19.39
-     - 18.27
-     - 19.27
-     - 19.41
+     - 18.66
+     - 18.26
+     - 15.81
+     - 19.55
+     - 16.97
    * - gain error
      - %
-     - -0.05468
-     - -0.05041
-     - -0.0659
-     - -0.05909
-     - -0.08565
+     - -0.05659
+     - -0.05202
+     - -0.05951
+     - -0.06067
+     - -0.06967
    * - phase margin, gain 10
      - deg
-     - 67.75
-     - 66.49
-     - 71.66
-     - 64.35
-     - 69.66
+     - 68.32
+     - 67.05
+     - 72.39
+     - 64.74
+     - 70.39
    * - phase margin, test buffer
      - deg
-     - 64.05
-     - 64.91
-     - 66.77
-     - 60.35
-     - 59.97
+     - 61.04
+     - 62.32
+     - 64.79
+     - 56.83
+     - 59.03
    * - gain-bandwidth
      - MHz
-     - 6.141
-     - 6.143
-     - 4.546
-     - 7.918
-     - 5.822
+     - 6.015
+     - 6.047
+     - 4.457
+     - 7.738
+     - 5.748
    * - test-pin tail ratio
      - A/A
-     - 3.991
-     - 3.991
-     - 3.906
+     - 3.988
+     - 3.986
+     - 3.903
      - 4.006
-     - 3.85
+     - 3.851
    * - transient error
      - %
-     - 0.054
-     - 0.04887
-     - 0.0559
-     - 0.05882
-     - 0.08235
+     - 0.05606
+     - 0.05052
+     - 0.05528
+     - 0.06056
+     - 0.07075
    * - start-up time
      - us
-     - 1.109
-     - 1.058
-     - 1.033
-     - 0.9218
-     - 1.061
+     - 3.373
+     - 3.407
+     - 2.914
+     - 3.107
+     - 3.239
    * - model against transistors
      - %
-     - 6.949
-     - 7.403
-     - 7.713
-     - 7.555
-     - 6.082
+     - 4.643
+     - 4.621
+     - 6.375
+     - 4.063
+     - 5.134
    * - test_mux level mismatches
      - count
      - 0
@@ -482,32 +508,32 @@ The rows with a figure at each of the five corners:
      - 0
    * - test-pin tail ratio, p-only
      - A/A
-     - 3.951
-     - 3.975
-     - 3.89
-     - 3.948
-     - 3.809
+     - 3.914
+     - 3.932
+     - 3.859
+     - 3.907
+     - 3.78
    * - ATEST current, n-only
      - uA
-     - 41.23
-     - 40.54
-     - 40.67
-     - 41.62
-     - 41.59
+     - 58.1
+     - 57.14
+     - 57.27
+     - 58.7
+     - 58.59
    * - ATEST current, p-only
      - uA
-     - 40.82
-     - 40.38
-     - 40.51
-     - 41.02
-     - 41.14
+     - 57.02
+     - 56.36
+     - 56.62
+     - 57.25
+     - 57.51
    * - ATEST current, both-on readout
      - uA
-     - 10.33
-     - 10.16
-     - 10.41
-     - 10.39
-     - 10.8
+     - 14.57
+     - 14.34
+     - 14.67
+     - 14.65
+     - 15.21
    * - largest MOS gate voltage
      - V
      - 3.3
@@ -524,18 +550,32 @@ The rows with a figure at each of the five corners:
      - 3.6
    * - pair_overdrive
      - V
-     - 0.1314
-     - 0.1283
-     - 0.1452
-     - 0.1219
-     - 0.1398
+     - 0.2418
+     - 0.2239
+     - 0.285
+     - 0.2146
+     - 0.2744
+   * - summing-stage saturation margin
+     - V
+     - 0.09804
+     - 0.1228
+     - 0.07269
+     - 0.09909
+     - 0.05429
+   * - input offset budget, one sigma
+     - mV
+     - 1.355
+     - 1.227
+     - 1.453
+     - 1.308
+     - 1.526
    * - GmT variation, input_stage alone
      - %
-     - 19.56
-     - 19.39
-     - 18.27
-     - 19.27
-     - 19.41
+     - 18.66
+     - 18.26
+     - 15.81
+     - 19.55
+     - 16.97
 
 Typical characteristics
 -----------------------
@@ -550,18 +590,20 @@ replica carries IB/3.
 .. figure:: figures/datasheet_gmt.png
    :width: 90%
 
-   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 03:54 UTC at 1821230.
 
 The Verilog-A model, described in the document Behavioural model, takes
 its parameters from block simulations at each corner and is compared with the
-transistors at every point of the same sweep. The square law leaves the model
-a few percent high at mid-rail, where each pair device carries IB/2 near
-moderate inversion, and low on the 4 IB rails.
+transistors at every point of the same sweep. Each pair device follows
+beta/(1 + theta Vov), fitted to its drain current over the overdrive it
+reaches from mid-rail to the 4 IB rails. The model runs highest against the
+transistors at the ends of the transitions, where the fitted tail of the pair
+that turns off stays above the transistors' tail.
 
 .. figure:: figures/datasheet_model.png
    :width: 90%
 
-   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 03:54 UTC at 1821230.
 
 The loop gain T is taken by a Tian probe at the op-amp output with 20 pF, at
 every 25 mV of the op-amp input common mode and finer around the dips of the
@@ -573,12 +615,12 @@ the corner of least margin.
 .. figure:: figures/datasheet_loop_gain10.png
    :width: 90%
 
-   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.825 V: 64.4 deg at 0.876 MHz, loop_gain10 bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.775 V: 64.7 deg at 0.838 MHz, loop_gain10 bench, run of 2026-12-26 03:54 UTC at 1821230.
 
 .. figure:: figures/datasheet_loop_buffer.png
    :width: 90%
 
-   Loop gain T of the test buffer at fast_hot, the corner of the least margin, at op-amp input common mode 2.525 V: 60.0 deg at 5.25 MHz, loop_buffer bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+   Loop gain T of the test buffer at fast_cold, the corner of the least margin, at op-amp input common mode 2.400 V: 56.8 deg at 6.56 MHz, loop_buffer bench, run of 2026-12-26 03:54 UTC at 1821230.
 
 The closed-loop gain against frequency comes from the loop_gain10 bench as
 well. In the run that measures the open-loop gain, INN alone carries an AC
@@ -591,7 +633,7 @@ gives the -3 dB frequency.
 .. figure:: figures/datasheet_closed_loop.png
    :width: 90%
 
-   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 01:31 UTC at 44c6e36. The -3 dB frequency ranges from 606 kHz to 1236 kHz.
+   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 03:54 UTC at 1821230. The -3 dB frequency ranges from 568 kHz to 1178 kHz.
 
 The transient bench ramps the supply, REF and IBIAS together from zero in
 100 ns, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
@@ -600,7 +642,7 @@ The transient bench ramps the supply, REF and IBIAS together from zero in
 .. figure:: figures/datasheet_step.png
    :width: 90%
 
-   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 03:54 UTC at 1821230.
 
 Input offset
 ------------
@@ -615,7 +657,7 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
 .. figure:: figures/datasheet_offset.png
    :width: 95%
 
-   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 01:31 UTC at 44c6e36.
+   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 03:54 UTC at 1821230.
 
 .. list-table::
    :header-rows: 1
@@ -625,17 +667,305 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
      - one sigma (mV)
      - largest (mV)
    * - mid-rail
-     - -0.216
-     - 1.34
-     - -3.47
+     - 0.377
+     - 1.16
+     - -2.6
    * - n-only
-     - -0.0681
-     - 1.59
-     - -4.18
+     - 0.306
+     - 1.23
+     - -2.56
    * - p-only
-     - -0.354
-     - 1.21
-     - -3.34
+     - 0.334
+     - 1.34
+     - -2.97
+
+The offset_budget bench splits the input offset at mid-rail into the mismatch
+of each device, at the operating point of the gmt bench (gain-10
+configuration, both inputs and REF at VDD/2, so the op-amp input is at
+mid-rail and OUT at REF). A copy of the netlist gets a voltage source in
+series with the gate of every MOS device, a current source across its drain
+and source, and a voltage source in series with every rppd resistor or
+resistor string. With every net held at the operating point by the pins, each
+source in turn gets an AC magnitude of one at 1 Hz, and the change of
+(OUT - REF)/10 is the sensitivity of the input offset to a shift of that
+device's threshold. The current source, scaled by the drain current, gives
+the sensitivity to a relative change of the current factor, and the series
+source, scaled by the resistor's voltage, the sensitivity to a relative change
+of resistance. Parallel fingers of a device count as one device.
+
+The one-sigma mismatch of each device comes from the kit's mismatch models:
+the threshold, the current factor and the drawn width and length of each hv
+MOS instance, and the sheet resistance, width and length of each rppd, scaled
+with the device's size as the models scale them. Each device's contribution is
+the root sum of squares of its terms, and the total is the root sum of squares
+over every device, because each device draws its mismatch alone.
+
+A unit step on the gate of one main pair device moves v(ip) - v(im) by that
+device's share of GmT (its gm over half the sum of the gm of the four main
+pair devices), and the bench stops if any of the four is more than 5 % off.
+The input offset moves by 1.1 times as much, because the op-amp's offset
+reaches OUT with the non-inverting gain 1 + R2/R1 = 11 and is read over the
+nominal gain of 10. The gain network carries no current at this operating
+point, so its mismatch adds nothing to the offset there and sets the CMRR
+instead. The budget is linear about the nominal operating point, and a sigma
+over 40 samples has a standard error of about 11 %.
+
+Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC at 1821230:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 14 16 12
+
+   * - group
+     - devices
+     - area of each (um2)
+     - dVos/dVt of each (mV/mV)
+     - dVos/dβ or dVos/dR of each (mV/%)
+     - one sigma (mV)
+   * - n input pair
+     - x50 x60; x61 x63
+     - 120
+     - 0.544
+     - 0.864 / 0.865
+     - 0.496
+   * - p input pair
+     - x23 x42; x25 x65
+     - 104
+     - 0.556
+     - 0.840
+     - 0.356
+   * - top sources M1, M2
+     - xm1; xm2
+     - 7168
+     - 3.193 / 3.194
+     - 3.540 / 3.541
+     - 0.306
+   * - bottom mirror M9, M10
+     - xm9; xm10
+     - 627
+     - 2.732 / 2.733
+     - 1.886 / 1.887
+     - 1.139
+   * - top cascodes M3, M4
+     - xm3; xm4
+     - 128
+     - 0.004
+     - 0.003
+     - 0.003
+   * - bottom cascodes M7, M8
+     - xm7; xm8
+     - 72
+     - 0.022
+     - 0.011
+     - 0.027
+   * - summing stage R3, R4
+     - xr3; xr4
+     - 3306
+     - 
+     - 3.190 / 3.191
+     - 0.119
+   * - summing stage R1, R2
+     - xr1; xr2
+     - 2464
+     - 
+     - 5.243 / 5.244
+     - 0.227
+   * - summing stage R5, R6
+     - xr5; xr6
+     - 190
+     - 
+     - 0.433
+     - 0.080
+   * - gain network R1 to R4
+     - 4 devices, lumped
+     - 
+     - 
+     - 
+     - 0.000
+   * - n replica pair
+     - x21 x112; x91 x93
+     - 120
+     - 0.000
+     - 0.000
+     - 0.000
+   * - p replica pair
+     - x41 x46; x77 x116
+     - 104
+     - 0.000
+     - 0.000
+     - 0.000
+   * - tails and switching control
+     - 26 devices, lumped
+     - 
+     - 
+     - 
+     - 0.001
+   * - floating source M5, M6
+     - 2 devices, lumped
+     - 
+     - 
+     - 
+     - 0.000
+   * - output stage
+     - 4 devices, lumped
+     - 
+     - 
+     - 
+     - 0.001
+   * - bias
+     - 27 devices, lumped
+     - 
+     - 
+     - 
+     - 0.002
+   * - test_mux
+     - 58 devices, lumped
+     - 
+     - 
+     - 
+     - 0.000
+   * - total, root sum of squares
+     - 
+     - 
+     - 
+     - 
+     - 1.355
+
+The budget total beside the one-sigma spread of the cmrr bench's mismatch samples in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - one sigma at typical
+     - mV
+   * - budget total, mid-rail (offset_budget)
+     - 1.355
+   * - mid-rail (offset_spread_mid)
+     - 1.16
+   * - n-only (offset_spread_n)
+     - 1.23
+   * - p-only (offset_spread_p)
+     - 1.34
+
+The budget by group at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group, one sigma (mV)
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - n input pair
+     - 0.496
+     - 0.477
+     - 0.498
+     - 0.487
+     - 0.510
+   * - p input pair
+     - 0.356
+     - 0.367
+     - 0.361
+     - 0.359
+     - 0.352
+   * - top sources M1, M2
+     - 0.306
+     - 0.273
+     - 0.344
+     - 0.288
+     - 0.353
+   * - bottom mirror M9, M10
+     - 1.139
+     - 1.001
+     - 1.229
+     - 1.098
+     - 1.318
+   * - top cascodes M3, M4
+     - 0.003
+     - 0.002
+     - 0.004
+     - 0.002
+     - 0.005
+   * - bottom cascodes M7, M8
+     - 0.027
+     - 0.023
+     - 0.028
+     - 0.030
+     - 0.040
+   * - summing stage R3, R4
+     - 0.119
+     - 0.120
+     - 0.140
+     - 0.104
+     - 0.119
+   * - summing stage R1, R2
+     - 0.227
+     - 0.217
+     - 0.275
+     - 0.195
+     - 0.242
+   * - summing stage R5, R6
+     - 0.080
+     - 0.076
+     - 0.097
+     - 0.069
+     - 0.086
+   * - gain network R1 to R4
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - n replica pair
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - p replica pair
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - tails and switching control
+     - 0.001
+     - 0.000
+     - 0.001
+     - 0.001
+     - 0.001
+   * - floating source M5, M6
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - output stage
+     - 0.001
+     - 0.000
+     - 0.001
+     - 0.000
+     - 0.001
+   * - bias
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.001
+     - 0.001
+   * - test_mux
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - total
+     - 1.355
+     - 1.227
+     - 1.453
+     - 1.308
+     - 1.526
 
 Test modes
 ----------
@@ -686,7 +1016,7 @@ normal mode ATEST is open and the testpin bench does not read it.
 .. figure:: figures/datasheet_atest.png
    :width: 85%
 
-   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 01:31 UTC at 44c6e36.
+   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 03:54 UTC at 1821230.
 
 .. list-table::
    :header-rows: 1
@@ -700,39 +1030,39 @@ normal mode ATEST is open and the testpin bench does not read it.
      - fast_hot
    * - both-on readout (1 1)
      - ATEST
-     - -10.33
-     - -10.16
-     - -10.41
-     - -10.39
-     - -10.8
+     - -14.57
+     - -14.34
+     - -14.67
+     - -14.65
+     - -15.21
    * - 
      - main tail
-     - 10.22
-     - 10.02
-     - 10.3
-     - 10.27
-     - 10.67
+     - 14.3
+     - 14.03
+     - 14.39
+     - 14.37
+     - 14.93
    * - 
      - ip (V)
-     - 1.76
-     - 1.546
-     - 1.423
-     - 1.87
-     - 1.449
+     - 1.42
+     - 1.385
+     - 1.345
+     - 1.427
+     - 1.26
    * - n-only (0 1)
      - ATEST
-     - -41.23
-     - -40.54
-     - -40.67
-     - -41.62
-     - -41.59
+     - -58.1
+     - -57.14
+     - -57.27
+     - -58.7
+     - -58.59
    * - 
      - main tail
-     - 41.05
-     - 40.23
-     - 40.45
-     - 41.47
-     - 41.49
+     - 57.72
+     - 56.51
+     - 56.75
+     - 58.37
+     - 58.33
    * - 
      - ip (V)
      - 2.475
@@ -742,18 +1072,18 @@ normal mode ATEST is open and the testpin bench does not read it.
      - 2.7
    * - p-only (1 0)
      - ATEST
-     - 40.82
-     - 40.38
-     - 40.51
-     - 41.02
-     - 41.14
+     - 57.02
+     - 56.36
+     - 56.62
+     - 57.25
+     - 57.51
    * - 
      - main tail
-     - 40.8
-     - 40.33
-     - 40.47
-     - 41.01
-     - 41.14
+     - 56.96
+     - 56.25
+     - 56.5
+     - 57.22
+     - 57.48
    * - 
      - ip (V)
      - 0.825
@@ -791,15 +1121,15 @@ measured the block as follows:
    * - input_stage run
      - result
    * - area
-     - 15,033 um2
+     - 19,229 um2
    * - extracted wiring capacitance
-     - 1,230 fF
+     - 1,455 fF
    * - DRC
      - pass: no violation
    * - LVS
      - pass: 42 devices and 16 ports match
    * - extraction
-     - pass: 1230 fF and 0 resistors of wiring in build/signoff/input_stage/netlists/input_stage.spice
+     - pass: 1455 fF and 0 resistors of wiring in build/signoff/input_stage/netlists/input_stage.spice
    * - verdict
      - SIGNOFF PASS
 
@@ -831,7 +1161,7 @@ because it would open a gap in the rail-to-rail transmission gate at 2.7 V.
    * - fast_cold
      - 3.6
      - 3.5998
-     - 3.6
+     - 3.5999
      - 3.5998
      - 3.5998
    * - fast_hot
@@ -883,24 +1213,20 @@ whether the run above had it open. Rows that the run had open but the list no
 longer holds were taken off the list after that run, and their figures will
 appear in the next run.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 52 20
+signoff/pending holds no row, and the run had no open item.
 
-   * - item
-     - reason
-     - state in the run
-   * - ``span:spec:pair_overdrive``
-     - p pair at 0.122 to 0.145 V overdrive at mid-rail over the five corners (n pair 0.179 to 0.208 V), against 0.2 V; the one resize tried so far lifts it to 0.214 V but raises the offset spread to 1.82 to 1.98 mV and model agreement to 12.6 % (design failures, Pair overdrive at mid-rail)
-     - open in this run
-
-Three points stand outside the specification's rows. The decoder's slack
+Four points stand outside the specification's rows. The decoder's slack
 comes from the flow's own parasitics at nominal RC, not from the resistor and
 capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
 hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
 errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
-which are rules of a whole chip and are not counted in logic_route. The
-stretch row offset_spread_n was missed at 1.59 mV in the run above, where the
-same seeds gave 1.48 mV on the earlier layout of the input stage, whose
-extracted netlist ordered the devices otherwise; its margin was thin before
-and is a sampling figure of 40 samples.
+which are rules of a whole chip and are not counted in logic_route. At the
+crossings of the fast MOS corner with the high resistor corner, run outside CI
+(doc/records/crossings.txt), the output-side bottom cascode M8 leaves
+saturation at the p rail by about 40 mV, because the drops of R1, R2 and of the
+cascode bias resistors grow with the sheet resistance while the output nMOS
+fixes GN. Every row of the specification holds there, and the gain error is
+-0.091 %. The offset budget is 1.2 to 1.5 mV over the corners, above the aim
+of well under 1.5 mV and over it at fast_hot, because the bottom mirror can take
+neither more gate area (buffer margin at fast_cold) nor more degeneration
+(headroom at fast_hot). The 40-sample offset rows, which are the check, are met.

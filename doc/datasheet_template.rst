@@ -371,13 +371,18 @@ appear in the next run.
 
 .. insert pending
 
-Three points stand outside the specification's rows. The decoder's slack
+Four points stand outside the specification's rows. The decoder's slack
 comes from the flow's own parasitics at nominal RC, not from the resistor and
 capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
 hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
 errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
-which are rules of a whole chip and are not counted in logic_route. The
-stretch row offset_spread_n was missed at 1.59 mV in the run above, where the
-same seeds gave 1.48 mV on the earlier layout of the input stage, whose
-extracted netlist ordered the devices otherwise; its margin was thin before
-and is a sampling figure of 40 samples.
+which are rules of a whole chip and are not counted in logic_route. At the
+crossings of the fast MOS corner with the high resistor corner, run outside CI
+(doc/records/crossings.txt), the output-side bottom cascode M8 leaves
+saturation at the p rail by about 40 mV, because the drops of R1, R2 and of the
+cascode bias resistors grow with the sheet resistance while the output nMOS
+fixes GN. Every row of the specification holds there, and the gain error is
+-0.091 %. The offset budget is 1.2 to 1.5 mV over the corners, above the aim
+of well under 1.5 mV and over it at fast_hot, because the bottom mirror can take
+neither more gate area (buffer margin at fast_cold) nor more degeneration
+(headroom at fast_hot). The 40-sample offset rows, which are the check, are met.

@@ -292,7 +292,7 @@ def budget_run(tmp_path, totals=("1.71464", "1.71464")):
 
 def test_budget_part(tmp_path):
     run = budget_run(tmp_path)
-    values = {"offset_spread_mid": [("typical", 1.34)], "offset_spread_n": [("typical", 1.59)]}
+    values = {"offset_spread_mid": [("typical, sigma of 40 samples", 1.34)], "offset_spread_n": [("slow_cold", 1.59)]}
     text = datasheet.budget_part(run, CORNERS, values, {"date": "2026-12-26 03:00 UTC", "commit": "abc1234"})
     assert "Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:00 UTC at abc1234" in text
     lines = text.splitlines()

@@ -41,54 +41,56 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 44c6e36 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 509 s of wall time and 47.7 minutes of CPU time (2695 s user, 164 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT row at the five corners and the fault mistyped_mirror_gate). `signoff run signoff/span.toml` ended in SIGNOFF OPEN: 22 of its 23 binding items were met, the three faults were caught and the lock check passed, and the one open item is the row pair_overdrive, which signoff/pending holds (see below). The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 44c6e36 were not run through `.ci/run` for these figures. They change documents, the datasheet and record generators, the tester targets and their scripts, and in d35a556 benches/pins.py and benches/overdrive.py (which now delete their output before writing it) and the netlist line reader of measure/spicedata.py. The log of that run was not kept, so doc/records holds no record of it. The record of a later run is written from its log (the standard output and error of `.ci/run` together) by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, in doc/records/ci-COMMIT.txt. It stops with a message when the log lacks a verdict or a time line.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 1821230 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 376 s of wall time and 39.8 minutes of CPU time (2245 s user, 140 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (24 of 24 items met, the three faults caught, the lock check passed). signoff/pending holds no row. doc/records/ci-1821230.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 1821230 change the datasheet generator's reading of the sampled offset rows (and its test), this README, the datasheet, its template and its figures, and the records; no circuit, bench or configuration.
 
-The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the five blocks without a layout as simulated from the SPICE netlist with no layout extracted. doc/datasheet.rst was written from the run at 44c6e36 before these labels and calls the tm_levels row "schematic". The next `make datasheet` writes them.
+The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the five blocks without a layout as simulated from the SPICE netlist with no layout extracted.
 
 | row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| GmT variation | extracted core | at most 30 | % | 19.56 | 19.39 | 18.27 | 19.27 | 19.41 |
-| model against transistors | model against extracted core | at most 10 | % | 6.95 | 7.40 | 7.71 | 7.56 | 6.08 |
-| phase margin, gain 10 | extracted core | at least 55 | deg | 67.7 | 66.5 | 71.7 | 64.4 | 69.7 |
-| phase margin, buffer | extracted core | at least 55 | deg | 64.1 | 64.9 | 66.8 | 60.4 | 60.0 |
-| GBW | extracted core | at least 4 | MHz | 6.14 | 6.14 | 4.55 | 7.92 | 5.82 |
-| gain error | extracted core | -1 to 1 | % | -0.055 | -0.050 | -0.066 | -0.059 | -0.086 |
-| test-pin tail ratio | extracted core | 3.6 to 4.4 | A/A | 3.991 | 3.991 | 3.906 | 4.006 | 3.850 |
-| whole-circuit transient error | extracted core | at most 1 | % | 0.054 | 0.049 | 0.056 | 0.059 | 0.082 |
-| start-up | extracted core | at most 20 | us | 1.11 | 1.06 | 1.03 | 0.92 | 1.06 |
+| GmT variation | extracted core | at most 30 | % | 18.66 | 18.26 | 15.81 | 19.55 | 16.97 |
+| model against transistors | model against extracted core | at most 10 | % | 4.64 | 4.62 | 6.37 | 4.06 | 5.13 |
+| phase margin, gain 10 | extracted core | at least 55 | deg | 68.3 | 67.1 | 72.4 | 64.7 | 70.4 |
+| phase margin, buffer | extracted core | at least 55 | deg | 61.0 | 62.3 | 64.8 | 56.8 | 59.0 |
+| GBW | extracted core | at least 4 | MHz | 6.02 | 6.05 | 4.46 | 7.74 | 5.75 |
+| gain error | extracted core | -1 to 1 | % | -0.057 | -0.052 | -0.060 | -0.061 | -0.070 |
+| test-pin tail ratio | extracted core | 3.6 to 4.4 | A/A | 3.988 | 3.986 | 3.903 | 4.006 | 3.851 |
+| whole-circuit transient error | extracted core | at most 1 | % | 0.056 | 0.051 | 0.055 | 0.061 | 0.071 |
+| start-up | extracted core | at most 20 | us | 3.37 | 3.41 | 2.91 | 3.11 | 3.24 |
 | test_mux levels against the decoder's table (project's row) | schematic of gain_network and test_mux | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
-| p-only tail ratio (project's row) | extracted core | 3.6 to 4.4 | A/A | 3.951 | 3.975 | 3.890 | 3.948 | 3.809 |
-| ATEST current, n-only (project's row) | extracted core | 36 to 44 | uA | 41.2 | 40.5 | 40.7 | 41.6 | 41.6 |
-| ATEST current, p-only (project's row) | extracted core | 36 to 44 | uA | 40.8 | 40.4 | 40.5 | 41.0 | 41.1 |
-| ATEST current, both-on readout (project's row) | extracted core | 9 to 11 | uA | 10.3 | 10.2 | 10.4 | 10.4 | 10.8 |
-| pair overdrive at mid-rail (project's row, open) | extracted core | at least 0.2 | V | 0.131 | 0.128 | 0.145 | 0.122 | 0.140 |
+| p-only tail ratio (project's row) | extracted core | 3.6 to 4.4 | A/A | 3.914 | 3.932 | 3.859 | 3.907 | 3.780 |
+| ATEST current, n-only (project's row) | extracted core | 50.4 to 61.6 | uA | 58.1 | 57.1 | 57.3 | 58.7 | 58.6 |
+| ATEST current, p-only (project's row) | extracted core | 50.4 to 61.6 | uA | 57.0 | 56.4 | 56.6 | 57.3 | 57.5 |
+| ATEST current, both-on readout (project's row) | extracted core | 12.6 to 15.4 | uA | 14.57 | 14.34 | 14.67 | 14.65 | 15.21 |
+| pair overdrive at mid-rail (project's row) | extracted core | at least 0.2 | V | 0.242 | 0.224 | 0.285 | 0.215 | 0.274 |
+| summing stage saturation margin (project's row) | extracted core | at least 0.05 | V | 0.098 | 0.123 | 0.073 | 0.099 | 0.054 |
+| offset budget at mid-rail (project's stretch row) | extracted core | at most 1.5 | mV | 1.36 | 1.23 | 1.45 | 1.31 | 1.53 |
 | largest gate voltage of any MOS (project's stretch row) | extracted core | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
 | largest drain voltage of any MOS (project's stretch row) | extracted core | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
 
 | row | limit | result | where |
 |---|---|---|---|
-| supply current | at most 600 uA | 435.6 uA | typical |
-| main function at typical | at most 1 % | 0.054 % | typical |
+| supply current | at most 600 uA | 428.9 uA | typical |
+| main function at typical | at most 1 % | 0.056 % | typical |
 | mismatch yield | at least 0.9 | 1.0 and 1.0 | slow_cold and slow_hot, 40 samples each |
 | decoder testbench failures | at most 0 | 0 | Icarus, once |
 | unknown outputs with the pins open | at most 0 | 0 | Icarus, once |
 | decoder slack, slow corner | at least 0 ns | 0.814 ns (hold) | stock OpenROAD flow, 5 % derate |
 | decoder slack, fast corner | at least 0 ns | 0.312 ns (hold) | stock OpenROAD flow, 5 % derate |
 | decoder routing and antenna violations | at most 0 | 0 | stock OpenROAD flow |
-| offset shift (stretch) | at most 3 mV | 0.101 mV | typical |
-| CMRR under mismatch (stretch) | at least 70 dB | 75.3 dB | worst of 40 samples at typical |
-| input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.34 mV mid-rail, 1.59 mV n-only (missed), 1.21 mV p-only | 40 samples at typical |
-| input_stage area | | 15,033 um2 | signoff's input_stage run |
+| offset shift (stretch) | at most 3 mV | 0.153 mV | typical |
+| CMRR under mismatch (stretch) | at least 70 dB | 77.0 dB | worst of 40 samples at typical |
+| input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.16 mV mid-rail, 1.23 mV n-only, 1.34 mV p-only | 40 samples at typical |
+| input_stage area | | 19,229 um2 | signoff's input_stage run |
 
-Three figures are not met, and each is written down here. The row pair_overdrive is open in signoff/pending: at mid-rail the p pair runs at 0.122 to 0.145 V of overdrive, in moderate inversion, where the specification wants both pairs in strong inversion. One resize to 0.21 V was tried and not taken, because it raised the offset spread to 1.8 to 2.0 mV and model agreement to 12.6 % (doc/failures.rst, Pair overdrive at mid-rail). The stretch rows gate_voltage and drain_voltage are missed at the two 3.6 V corners, where gates and drains that reach a rail see the whole supply, 0.3 V above the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5); the datasheet states the exposure. The stretch row offset_spread_n is missed at 1.59 mV. The redrawn input stage has another device order in the extracted netlist, so the fixed seeds fall on other devices; the same 40 seeds gave 1.45 mV mid-rail, 1.48 mV n-only and 1.45 mV p-only on the earlier layout, and a sigma over 40 samples carries about 11 % of sampling error. signoff prints stretch rows as notes that gate nothing, and signoff/pending takes only items that a check fails, so these two sets of stretch rows stand in the run's notes, here and in the datasheet.
+Every binding row and every row of the project's own is met at the five corners. Three stretch rows are missed, and each is written down here. gate_voltage and drain_voltage are missed at the two 3.6 V corners, where gates and drains that reach a rail see the whole supply, 0.3 V above the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5); the datasheet states the exposure. offset_budget, the input offset at mid-rail summed by matched pair from single-source sensitivities and the kit's mismatch coefficients, is 1.53 mV at fast_hot against 1.5 mV. The bottom mirror of the summing stage gives most of it, and it can take neither more gate area, which costs the buffer margin at fast_cold, nor more degeneration, which costs the headroom at fast_hot (doc/failures.rst, Input offset budget after the resize). The 40-sample offset rows, which are the check, are met. signoff prints stretch rows as notes that gate nothing, and signoff/pending takes only items that a check fails, so these rows stand in the run's notes, here and in the datasheet.
 
-The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion (the p pair typed at ten times its width) by model_agreement (42.2 to 50.5 %), swapped_codes by logic_bench (84 failures) and mistyped_mirror_gate (a 3:1 unit's gate typed as VBN in the layout script) by the LVS of input_stage. The rppd resistors have no body voltage limit in the kit's documents, and their bodies stay on the rails (doc/datasheet.rst, Gate voltage and the hv rating).
+The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion (the p pair typed at ten times its width) by model_agreement (23.2 to 24.2 %), swapped_codes by logic_bench (84 failures) and mistyped_mirror_gate (a 3:1 unit's gate typed as VBN in the layout script) by the LVS of input_stage. The rppd resistors have no body voltage limit in the kit's documents, and their bodies stay on the rails (doc/datasheet.rst, Gate voltage and the hv rating).
 
 ![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/datasheet_gmt.png)
 
-The GmT plot is the datasheet's, drawn by `make datasheet` from the same run. The crossings of MOS against the opposite passive corner were run outside CI on the earlier layout of the input stage and met every row (doc/records/crossings.txt); they were not repeated on the redrawn stage.
+The GmT plot is the datasheet's, drawn by `make datasheet` from the same run. Each block's shortest bench (gmt, gain, testpin, loop_buffer and loop_gain10) was run outside CI at the four crossings of MOS against the opposite passive corner at dfc8366, whose circuit 1821230 carries unchanged (doc/records/crossings.txt). Every row of the specification holds there. The project's row saturation_margin is missed at the two crossings of the fast MOS corner with the high resistor corner, by the output-side bottom cascode at the p rail (-0.039 V at ff_wcs_hot, -0.036 V at ff_wcs_slow_supply), because the drops of the summing stage's resistors grow with the sheet resistance while the output nMOS fixes the cascode's drain. The gain error there is -0.091 %, so the miss costs open-loop gain only. It is listed here and in the datasheet.
 
-The CI run took 509 s on 8 cores against the aim of 30 minutes, and 47.7 CPU minutes against the limit of 150, so a machine with 2 cores needs about 25 minutes. The same work took 385 CPU minutes at ac27498. doc/records/speed-ac27498.txt sets every figure of the faster benches beside the same runs of the old benches on the circuit of ac27498, with the commands that made them: every figure lies within its tolerance (0.1 % on GmT variation and model agreement, 0.1 degree on phase margin, 0.5 % of GBW, 0.002 % on gain error). The largest single-bench times there are 16 s for a GmT sweep, 16.5 s for an mc sample, 7.2 s for a cmrr sample, 55 s for a loop bench and 20 s for the model bench, CPU time of the whole `signoff sim` command on a loaded machine.
+The CI run took 376 s on 8 cores against the aim of 30 minutes, and 39.8 CPU minutes against the limit of 150, so a machine with 2 cores needs about 20 minutes; that was not run. The same work took 385 CPU minutes at ac27498. doc/records/speed-ac27498.txt sets every figure of the faster benches beside the same runs of the old benches on the circuit of ac27498, with the commands that made them: every figure lies within its tolerance (0.1 % on GmT variation and model agreement, 0.1 degree on phase margin, 0.5 % of GBW, 0.002 % on gain error). The largest single-bench times there are 16 s for a GmT sweep, 16.5 s for an mc sample, 7.2 s for a cmrr sample, 55 s for a loop bench and 20 s for the model bench, CPU time of the whole `signoff sim` command on a loaded machine.
 
 ## Layout
 
