@@ -182,20 +182,27 @@ C {devices/lab_pin.sym} 1160 140 0 1 {name=l22 lab=LB}
 C {devices/lab_pin.sym} 1280 140 0 1 {name=l23 lab=GP}
 C {devices/lab_pin.sym} 1400 140 0 1 {name=l24 lab=GN}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l25 lab=VSS}
-T {cascode bias} -420 -330 0 0 0.3 0.3 {}
+T {cascode bias} -700 -200 0 0 0.3 0.3 {}
 T {diode at M7's current density,
 its source rides on SL and SR, so the
-mirror keeps its Vds as its current moves} -500 -120 0 0 0.2 0.2 {}
+mirror keeps its Vds as its current moves} -330 -250 0 0 0.2 0.2 {}
 T {50 kOhm each, 5 uA
-into each mirror source} -260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -380 -200 0 0 {name=M11 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -400 -200 0 0 {name=l26 lab=VBNC}
-C {devices/lab_pin.sym} -360 -230 0 1 {name=l27 lab=VBNC}
-C {devices/lab_pin.sym} -360 -200 0 1 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} -360 -170 0 1 {name=l29 lab=YB}
-C {sg13g2_pr/rppd.sym} -240 -140 0 0 {name=R5 w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -140 -140 0 0 {name=R6 w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -240 -170 0 0 {name=l30 lab=YB}
-C {devices/lab_pin.sym} -240 -110 0 0 {name=l31 lab=SL}
-C {devices/lab_pin.sym} -140 -170 0 1 {name=l32 lab=YB}
-C {devices/lab_pin.sym} -140 -110 0 1 {name=l33 lab=SR}
+into each mirror source} -660 -40 0 0 0.2 0.2 {}
+N -460 -230 -460 -260 {}
+N -520 -260 -460 -260 {}
+N -520 -260 -520 -200 {}
+N -520 -200 -500 -200 {}
+N -460 -200 -370 -200 {}
+N -460 -170 -460 -130 {}
+N -460 -130 -340 -130 {}
+N -340 -130 -200 -130 {}
+N -340 -70 -340 -50 {}
+N -200 -70 -200 -50 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -480 -200 0 0 {name=M11 l=0.6u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -520 -260 0 0 {name=l26 lab=VBNC}
+C {devices/lab_pin.sym} -370 -200 0 1 {name=l28 lab=VSS}
+C {devices/lab_wire.sym} -400 -130 0 0 {name=l29 lab=YB}
+C {sg13g2_pr/rppd.sym} -340 -100 0 0 {name=R5 w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=R6 w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -340 -50 0 0 {name=l31 lab=SL}
+C {devices/lab_pin.sym} -200 -50 0 1 {name=l33 lab=SR}
