@@ -353,9 +353,9 @@ N 2640 200 2760 200 {}
 T {unit copy,
 10 uA for VBPCI} 2980 -105 0 0 0.2 0.2 {}
 T {cascode like M4} 2980 -225 0 0 0.2 0.2 {}
-T {weak diode, input stage's
-copy cascodes, 0.25 V across
-the IBn* diode} 2980 -605 0 0 0.2 0.2 {}
+T {weak diode for the input stage's
+copy cascodes, keeps the IBn* diode
+0.2 V into saturation} 2980 -605 0 0 0.2 0.2 {}
 T {21 kOhm, 0.21 V} 1180 -585 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -580 0 0 {name=R9 w=1u l=82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -530 0 1 {name=l_yc lab=YC}

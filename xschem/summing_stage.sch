@@ -15,19 +15,19 @@ T {top source, 56 uA, 28 uA left at 4IB,
 T {1.2 kOhm, 0.07 V, cuts the source's
 offset share and leaves M3 its headroom} 240 -925 0 1 0.2 0.2 {}
 T {top source, same W/L,
-0.15 to 0.2 V vgt} 960 -845 0 0 0.2 0.2 {}
+0.14 to 0.17 V vgt} 960 -845 0 0 0.2 0.2 {}
 T {1.2 kOhm degeneration,
 matched to R3} 960 -925 0 0 0.2 0.2 {}
-T {wide top cascode, moderate
+T {wide top cascode, weak to moderate
 inversion, low Vdsat} 240 -725 0 1 0.2 0.2 {}
 T {top cascode, drives
 the output pMOS gate} 960 -725 0 0 0.2 0.2 {}
 T {twice the class-AB p device,
 carries what M6 leaves,
 LT stays below TL} 500 -610 0 0 0.2 0.2 {}
-T {4 um long, 5 to 10 uA, so M5
-stays on at 4IB and LT
-never floats} -100 -610 0 1 0.2 0.2 {}
+T {4 um long, up to 14 uA at the
+n rail, off at the p rail, where
+M5 carries the whole branch} -100 -610 0 1 0.2 0.2 {}
 T {wide bottom cascode,
 weak inversion at 27 to 56 uA} 240 -385 0 1 0.2 0.2 {}
 T {bottom cascode, drives
@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 1280 140 0 1 {name=l23 lab=GP}
 C {devices/lab_pin.sym} 1400 140 0 1 {name=l24 lab=GN}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l25 lab=VSS}
 T {cascode bias} -700 -200 0 0 0.3 0.3 {}
-T {diode at M7's current density,
-its source rides on SL and SR, so the
+T {diode at 10 uA, 1.4 to 2.9 times M7's
+density, its source rides on SL and SR, so the
 mirror keeps its Vds as its current moves} -330 -250 0 0 0.2 0.2 {}
 T {50 kOhm each, 5 uA
 into each mirror source} -660 -40 0 0 0.2 0.2 {}
