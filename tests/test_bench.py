@@ -7,7 +7,7 @@ from measure.bench import format_figures
 from wrdata import write_table
 
 SCRIPTS = ["post_gmt.py", "post_gain.py", "post_loop_gain10.py", "post_loop_buffer.py", "post_testpin.py",
-           "post_idd.py", "post_transient.py", "post_offset.py", "post_cmrr.py", "post_mc.py"]
+           "post_idd.py", "post_transient.py", "post_offset.py", "post_cmrr.py", "post_mc.py", "post_noise.py"]
 
 
 def test_format():
