@@ -5,10 +5,12 @@ SHELL := /bin/bash
 # which costs a loop bench a quarter of its time in page faults, so the heap is kept
 export GLIBC_TUNABLES := glibc.malloc.trim_threshold=2000000000:glibc.malloc.top_pad=268435456:glibc.malloc.mmap_threshold=2000000000
 
-CELLS := bias input_stage summing_stage output_stage test_mux gain_network
+CELLS := bias input_stage summing_stage output_stage test_mux gain_network chopper_in chop_clock
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x
 CONFIG := signoff/span.toml
+# chopper_in places gate_driver, a symbol of this project's own
+LOCAL_SYMBOLS := append XSCHEM_LIBRARY_PATH :[pwd]/xschem
 
 CORNER ?= tt
 VDD ?= 3.3
@@ -69,11 +71,14 @@ $(SETUP): requirements.txt
 	@mkdir -p $(@D)
 	touch $@
 
+# gate_driver is netlisted inside chopper_in, not as a cell of its own
+build/netlist/chopper_in.spice build/netlist/chopper_in.lvs.spice: xschem/gate_driver.sch xschem/gate_driver.sym
+
 netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice) build/netlist/pins.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	$(XSCHEM) -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory; $(LOCAL_SYMBOLS)' $<
 	@test -s $@
 
 build/netlist/pins.spice: $(CELLS:%=build/netlist/%.spice) benches/span_probe.spice benches/pins.py
@@ -81,7 +86,7 @@ build/netlist/pins.spice: $(CELLS:%=build/netlist/%.spice) benches/span_probe.sp
 
 build/netlist/%.lvs.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.lvs.spice --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' $<
+	$(XSCHEM) -o build/netlist -N $*.lvs.spice --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory; $(LOCAL_SYMBOLS)' $<
 	@test -s $@
 
 test: $(SETUP) netlist layout

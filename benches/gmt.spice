@@ -6,6 +6,8 @@ gmt: input-stage GmT over the op-amp input common mode, gain-10 configuration
 .include ../build/netlist/output_stage.spice
 .include ../build/netlist/test_mux.spice
 .include ../build/netlist/gain_network.spice
+.include ../build/netlist/chopper_in.spice
+.include ../build/netlist/chop_clock.spice
 .include ../build/netlist/pins.spice
 
 vsupply vdd_raw 0 {vdd}
@@ -29,7 +31,9 @@ rtm0 TM0 0 1k
 vatest atest_raw 0 {vdd/2}
 ratest atest_raw ATEST 100
 
-xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST span_probe
+rchop CHOP 0 1k
+rclk CLK 0 1k
+xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_probe
 cload OUT 0 20p
 
 .control

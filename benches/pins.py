@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError
 
-CELLS = ("bias", "input_stage", "summing_stage", "output_stage", "test_mux", "gain_network")
+CELLS = ("bias", "input_stage", "summing_stage", "output_stage", "test_mux", "gain_network", "chopper_in", "chop_clock")
 TOP = "span_probe"
 INSTANCE = "xdut"
 PIN_ON = 1e-3

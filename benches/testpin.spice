@@ -21,7 +21,9 @@ rtm0 tm0_raw TM0 1k
 vatest atest_raw 0 {vdd/2}
 ratest atest_raw ATEST 100
 
-xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST span_probe
+rchop CHOP 0 1k
+rclk CLK 0 1k
+xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_probe
 cload OUT 0 20p
 
 .control

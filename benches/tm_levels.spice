@@ -32,13 +32,23 @@ vinp_src inp_raw 0 {vdd/2}
 rinp inp_raw INP 10
 vref_src ref_raw 0 {vdd/2}
 rref ref_raw REF 10
-xnetwork INP INN REF OUT TAP IP 0 gain_network
+xnetwork INP INN REF OUT TAP SIG 0 gain_network
 
-* op-amp inputs on IM: main and replica pairs, n and p
-xim_n1 0 IM 0 0 sg13_hv_nmos w=20u l=6u ng=2
-xim_n2 0 IM 0 0 sg13_hv_nmos w=20u l=6u ng=2
-xim_p1 VDD IM VDD VDD sg13_hv_pmos w=34u l=3u ng=2
-xim_p2 VDD IM VDD VDD sg13_hv_pmos w=34u l=3u ng=2
+* chopper in its straight phase, with the chopper pins as a tester leaves them
+rchop CHOP 0 1k
+rclk CLK 0 1k
+xclock VDD 0 CHOP CLK PH1 PH1B PH2 chop_clock
+xchopper VDD 0 SIG TAP OUT IP IM PH1 PH2 NORMAL NORMAL_B chopper_in
+
+* op-amp inputs on IP and IM: main and replica pairs, n and p
+xip_n1 0 IP 0 0 sg13_hv_nmos w=14.5u l=8.3u ng=2
+xip_n2 0 IP 0 0 sg13_hv_nmos w=14.5u l=8.3u ng=2
+xip_p1 VDD IP VDD VDD sg13_hv_pmos w=26u l=4u ng=2
+xip_p2 VDD IP VDD VDD sg13_hv_pmos w=26u l=4u ng=2
+xim_n1 0 IM 0 0 sg13_hv_nmos w=14.5u l=8.3u ng=2
+xim_n2 0 IM 0 0 sg13_hv_nmos w=14.5u l=8.3u ng=2
+xim_p1 VDD IM VDD VDD sg13_hv_pmos w=26u l=4u ng=2
+xim_p2 VDD IM VDD VDD sg13_hv_pmos w=26u l=4u ng=2
 
 * tail bias lines ahead of the switches, from 10 uA diodes as in the bias block
 ibn VDD VBN_IN {ib}
@@ -74,12 +84,13 @@ vatest atest_raw 0 {vdd/2}
 ratest atest_raw ATEST 100
 
 * wire loads as in span_amp
+cwire_sig SIG 0 30f
 cwire_ip IP 0 40f
 cwire_im IM 0 40f
 cwire_tap TAP 0 30f
 cwire_out OUT 0 100f
 
-xdut VDD 0 TM1 TM0 TAP OUT IM VBN_IN VBP_IN VBN_TAIL VBP_TAIL ITN ITP ATEST P_ENABLE P_DISABLE test_mux
+xdut VDD 0 TM1 TM0 VBN_IN VBP_IN VBN_TAIL VBP_TAIL ITN ITP ATEST P_ENABLE P_DISABLE NORMAL NORMAL_B test_mux
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ from measure.offset import NOMINAL_GAIN
 
 TOP = "span_probe"
 TOP_INSTANCE = "xdut"
-CELLS = ("bias", "input_stage", "summing_stage", "output_stage", "test_mux", "gain_network")
+CELLS = ("bias", "input_stage", "summing_stage", "output_stage", "test_mux", "gain_network", "chopper_in", "chop_clock")
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODELS = ("rppd",)
 # cap_cmim carries no DC current, so it moves no offset
@@ -35,6 +35,8 @@ GROUPS = {
     "output_stage": "output stage",
     "bias": "bias",
     "test_mux": "test_mux",
+    "demodulators": "demodulators M12 to M19 and their drive",
+    "chopper": "input chopper and chop_clock",
 }
 SUMMING_NAMES = {
     "xm1": "top_sources", "xm2": "top_sources", "xm9": "bottom_mirror", "xm10": "bottom_mirror",
@@ -42,6 +44,7 @@ SUMMING_NAMES = {
     "xm5": "floating_source", "xm6": "floating_source",
     "xr3": "r3_r4", "xr4": "r3_r4", "xr1": "r1_r2", "xr2": "r1_r2", "xr5": "r5_r6", "xr6": "r5_r6",
     "xm11": "bias",
+    **{f"xm{number}": "demodulators" for number in range(12, 24)},
 }
 # matched pairs of two devices each, the other groups are lumped
 MATCHED = ("n_pair", "p_pair", "top_sources", "bottom_mirror", "top_cascodes", "bottom_cascodes", "r3_r4", "r1_r2",
@@ -230,7 +233,7 @@ def group_of(entry):
                                    f"nor a replica pair device")
         return drains[0]
     return {"input_stage": "tails", "gain_network": "gain_network", "output_stage": "output_stage",
-            "bias": "bias", "test_mux": "test_mux"}[cell]
+            "bias": "bias", "test_mux": "test_mux", "chopper_in": "chopper", "chop_clock": "chopper"}[cell]
 
 
 def classify(found):

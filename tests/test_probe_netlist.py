@@ -81,7 +81,8 @@ def test_probe_top_equals_span_amp_but_for_its_probes():
     ("xsumming VDD VSS TL TR BL BR VBP1", "xsumming VDD VSS TR TL BL BR VBP1"),
     ("cwire_ip IP VSS 40f", "cwire_ip IP VSS 80f"),
     ("vprobe_tl TL TL_PAIR 0", "vprobe_tl TL TL_PAIR 1m"),
-    ("xnetwork INP INN REF OUT TAP IP VSS gain_network\n", ""),
+    ("xnetwork INP INN REF OUT TAP SIG VSS gain_network\n", ""),
+    ("xclock VDD VSS CHOP CLK PH1 PH1B PH2 chop_clock", "xclock VDD VSS CHOP CLK PH2 PH1B PH1 chop_clock"),
 ])
 def test_a_changed_probe_top_is_caught(old, new):
     probe = (ROOT / "benches/span_probe.spice").read_text()

@@ -47,5 +47,17 @@ T {GP} 110 -208 0 1 0.2 0.2 {}
 B 5 137.5 -162.5 142.5 -157.5 {name=GN dir=inout}
 L 4 140 -160 120 -160 {}
 T {GN} 110 -168 0 1 0.2 0.2 {}
+B 5 137.5 -122.5 142.5 -117.5 {name=CTR dir=inout}
+L 4 140 -120 120 -120 {}
+T {CTR} 110 -128 0 1 0.2 0.2 {}
+B 5 137.5 -82.5 142.5 -77.5 {name=CBR dir=inout}
+L 4 140 -80 120 -80 {}
+T {CBR} 110 -88 0 1 0.2 0.2 {}
+B 5 137.5 -42.5 142.5 -37.5 {name=PH1 dir=inout}
+L 4 140 -40 120 -40 {}
+T {PH1} 110 -48 0 1 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=PH1B dir=inout}
+L 4 140 0 120 0 {}
+T {PH1B} 110 -8 0 1 0.2 0.2 {}
 T {@symname} -120 -290 0 0 0.3 0.3 {}
 T {@name} -120 -265 0 0 0.25 0.25 {}

@@ -7,7 +7,6 @@ E {}
 T {pull-downs} -20 720 0 0 0.3 0.3 {}
 T {input buffers} 760 -180 0 0 0.3 0.3 {}
 T {decode} 1660 -180 0 0 0.3 0.3 {}
-T {feedback select} 2860 -180 0 0 0.3 0.3 {}
 T {tail disable} 2860 380 0 0 0.3 0.3 {}
 T {test pin} 2860 940 0 0 0.3 0.3 {}
 T {wire loads} 760 1420 0 0 0.3 0.3 {}
@@ -65,14 +64,6 @@ T {2 um puts the trip
 point near mid-rail} 2410 1015 0 0 0.2 0.2 {}
 T {1 um, length set by
 the full-rail gate} 2410 1135 0 0 0.2 0.2 {}
-T {24 um, 3x the first cut, whose
-1.4 kOhm cost buffer margin} 3010 5 0 0 0.2 0.2 {}
-T {48 um, twice n for the
-lower hole mobility} 3410 5 0 0 0.2 0.2 {}
-T {24 um, 3x the first cut, whose
-1.4 kOhm cost buffer margin} 3010 145 0 0 0.2 0.2 {}
-T {48 um, twice n for the
-lower hole mobility} 3410 145 0 0 0.2 0.2 {}
 T {2 um, the tail gate line
 is capacitive only} 3010 505 0 0 0.2 0.2 {}
 T {2 um, the tail gate line
@@ -310,24 +301,6 @@ N 2260 1040 2280 1040 {}
 N 2260 1100 2260 1160 {}
 N 2260 1160 2280 1160 {}
 N 2320 1100 2400 1100 {}
-N 2920 -30 3320 -30 {}
-N 2920 -30 2920 0 {}
-N 3320 -30 3320 0 {}
-N 2920 230 3320 230 {}
-N 2920 200 2920 230 {}
-N 3320 200 3320 230 {}
-N 2920 100 2920 140 {}
-N 3320 100 3320 140 {}
-N 2920 100 3320 100 {}
-N 3320 100 4300 100 {}
-N 2860 30 2880 30 {}
-N 2860 170 2880 170 {}
-N 3260 30 3280 30 {}
-N 3260 170 3280 170 {}
-N 2920 30 2960 30 {}
-N 2920 170 2960 170 {}
-N 3320 30 3360 30 {}
-N 3320 170 3360 170 {}
 N 2920 460 2920 500 {}
 N 3320 460 3320 500 {}
 N 3720 460 3720 500 {}
@@ -488,10 +461,6 @@ N 1740 1160 1740 1280 {}
 N 2280 980 2320 980 {}
 N 2280 1220 2320 1220 {}
 N 2320 1070 2320 1100 {}
-N 2700 -30 2920 -30 {}
-N 2700 230 2920 230 {}
-N 2920 60 2920 100 {}
-N 3320 60 3320 100 {}
 N 2700 590 2920 590 {}
 N 2700 700 2920 700 {}
 N 2700 1070 2920 1070 {}
@@ -511,9 +480,6 @@ C {devices/iopin.sym} -400 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -60 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 60 0 1 {name=p3 lab=TM1}
 C {devices/iopin.sym} -400 580 0 1 {name=p4 lab=TM0}
-C {devices/iopin.sym} 2700 -30 0 1 {name=p5 lab=TAP}
-C {devices/iopin.sym} 2700 230 0 1 {name=p6 lab=OUT}
-C {devices/iopin.sym} 4300 100 0 0 {name=p7 lab=IM}
 C {devices/iopin.sym} 2700 590 0 1 {name=p8 lab=VBN_IN}
 C {devices/iopin.sym} 2700 700 0 1 {name=p9 lab=VBP_IN}
 C {devices/iopin.sym} 4300 460 0 0 {name=p10 lab=VBN_TAIL}
@@ -585,7 +551,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1700 240 0 0 {name=M27 l=0.6u w=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 240 0 0 {name=M28 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -60 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1680 60 0 0 {name=l34 lab=normal_mid}
-C {devices/lab_wire.sym} 2150 180 0 0 {name=l35 lab=normal}
+C {devices/lab_wire.sym} 2150 180 0 0 {name=l35 lab=NORMAL}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l37 lab=tm1_buf}
 C {devices/lab_pin.sym} 1660 120 0 0 {name=l38 lab=tm0_buf}
@@ -595,7 +561,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2300 120 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 240 0 0 {name=M30 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 60 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 2280 300 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 2400 180 0 1 {name=l43 lab=normal_b}
+C {devices/lab_pin.sym} 2400 180 0 1 {name=l43 lab=NORMAL_B}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 520 0 0 {name=M31 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 520 0 0 {name=M32 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 640 0 0 {name=M33 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -630,14 +596,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1160 0 0 {name=M42 l=0.6u w=1u ng=1 m=1 mode
 C {devices/lab_pin.sym} 2280 980 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 2280 1220 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 2400 1100 0 1 {name=l65 lab=n_disable}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 30 2 1 {name=M43 l=0.6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 30 0 0 {name=M44 l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 170 0 0 {name=M45 l=0.6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 170 2 1 {name=M46 l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2860 30 0 0 {name=l66 lab=normal}
-C {devices/lab_pin.sym} 2860 170 0 0 {name=l67 lab=normal_b}
-C {devices/lab_pin.sym} 3260 30 0 0 {name=l68 lab=normal_b}
-C {devices/lab_pin.sym} 3260 170 0 0 {name=l69 lab=normal}
 C {devices/lab_pin.sym} 2960 30 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 2960 170 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 3360 30 0 1 {name=l72 lab=VDD}
@@ -691,9 +649,9 @@ C {devices/lab_pin.sym} 1040 1500 0 1 {name=l104 lab=tm0_b}
 C {devices/capa.sym} 1160 1560 0 0 {name=C4 m=1 value=15f lvs_ignore=open}
 C {devices/lab_pin.sym} 1160 1500 0 1 {name=l105 lab=tm0_buf}
 C {devices/capa.sym} 1280 1560 0 0 {name=C5 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 1280 1500 0 1 {name=l106 lab=normal}
+C {devices/lab_pin.sym} 1280 1500 0 1 {name=l106 lab=NORMAL}
 C {devices/capa.sym} 1400 1560 0 0 {name=C6 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 1400 1500 0 1 {name=l107 lab=normal_b}
+C {devices/lab_pin.sym} 1400 1500 0 1 {name=l107 lab=NORMAL_B}
 C {devices/capa.sym} 1520 1560 0 0 {name=C7 m=1 value=10f lvs_ignore=open}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l108 lab=P_ENABLE}
 C {devices/capa.sym} 1640 1560 0 0 {name=C8 m=1 value=10f lvs_ignore=open}
@@ -703,3 +661,7 @@ C {devices/lab_pin.sym} 1760 1500 0 1 {name=l110 lab=n_enable}
 C {devices/capa.sym} 1880 1560 0 0 {name=C10 m=1 value=15f lvs_ignore=open}
 C {devices/lab_pin.sym} 1880 1500 0 1 {name=l111 lab=n_disable}
 C {devices/lab_pin.sym} 760 1620 0 0 {name=l112 lab=VSS}
+C {devices/iopin.sym} 4300 100 0 0 {name=p17 lab=NORMAL}
+C {devices/iopin.sym} 4300 140 0 0 {name=p18 lab=NORMAL_B}
+T {mode lines to chopper_in, whose gates
+select TAP or OUT as feedback} 3700 40 0 0 0.2 0.2 {}

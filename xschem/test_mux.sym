@@ -20,15 +20,6 @@ T {TM1} -120 -108 0 0 0.2 0.2 {}
 B 5 -152.5 -62.5 -147.5 -57.5 {name=TM0 dir=inout}
 L 4 -150 -60 -130 -60 {}
 T {TM0} -120 -68 0 0 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=TAP dir=inout}
-L 4 -150 -20 -130 -20 {}
-T {TAP} -120 -28 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=OUT dir=inout}
-L 4 -150 20 -130 20 {}
-T {OUT} -120 12 0 0 0.2 0.2 {}
-B 5 147.5 -182.5 152.5 -177.5 {name=IM dir=inout}
-L 4 150 -180 130 -180 {}
-T {IM} 120 -188 0 1 0.2 0.2 {}
 B 5 -152.5 57.5 -147.5 62.5 {name=VBN_IN dir=inout}
 L 4 -150 60 -130 60 {}
 T {VBN_IN} -120 52 0 0 0.2 0.2 {}
@@ -56,5 +47,11 @@ T {P_ENABLE} 120 -28 0 1 0.2 0.2 {}
 B 5 147.5 17.5 152.5 22.5 {name=P_DISABLE dir=inout}
 L 4 150 20 130 20 {}
 T {P_DISABLE} 120 12 0 1 0.2 0.2 {}
+B 5 147.5 97.5 152.5 102.5 {name=NORMAL dir=inout}
+L 4 150 100 130 100 {}
+T {NORMAL} 120 92 0 1 0.2 0.2 {}
+B 5 147.5 137.5 152.5 142.5 {name=NORMAL_B dir=inout}
+L 4 150 140 130 140 {}
+T {NORMAL_B} 120 132 0 1 0.2 0.2 {}
 T {@symname} -130 -270 0 0 0.3 0.3 {}
 T {@name} -130 -245 0 0 0.25 0.25 {}

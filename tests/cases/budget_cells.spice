@@ -1,8 +1,10 @@
 * every cell of span_amp cut to a few devices, the input stage as extracted fingers
-.subckt span_probe VDD VSS INP INN REF OUT IBIAS TM1 TM0 ATEST
+.subckt span_probe VDD VSS INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK
 xopamp VDD VSS IP IM OUT IBIAS VBN VBP P_ENABLE span_opamp_probe
-xmux VDD VSS TM1 TM0 TAP OUT IM P_ENABLE test_mux
-xnetwork INP INN REF OUT TAP IP VSS gain_network
+xmux VDD VSS TM1 TM0 P_ENABLE NORMAL test_mux
+xchopper VDD VSS SIG TAP OUT IP IM PH1 NORMAL chopper_in
+xclock VDD VSS CHOP CLK PH1 chop_clock
+xnetwork INP INN REF OUT TAP SIG VSS gain_network
 .ends span_probe
 
 .subckt span_opamp_probe VDD VSS IP IM OUT IBIAS VBN VBP P_ENABLE
@@ -70,8 +72,17 @@ XM3 OUT GP VDD VDD sg13_hv_pmos w=200u l=0.5u ng=20 m=1
 XM4 OUT GN VSS VSS sg13_hv_nmos w=60u l=0.6u ng=8 m=1
 .ends
 
-.subckt test_mux VDD VSS TM1 TM0 TAP OUT IM P_ENABLE
-XM1 TAP TM1 IM VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+.subckt test_mux VDD VSS TM1 TM0 P_ENABLE NORMAL
+XM1 NORMAL TM1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+.ends
+
+.subckt chopper_in VDD VSS SIG TAP OUT IP IM PH1 NORMAL
+XM1 SIG PH1 IP VSS sg13_hv_nmos w=24u l=0.6u ng=2 m=1
+XM5 TAP PH1 IM VSS sg13_hv_nmos w=24u l=0.6u ng=2 m=1
+.ends
+
+.subckt chop_clock VDD VSS CHOP CLK PH1
+XM1 PH1 CHOP VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 .ends
 
 .subckt gain_network INP INN REF OUT TAP IP VSS

@@ -7,5 +7,7 @@
 .temp 125.0
 .param vdd=2.7
 .include cells.spice
-xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST span_probe
+rchop CHOP 0 1k
+rclk CLK 0 1k
+xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_probe
 .param vdd=3.3
