@@ -19,7 +19,7 @@ TM ?= both
 
 # every condition is checked before any target runs or empties anything; make itself drops a leading
 # space, so a trailing one is dropped too, for all four alike
-CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check offset-budget
+CONDITION_GOALS := gm-sweep testmode mc mc-testpin model-check offset-budget chop
 override CORNER := $(strip $(CORNER))
 override VDD := $(strip $(VDD))
 override T := $(strip $(T))
@@ -57,7 +57,7 @@ SIM_FOLDER = build/signoff/span.sim
 CONDITIONS = $(CORNER), $(VDD) V, $(T) C
 SAY_CONDITIONS = @echo "$@ at $(CONDITIONS) (signoff's corner $(CORNER_NAME) at that supply and temperature)"
 
-.PHONY: all setup netlist test gm-sweep testmode mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check offset-budget datasheet clean
+.PHONY: all setup netlist test gm-sweep testmode chop mc mc-testpin logic-sim logic-flow layout layout-figure drc lvs pex model-check offset-budget datasheet clean
 
 all: netlist
 
@@ -110,6 +110,14 @@ testmode: $(SETUP) netlist layout
 	rm -rf $(SIM_FOLDER).testpin
 	signoff sim $(CONFIG) testpin $(AT); \
 	  $(call SHOW_THEN_EXIT,python3 benches/show_state.py $(SIM_FOLDER).testpin/spec/testpin $(STATE_tm))
+
+CHOP_PLOT = build/chop-$(CORNER)-$(VDD)V-$(T)C.png
+
+chop: $(SETUP) netlist layout
+	$(SAY_CONDITIONS)
+	rm -rf $(SIM_FOLDER).chop $(CHOP_PLOT)
+	signoff sim $(CONFIG) chop $(AT); \
+	  $(call SHOW_THEN_EXIT,python3 benches/show_chop.py $(SIM_FOLDER).chop/spec/chop $(CHOP_PLOT))
 
 # signoff prints nothing until the last sample, so the sample count goes to stderr as they finish
 SAMPLES := 40

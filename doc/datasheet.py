@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, budget, loop, offset, testpin
+from measure import MeasurementError, budget, chop, loop, offset, testpin
 from measure.common import level_crossings
 from measure.spicedata import complex_column, netlist_lines, read_table, real_column
 
@@ -694,6 +694,53 @@ def offset_table(figures, values):
     return rst_table(["region", "mean (mV)", "one sigma (mV)", "largest (mV)"], body)
 
 
+CHOP_REGIONS = (("mid", "mid-rail", "chop_offset_mid"), ("n", "n-only", "chop_offset_n"),
+                ("p", "p-only", "chop_offset_p"))
+
+
+def chop_data(run, samples):
+    folders = [folder for folder in bench_folders(run, "chop") if re.fullmatch(r"typical_sample_\d+", folder.name)]
+    if len(folders) != samples:
+        raise DatasheetError(f"{relative(run)}/spec/chop holds {len(folders)} typical samples, {samples} expected")
+    folders.sort(key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    names = [f"vos_{region}_uv" for region, _, _ in CHOP_REGIONS] + ["ripple_mv"]
+    nominal = printed(corner_folder(run, "chop", "typical"), names)
+    return nominal, [printed(folder, names) for folder in folders]
+
+
+def chop_figure(nominal, figures, limit, origin):
+    figure, axes = plt.subplots(figsize=(5.6, 3.4))
+    for index, (region, label, _) in enumerate(CHOP_REGIONS):
+        values = [entry[f"vos_{region}_uv"] for entry in figures]
+        axes.plot(np.full(len(values), index) + np.linspace(-0.15, 0.15, len(values)), values, ".",
+                  color=f"C{index + 1}", markersize=4)
+        axes.plot([index - 0.25, index + 0.25], [nominal[f"vos_{region}_uv"]] * 2, color="black", linewidth=1)
+    for bound in (-limit, limit):
+        axes.axhline(bound, color="red", linestyle="--", linewidth=0.8)
+    axes.set_xticks(range(len(CHOP_REGIONS)), [label for _, label, _ in CHOP_REGIONS])
+    axes.set_ylabel("period-averaged input offset (uV)")
+    axes.set_title(f"{len(figures)} mismatch samples at typical, CLK 500 kHz, 40 % duty", fontsize=9)
+    axes.grid(True, alpha=0.4)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    footer(figure, origin, "spec/chop/typical*/post.log")
+    return save(figure, "datasheet_chop.png")
+
+
+def chop_table(nominal, figures, limit):
+    body = []
+    for region, label, _ in CHOP_REGIONS:
+        samples = np.array([entry[f"vos_{region}_uv"] for entry in figures])
+        inside = int(np.sum(np.abs(samples) <= limit))
+        body.append([label, show(nominal[f"vos_{region}_uv"], 3), show(float(np.mean(samples)), 3),
+                     show(float(np.std(samples, ddof=1)), 3), show(largest(samples), 3),
+                     f"{inside} of {len(samples)}"])
+    ripples = [entry["ripple_mv"] for entry in figures]
+    body.append(["ripple at OUT, largest region (mV)", show(nominal["ripple_mv"], 3), show(float(np.mean(ripples)), 3),
+                 show(float(np.std(ripples, ddof=1)), 3), show(max(ripples), 3), ""])
+    return rst_table(["region", "no mismatch (uV)", "mean (uV)", "one sigma (uV)", "largest (uV)",
+                      f"within +/-{limit:g} uV"], body)
+
+
 def budget_rows(folder):
     try:
         rows = budget.read_csv(need(folder / "offset_budget.csv"))
@@ -913,6 +960,12 @@ def main():
         raise DatasheetError("no row of the cmrr bench gives its sample count")
     offsets, curves = offset_data(run, samples)
     offset_png = offset_figure(offsets, curves, origin)
+    chop_rows = [row for row in config_rows if row["figure"].startswith("chop.vos_")]
+    if not chop_rows or not all(row.get("samples") for row in chop_rows):
+        raise DatasheetError("no row of the chop bench gives its sample count")
+    chop_limit = max(abs(row["min"]) for row in chop_rows)
+    chop_nominal, chop_samples = chop_data(run, chop_rows[0]["samples"])
+    chop_png = chop_figure(chop_nominal, chop_samples, chop_limit, origin)
 
     notes = report.get("checks", {}).get("spec", {}).get("notes", [])
     schematic_note = next((note for note in notes if "simulated from the SPICE netlist" in note), None)
@@ -956,6 +1009,10 @@ def main():
                   f"vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, {samples} samples at "
                   f"typical, run of {origin['date']} at {origin['commit']}.\n\n"
                   + offset_table(offsets, values),
+        "chop": f".. figure:: {chop_png}\n   :width: 75%\n\n   Period-averaged input offset of each mismatch "
+                f"sample in the three regions, with the run without mismatch as a bar and the rows' limits "
+                f"dashed, chop bench, run of {origin['date']} at {origin['commit']}.\n\n"
+                + chop_table(chop_nominal, chop_samples, chop_limit),
         "atest": f".. figure:: {atest_png}\n   :width: 85%\n\n   ATEST current and the main tail current in "
                  f"each test state at the five corners, testpin bench, run of {origin['date']} at "
                  f"{origin['commit']}.\n\n" + testpin_table(states, corners),

@@ -36,28 +36,32 @@ Features:
 - test states for the n pair alone, the p pair alone and both pairs, with the
   tail current at ATEST
 - input stage drawn in Magic with common-centroid pairs and replicas
+- chopped mode for a residual offset in the tens of microvolts, with the
+  chopping frequency at CLK/2 and each phase one whole CLK period
 
 Block diagram
 -------------
 
 ::
 
-   INP --R3--+-- ip ----------------+
-   REF --R4--+                      |
-                                +---v---------+   +-----------+   +------------+
-   INN --R1--+-- tap --+        | input_stage |   | summing   |   | output     |
-   OUT --R2--+         |        | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
-                   +---v----+   | replicas    |   | folded    |   | class AB,  |  |
-   TM1 TM0 ------->|test_mux|-->| 3:1 switch  |   | cascode   |   | Miller C   |  |
-   ATEST <-------->|        |   +-------------+   +-----------+   +------------+  |
-                   +---^----+ im      ^                 ^               ^         |
-                       +--------------|-----------------|---------------|---------+
+   INP --R3--+-- sig --+                 +-------------+   +-----------+   +------------+
+   REF --R4--+         |                 | input_stage |   | summing   |   | output     |
+                  +----v-----+  ip, im   | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
+   INN --R1--+--->|chopper_in|---------->| replicas    |   | folded    |   | class AB,  |  |
+   OUT --R2--+tap |          |<-- OUT    | 3:1 switch  |   | cascode,  |   | Miller C   |  |
+                  +----^-----+           +------^------+   | demodul.  |   +------------+  |
+                       | PH1 PH2                |          +-----^-----+         ^         |
+   CHOP, CLK ---->[chop_clock]------------------|----------------+ PH1 PH1B      |         |
+   TM1 TM0 ------>[test_mux]--- tail disables, NORMAL ---+---------------------------------+
+   ATEST <------->[        ]
    IBIAS -----> bias: tail, cascode and class-AB bias lines to every block
 
 R1 and R3 are 2 units of 10 kOhm, R2 and R4 are 20 units, each unit its own
-rppd instance. In normal mode test_mux connects the op-amp's inverting input im
-to the tap of R1 and R2. In a test state it connects im to OUT, so the
-op-amp buffers ip = (10 INP + REF)/11.
+rppd instance. chopper_in connects sig, the tap of R3 and R4, to one op-amp
+input, and the tap of R1 and R2 to the other in normal mode, or OUT in a test
+state, so the op-amp buffers sig = (10 INP + REF)/11 there. With CHOP low the
+connection is straight (sig to ip); with CHOP high it alternates every CLK
+period, and the demodulators in the summing stage swap its two paths with it.
 
 Pins
 ----
@@ -91,6 +95,14 @@ Pins
    * - ATEST
      - analog
      - copy of a tail current in a test state, open in normal mode
+   * - CHOP
+     - input
+     - static chopper enable at VDD levels, pulled down inside (about 2 uA
+       when driven high), so an open pin gives the unchopped amplifier
+   * - CLK
+     - input
+     - chopper clock, 200 to 500 kHz at VDD levels, any duty; pulled down
+       inside; the chopping frequency is CLK/2
 
 A source impedance Rs at INP or INN adds a gain error of about -Rs/20 kOhm,
 because it adds to the 20 kOhm of R1 or R3.
@@ -238,6 +250,62 @@ instead. The budget is linear about the nominal operating point, and a sigma
 over 40 samples has a standard error of about 11 %.
 
 .. insert offset-budget
+
+Chopped mode
+------------
+
+With CHOP high the amplifier chops its input stage. chopper_in exchanges the
+op-amp inputs at every phase edge, and two demodulators in the summing stage
+exchange its paths with them: one between the n-pair drains with the top
+sources and the top cascodes, one between the p-pair drains with the bottom
+mirror and the bottom cascodes. The offset of the pairs, the top sources and
+the bottom mirror, most of the unchopped offset, is therefore modulated to the
+chopping frequency, while the Miller capacitors see only demodulated signal
+and the loop keeps its sign in both phases. The floating source and the output
+stage follow the demodulators and are divided by the summing stage's gain.
+
+chop_clock divides CLK by two in a master-slave toggle flip-flop, and two
+cross-coupled NOR gates make the phases PH1 (straight) and PH2 (crossed) with
+a gap between them. Each phase lasts exactly one CLK period whatever the duty
+of CLK, so both phases weigh alike in the average. CHOP low forces the
+straight phase at once, with CLK running or stopped, and a supply detector
+holds the straight phase until VDD exceeds about two pMOS thresholds, so the
+amplifier always starts straight. Test states do not depend on CHOP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - value
+   * - CLK frequency
+     - 200 to 500 kHz, any duty, VDD levels
+   * - chopping frequency
+     - CLK/2, 100 to 250 kHz
+   * - CHOP
+     - static; low gives the unchopped amplifier
+   * - phase after power-up
+     - straight, for supply ramps from 100 ns to 1 ms with CLK stopped high
+       or low
+
+Below the closed-loop bandwidth the modulated offset appears at OUT as a
+square wave of about 20 times the unchopped offset, peak to peak, with a
+glitch at each phase edge. The sensor chip's decimation filter must
+therefore average OUT over whole chopping periods (two CLK periods), and the
+offset below is specified so. The residual comes from the phase edges: each
+edge leaves a dip at OUT of about 0.3 us with the same sign in both
+directions, so its area does not cancel and grows with the chopping
+frequency, and the bottom cascodes, which follow the demodulator, add a part
+that is not modulated.
+
+.. insert chop
+
+.. insert chop-frequency
+
+Noise
+~~~~~
+
+.. insert noise
 
 Test modes
 ----------

@@ -407,3 +407,49 @@ each finding in the README's CI run.
        ends where the curves leave the plot.
      - tests/test_watch_samples.py, tests/test_datasheet.py
 
+
+Chopped mode
+------------
+
+The plan's section on the chopped mode was read with its hand calculations
+before the cells were drawn (B1 to B3). The runs named in the last column are
+those of the README's section Results unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Phases taken straight from CLK last as long as CLK is high or low, so
+       the chopped offset averages to 1.1 Vos (2D - 1) for a duty D: 190 uV
+       at three sigma for 48 % duty and 0.96 mV for 40 %, and a bench at
+       50 % duty never shows it.
+     - high
+     - chop_clock divides CLK by two in a toggle flip-flop, so each phase
+       lasts one CLK period whatever the duty. CLK is 200 to 500 kHz.
+     - chop bench at 40 % duty (chop_offset_mid, chop_offset_n,
+       chop_offset_p); chop_clock_phase_ratio at every corner; the fault
+       chop_clock_divider, caught by chop_offset_mid
+   * - B2
+     - IM carried the feedback select's drains (about 0.1 pF) and IP none, so
+       an opening chopper gate would leave about 30 fC more on one input,
+       0.29 mV at 250 kHz in every part, and a three-sigma row about the
+       mean would pass forty equal samples.
+     - high
+     - chopper_in loads IP and IM with three equal gates each, every gate
+       with its own driver, and the rows hold every one of 40 samples to
+       +/-100 uV at mid-rail and in both single-pair regions.
+     - chop_offset_mid, chop_offset_n and chop_offset_p, every sample
+   * - B3
+     - A chopper after the feedback select would put two switches in the
+       buffer loop before 2.1 pF of pair gate a side, about 56 degrees at
+       fast_cold for a gate the size of the select.
+     - medium
+     - The feedback select and the input chopper are one set of gates in
+       chopper_in, so the loop passes one switch in either phase.
+     - loop_buffer (straight phase) and loop_buffer_crossed at every corner

@@ -178,4 +178,6 @@ def run_figures(running, powerups, setup, vdd):
         for level in ("high", "low"):
             table = powerups[f"{speed}_{level}"]
             result[f"powerup_{speed}_clk_{level}"] = powerup(*_columns(table), vdd, setup[f"{speed}_ramp"])
+    result["powerup_straight"] = sum(result[f"powerup_{speed}_clk_{level}"]
+                                     for speed in ("fast", "slow") for level in ("high", "low"))
     return result

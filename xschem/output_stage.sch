@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} 320 -300 0 0 {name=l2 lab=VABN}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l3 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -400 0 0 {name=M3 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M4 l=0.6u w=60u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1040 -360 2 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 -360 2 0 {name=C1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -420 0 1 {name=l4 lab=TR}
-C {sg13g2_pr/cap_cmim.sym} 1040 -240 0 1 {name=C2 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 -240 0 1 {name=C2 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -180 0 1 {name=l5 lab=BR}
 C {devices/capa.sym} 900 200 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
 C {devices/capa.sym} 1020 200 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}

@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} -60 -560 0 0 {name=l8 lab=VABN}
 C {devices/lab_pin.sym} 100 -560 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 200 -620 0 1 {name=l10 lab=LT}
 C {devices/lab_pin.sym} 200 -500 0 1 {name=l11 lab=LB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -360 0 1 {name=M7 l=1.5u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=M8 l=1.5u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -360 0 1 {name=M7 l=2.5u w=500u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=M8 l=2.5u w=500u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 600 -360 0 0 {name=l12 lab=VBNC}
 C {devices/lab_pin.sym} 300 -360 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 900 -360 0 1 {name=l14 lab=VSS}
@@ -185,7 +185,7 @@ N -460 190 -340 190 {}
 N -340 190 -200 190 {}
 N -340 250 -340 270 {}
 N -200 250 -200 270 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -480 120 0 0 {name=M11 l=1.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -480 120 0 0 {name=M11 l=2.5u w=68.75u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -520 60 0 0 {name=l26 lab=VBNC}
 C {devices/lab_pin.sym} -370 120 0 1 {name=l28 lab=VSS}
 C {devices/lab_wire.sym} -400 190 0 0 {name=l29 lab=YB}
@@ -233,10 +233,10 @@ N 480 -920 500 -920 {}
 N 540 -920 610 -920 {}
 N 610 -920 680 -920 {}
 N 720 -920 740 -920 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1000 0 1 {name=M12 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1000 0 0 {name=M13 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -920 0 0 {name=M14 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -920 0 1 {name=M15 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1000 0 1 {name=M12 l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1000 0 0 {name=M13 l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -920 0 0 {name=M14 l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -920 0 1 {name=M15 l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -1080 0 0 {name=l40 lab=TL}
 C {devices/lab_pin.sym} 860 -1080 0 1 {name=l41 lab=TR}
 C {devices/lab_pin.sym} 340 -1000 0 0 {name=l42 lab=VDD}
@@ -275,10 +275,10 @@ N 480 -100 500 -100 {}
 N 540 -100 610 -100 {}
 N 610 -100 680 -100 {}
 N 720 -100 740 -100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -170 0 1 {name=M16 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -170 0 0 {name=M17 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=M18 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 1 {name=M19 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -170 0 1 {name=M16 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -170 0 0 {name=M17 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=M18 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 1 {name=M19 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -10 0 0 {name=l50 lab=BL}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l51 lab=BR}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l52 lab=VSS}

@@ -5,16 +5,16 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
 The tail unit IB is 14 uA, a copy of the 10 uA reference at IBIAS 1.4 times its width. It was 10 uA until both pairs were sized for at least 0.2 V of overdrive at IB/2 at every corner, so that the square law of the switching holds. Because GmT = (gm/ID) IB and gm/ID falls with the overdrive, a 10 uA unit would have lost about 30 % of GmT, and with it bandwidth and offset. ATEST reads 4 IB = 56 uA in a single-pair state and IB = 14 uA in the both-on readout.
 
 ```
- INP --R3--+-- ip ----------------+
- REF --R4--+                      |
-                              +---v---------+   +-----------+   +------------+
- INN --R1--+-- tap --+        | input_stage |   | summing   |   | output     |
- OUT --R2--+         |        | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
-                 +---v----+   | replicas    |   | folded    |   | class AB,  |  |
- TM1 TM0 ------->|test_mux|-->| 3:1 switch  |   | cascode   |   | Miller C   |  |
- ATEST <-------->|        |   +-------------+   +-----------+   +------------+  |
-                 +---^----+ im      ^                 ^               ^         |
-                     +--------------|-----------------|---------------|---------+
+ INP --R3--+-- sig --+                 +-------------+   +-----------+   +------------+
+ REF --R4--+         |                 | input_stage |   | summing   |   | output     |
+                +----v-----+  ip, im   | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
+ INN --R1--+--->|chopper_in|---------->| replicas    |   | folded    |   | class AB,  |  |
+ OUT --R2--+tap |          |<-- OUT    | 3:1 switch  |   | cascode,  |   | Miller C   |  |
+                +----^-----+           +------^------+   | demodul.  |   +------------+  |
+                     | PH1 PH2                |          +-----^-----+         ^         |
+ CHOP, CLK ---->[chop_clock]------------------|----------------+ PH1 PH1B      |         |
+ TM1 TM0 ------>[test_mux]--- tail disables, NORMAL ---+---------------------------------+
+ ATEST <------->[        ]
  IBIAS -----> bias: tail, cascode and class-AB bias lines to every block
 ```
 
@@ -31,6 +31,8 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 | IBIAS | input | 10 uA reference current, sunk by a diode-connected nMOS |
 | TM1, TM0 | input | static test-mode code, pulled down inside (open pins give normal mode) |
 | ATEST | analog | tail-copy current in a test state, open in normal mode |
+| CHOP | input | static chopper enable, pulled down inside (an open pin gives the unchopped amplifier) |
+| CLK | input | chopper clock, 200 to 500 kHz at VDD levels, any duty, pulled down inside; chopping at CLK/2 |
 
 | TM1 TM0 | state | amplifier | ATEST |
 |---|---|---|---|
@@ -122,6 +124,7 @@ make test
 | `make layout` | | draws input_stage into build/layout (.mag and GDS) |
 | `make drc`, `make lvs`, `make pex` | | signoff's DRC (error count), LVS (device, port and net match) and extraction (netlist build/extracted/input_stage.spice and its device count) of the drawn input stage, each keeping its record under build/checks |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
+| `make chop` | CORNER, VDD, T | the chop bench: the input offset averaged over one whole chopping period at mid-rail, n-only and p-only with CLK at 500 kHz and 40 % duty, and the ripple at OUT, each offset with its limit and verdict, and a plot of the three windows |
 | `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range, and the largest error against its limit |
 | `make offset-budget` | CORNER, VDD, T | the input offset budget at mid-rail by matched pair: each device's sensitivity from single-source runs, its mismatch from the kit's models, one sigma of each pair and their root sum of squares, as a table |
 | `make logic-sim` | | the decoder's Icarus testbench and reset test |
@@ -130,13 +133,13 @@ make test
 
 CORNER picks the process of a corner of the configuration (tt typical, ss slow_cold, ff fast_cold, with their resistor and capacitor corners), and VDD and T then set the supply and temperature. CORNER must be tt, ss or ff and TM both, nonly or ponly. VDD must be a number within 2.7 to 3.6 V and T a number within -40 to 125 C. Spaces around any of the four are dropped. A target whose variable breaks a rule stops with a message naming the variable before it runs or empties anything. Each of these targets first prints the process, supply and temperature that it runs at, because signoff names the run by the configuration's corner (for example slow_cold for `CORNER=ss T=125`).
 
-The targets gm-sweep, testmode, mc, mc-testpin and model-check print every figure with its limit and verdict, and gm-sweep draws its plot, whatever the verdict. Only then does the target exit non-zero, if a row was missed. A bench that crashed or wrote no figure fails the target too. gm-sweep, testmode and model-check delete the bench's run folder (and gm-sweep its plot) before they start, so their plot and figure lines never come from an earlier run. The mc targets print every sample count before signoff's figures and verdicts.
+The targets gm-sweep, testmode, chop, mc, mc-testpin and model-check print every figure with its limit and verdict, and gm-sweep and chop draw their plots, whatever the verdict. Only then does the target exit non-zero, if a row was missed. A bench that crashed or wrote no figure fails the target too. gm-sweep, testmode, chop and model-check delete the bench's run folder (and gm-sweep and chop their plots) before they start, so their plot and figure lines never come from an earlier run. The mc targets print every sample count before signoff's figures and verdicts.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells and symbols (bias, input_stage, summing_stage, output_stage, test_mux, gain_network); the schematics are the source, except gain_network, which draw_gain_network.py types |
+| xschem | leaf cells and symbols (bias, input_stage, summing_stage, output_stage, test_mux, gain_network, chopper_in with its gate_driver, chop_clock); the schematics are the source, except gain_network, which draw_gain_network.py types |
 | spice | span_opamp and span_amp, hand-written above the leaf cells |
 | benches | ngspice decks, their control scripts (.ngs), post scripts, and span_probe |
 | measure | the Python measurement code that the post scripts call |
