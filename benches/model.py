@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, bench
+from measure import MeasurementError, bench, chop
+from measure.offset import NOMINAL_GAIN
 from measure.spicedata import column, read_table, real_column
 from model import extract, netlist
 
@@ -104,13 +105,13 @@ def single(table, name):
     return float(values[0])
 
 
-def model_card(tails, laws, vos, gain, smooth):
+def model_card(tails, laws, offsets, gain, smooth):
     n, p = tails
     input_values = {f"in_{key}": value for key, value in n.items()}
     input_values.update({f"ip_{key}": value for key, value in p.items()})
     (beta_n, theta_n), (beta_p, theta_p) = laws
     input_values.update(beta_n=beta_n, theta_n=theta_n, beta_p=beta_p, theta_p=theta_p)
-    input_values.update(vos=vos, smooth=smooth)
+    input_values.update(vos=offsets[0], vos_chop=offsets[1], smooth=smooth)
     text = " ".join(f"{key}={value:.9g}" for key, value in input_values.items())
     lines = [f".model span_input_fit span_input {text}",
              f".model span_gain_fit span_gain r_sum={gain[0]:.9g} c_sum={gain[1]:.9g}"]
@@ -151,6 +152,12 @@ def measure():
         "p_gate_end": f"{bias['p_source'] - GATE_SWING:.6f}",
     }), ["pair_n.dat", "pair_p.dat"])
 
+    # the chop bench's own transient on the same netlist
+    ngspice(folder, "model_chop", netlist.standalone_deck(
+        (ROOT / "benches" / "chop.spice").read_text(), ROOT / "benches", header, cells),
+        ["chop.dat", "chop_run.dat"])
+    chopped = chop.table_figures(read_table(folder / "chop.dat"), read_table(folder / "chop_run.dat"))
+
     # parameters
     window = extract.strong_inversion_window(temperature())
     laws, thresholds = [], []
@@ -166,6 +173,7 @@ def measure():
     tail_p = extract.fit_tail((vdd - vcm)[::-1], real_column(tails, "ibp_rep")[::-1], vdd)
 
     vos = single(operating, "vos")
+    vos_chop = extract.opamp_offset(chopped["vos_mid_uv"] * 1e-6, NOMINAL_GAIN)
     vcm_mid = single(operating, "vcm")
     openloop = read_table(folder / "openloop.dat")
     a0, pole = extract.open_loop(real_column(openloop, "frequency"), column(openloop, "gain"))
@@ -173,7 +181,8 @@ def measure():
     r_sum = a0 / gmt_mid
     c_sum = 1 / (2 * math.pi * pole * r_sum)
     parameters = folder / "model_parameters.spice"
-    parameters.write_text(model_card((tail_n, tail_p), laws, vos, (r_sum, c_sum), extract.SMOOTH))
+    parameters.write_text(model_card((tail_n, tail_p), laws, (vos, vos_chop), (r_sum, c_sum),
+                                     extract.SMOOTH))
 
     # the model, compiled here and run over the same common-mode points
     osdi = folder / "span_amp.osdi"
@@ -183,7 +192,8 @@ def measure():
         raise MeasurementError("openvaf wrote no span_amp.osdi")
     ngspice(folder, "model_run", deck("model_run.spice", {
         "parameters": parameters, "root": ROOT, "osdi": osdi, "vdd": f"{vdd:.6g}", "half": f"{vdd / 2:.6g}",
-    }), ["model_gmt.dat"])
+    }), ["model_gmt.dat", "model_offset.dat"])
+    offset_chop_model = single(read_table(folder / "model_offset.dat"), "out_ref") / NOMINAL_GAIN
 
     # the transistors' GmT, read as in the gmt bench
     ngspice(folder, "model_gmt", deck("model_gmt.spice", {
@@ -213,7 +223,14 @@ def measure():
         "a0_db": 20 * math.log10(a0),
         "pole_hz": pole,
         "vos_mv": vos * 1e3,
+        "vos_chop_uv": vos_chop * 1e6,
+        "offset_chop_transistors_uv": chopped["vos_mid_uv"],
+        "offset_chop_model_uv": offset_chop_model * 1e6,
+        "offset_chop_error_uv": offset_chop_model * 1e6 - chopped["vos_mid_uv"],
+        "offset_chop_n_uv": chopped["vos_n_uv"],
+        "offset_chop_p_uv": chopped["vos_p_uv"],
     }
 
 
-bench.run(measure)
+if __name__ == "__main__":
+    bench.run(measure)

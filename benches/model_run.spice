@@ -1,4 +1,4 @@
-model_run: GmT of the compiled Verilog-A model over the op-amp input common mode, gain-10 configuration
+model_run: GmT of the compiled Verilog-A model over the op-amp input common mode and its chopped offset at mid-rail, gain-10 configuration
 .include @parameters@
 .include @root@/model/span_amp_model.spice
 
@@ -12,7 +12,9 @@ vinn_ac inn_raw cm dc 0 ac 0 180
 rinp inp_raw INP 10
 rinn inn_raw INN 10
 
-xdut VDD 0 INP INN REF OUT span_amp_model
+vchop CHOP 0 0
+vclk CLK 0 0
+xdut VDD 0 INP INN REF OUT CHOP CLK span_amp_model
 cload OUT 0 20p
 
 .control
@@ -48,5 +50,12 @@ while index < points
   setplot const
   let index = index + 1
 end
+
+* OUT - REF at mid-rail with CHOP high, inputs and REF on one level as in the chop bench
+alter vcm_src dc = $&half
+alter vchop dc = $&supply
+op
+let out_ref = v(OUT) - v(REF)
+wrdata model_offset.dat out_ref
 .endc
 .end

@@ -207,6 +207,16 @@ def open_loop(frequency, gain):
     return float(dc), float(pole)
 
 
+def opamp_offset(offset, gain):
+    """v(ip) - v(im) that the loop holds for an offset (OUT - REF)/gain at the amplifier's inputs.
+
+    The gain network's noise gain is gain + 1, and OUT falls as ip rises over im.
+    """
+    if not gain > 0:
+        raise MeasurementError(f"gain {gain:g} is not positive")
+    return -offset * gain / (gain + 1)
+
+
 def gmt_errors(vcm, gmt_transistors, vcm_model, gmt_model, vdd):
     """Model GmT against the transistors at each common-mode point, in percent of the transistors."""
     vcm, gmt_transistors = _sweep("transistor GmT", vcm, gmt_transistors, 2)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from measure import MeasurementError
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -109,3 +111,27 @@ def probe_tail(text, cell, gate, node, probe, into_node):
     nodes = f"{split} {node}" if into_node else f"{node} {split}"
     lines.insert(end, f"v{probe} {nodes} 0")
     return "\n".join(lines) + "\n"
+
+
+def standalone_deck(text, deck_folder, header, cells):
+    """A deck as signoff runs it: the header and the cells after its title line, and each .include
+    of a level above made absolute from the deck's own folder."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise MeasurementError("the deck has no title line")
+    body = []
+    for line in lines[1:]:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".include":
+            if len(tokens) != 2:
+                raise MeasurementError(f"cannot read the include '{line.strip()}'")
+            path = Path(tokens[1].strip("\"'"))
+            if not path.is_absolute():
+                path = (Path(deck_folder) / path).resolve()
+            if not path.is_file():
+                raise MeasurementError(f"the deck includes {path}, which does not exist")
+            line = f".include {path}"
+        body.append(line)
+    if not any(line.strip().lower() == ".end" for line in body):
+        raise MeasurementError("the deck has no .end")
+    return "\n".join([lines[0], f".include {header}", f".include {cells}", *body]) + "\n"

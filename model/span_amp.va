@@ -5,9 +5,9 @@
 
 // input stage: replica tails against the op-amp input common mode, the 3:1 switching law
 // and the current of both pairs under the pair law, delivered as one current into sum
-module span_input(ip, im, sum, vdd, vss);
-    inout ip, im, sum, vdd, vss;
-    electrical ip, im, sum, vdd, vss;
+module span_input(ip, im, sum, vdd, vss, chop);
+    inout ip, im, sum, vdd, vss, chop;
+    electrical ip, im, sum, vdd, vss, chop;
 
     // n replica tail
     parameter real in_sat = 10e-6 from (0:inf);
@@ -30,10 +30,13 @@ module span_input(ip, im, sum, vdd, vss);
     parameter real theta_p = 0 from (-10:10);
     parameter real vos = 0 from (-1:1);
 
+    // offset with CHOP high, averaged over whole chopping periods
+    parameter real vos_chop = 0 from (-1:1);
+
     // rounding of max(0, x) in the switching law
     parameter real smooth = 10e-9 from (0:inf);
 
-    real supply, vcm, vd, xn, xp, ibn_rep, ibp_rep, ibn, ibp, tail_n, tail_p;
+    real supply, vcm, vd, offset, xn, xp, ibn_rep, ibp_rep, ibn, ibp, tail_n, tail_p;
 
     analog function real softplus;
         input x;
@@ -99,6 +102,7 @@ module span_input(ip, im, sum, vdd, vss);
         supply = V(vdd, vss);
         vcm = 0.5 * (V(ip, vss) + V(im, vss));
         vd = V(ip, im);
+        offset = (V(chop, vss) > 0.5 * supply) ? vos_chop : vos;
 
         // a logistic edge to a power, written through softplus so that it cannot overflow
         xn = (vcm - in_edge) / in_width;
@@ -113,8 +117,8 @@ module span_input(ip, im, sum, vdd, vss);
         tail_n = ibn + 1e-15;
         tail_p = ibp + 1e-15;
 
-        I(vss, sum) <+ pair_current(beta_n, theta_n, tail_n, vd - vos)
-            + pair_current(beta_p, theta_p, tail_p, vd - vos);
+        I(vss, sum) <+ pair_current(beta_n, theta_n, tail_n, vd - offset)
+            + pair_current(beta_p, theta_p, tail_p, vd - offset);
     end
 endmodule
 

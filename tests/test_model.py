@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -15,6 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(CASES))
 
 import model_cases  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("model_command", ROOT / "benches" / "model.py")
+model_command = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model_command)
 
 VDD = 3.3
 
@@ -284,6 +289,19 @@ def test_gmt_errors_need_the_whole_window():
         extract.gmt_errors(VCM[:60], reference[:60], VCM, reference, VDD)
 
 
+# chopped offset
+
+def test_opamp_offset_known_answer():
+    # OUT - REF = -11 (v(ip) - v(im)) in the gain-10 configuration
+    assert extract.opamp_offset(110e-6, 10) == pytest.approx(-100e-6, rel=1e-12)
+    assert extract.opamp_offset(-55e-6, 10) == pytest.approx(50e-6, rel=1e-12)
+
+
+def test_opamp_offset_needs_a_positive_gain():
+    with pytest.raises(MeasurementError, match="not positive"):
+        extract.opamp_offset(1e-4, 0)
+
+
 # netlist
 
 NETLIST = (CASES / "model_netlist.spice").read_text()
@@ -322,7 +340,46 @@ def test_probe_tail_without_a_tail():
         netlist.probe_tail(NETLIST, "input_stage", "VBP", "snr", "probe_prep", True)
 
 
+def test_standalone_deck_takes_header_and_cells_after_the_title(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "top.spice").write_text(".subckt top a b\n.ends top\n")
+    (tmp_path / "benches").mkdir()
+    text = "title of the deck\n.include ../spice/top.spice\nxdut a b top\n.end\n"
+    lines = netlist.standalone_deck(text, tmp_path / "benches", "/run/header.spice", "/run/cells.spice").splitlines()
+    assert lines == ["title of the deck", ".include /run/header.spice", ".include /run/cells.spice",
+                     f".include {tmp_path / 'spice' / 'top.spice'}", "xdut a b top", ".end"]
+
+
+def test_standalone_deck_of_the_chop_bench():
+    text = (ROOT / "benches" / "chop.spice").read_text()
+    lines = netlist.standalone_deck(text, ROOT / "benches", "header.spice", "cells.spice").splitlines()
+    assert lines[0] == text.splitlines()[0]
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    included = [line.split()[1] for line in lines[3:] if line.lower().startswith(".include")]
+    assert included == [str(ROOT / "spice" / "span_opamp.spice"), str(ROOT / "spice" / "span_amp.spice")]
+    assert len(lines) == len(text.splitlines()) + 2
+
+
+@pytest.mark.parametrize("text, message", [
+    (".include x.spice\n.end\n", "no title line"),
+    ("title\n.include missing.spice\n.end\n", "does not exist"),
+    ("title\nr1 a 0 1k\n", "no .end"),
+])
+def test_standalone_deck_refuses(tmp_path, text, message):
+    with pytest.raises(MeasurementError, match=message):
+        netlist.standalone_deck(text, tmp_path, "header.spice", "cells.spice")
+
+
 # the command
+
+def test_model_card_carries_both_offsets():
+    tail = dict(model_cases.TAIL)
+    card = model_command.model_card((tail, tail), ((200e-6, -0.2), (300e-6, -0.1)), (12e-6, -56e-6),
+                                    (5e9, 2e-12), 10e-9)
+    first = card.splitlines()[0].split()
+    assert first[:3] == [".model", "span_input_fit", "span_input"]
+    assert "vos=1.2e-05" in first and "vos_chop=-5.6e-05" in first
+
 
 def test_model_bench_fails_without_its_netlist(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
@@ -344,7 +401,7 @@ eip ip mid diff 0 0.5
 eim mid im diff 0 0.5
 vmid mid 0 1.65
 vsum sum 0 0
-ninput ip im sum vdd 0 pair
+ninput ip im sum vdd 0 0 pair
 .control
 pre_osdi span_amp.osdi
 set num_threads=1
@@ -404,3 +461,90 @@ def test_pair_current_follows_the_pair_law(tmp_path, theta):
     full = float(extract.law_overdrive(TAIL, 250e-6, theta))
     assert current[vd >= full + 0.002] == pytest.approx(2 * TAIL, rel=1e-3)
     assert current[vd <= -full - 0.002] == pytest.approx(-2 * TAIL, rel=1e-3)
+
+
+# the compiled model with CHOP
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("osdi")
+    subprocess.run(["openvaf", str(ROOT / "model" / "span_amp.va"), "-o", str(folder / "span_amp.osdi")],
+                   check=True, capture_output=True, timeout=60)
+    return folder / "span_amp.osdi"
+
+
+OFFSET_DECK = """span_input at mid-rail, the differential input swept about its offset
+.model pair span_input in_sat=10e-6 ip_sat=10e-6 in_edge=0.7 ip_edge=0.7 in_width=0.05 ip_width=0.05
++ beta_n=250e-6 beta_p=250e-6 vos=1e-3 vos_chop=-2e-4 smooth=1e-12
+vsupply vdd 0 3.3
+vdiff diff 0 0
+eip ip mid diff 0 0.5
+eim mid im diff 0 0.5
+vmid mid 0 1.65
+vsum sum 0 0
+vchop chop 0 {chop}
+ninput ip im sum vdd 0 chop pair
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdiff -2e-3 2e-3 1e-6
+let isum = i(vsum)
+wrdata pair.dat isum
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("chop, offset", [(0, 1e-3), (0.45 * VDD, 1e-3), (0.55 * VDD, -2e-4), (VDD, -2e-4)])
+def test_chop_above_half_the_supply_takes_the_chopped_offset(tmp_path, osdi, chop, offset):
+    (tmp_path / "pair.sp").write_text(OFFSET_DECK.format(chop=chop, osdi=osdi))
+    subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    table = read_table(tmp_path / "pair.dat")
+    vd, current = real_column(table, "v-sweep"), real_column(table, "isum")
+    assert np.interp(0, current, vd) == pytest.approx(offset, abs=2e-6)
+
+
+AMPLIFIER_DECK = """span_amp_model in the gain-10 configuration, inputs and REF at mid-rail
+.model span_input_fit span_input in_sat=14e-6 ip_sat=14e-6 in_edge=0.8 ip_edge=0.9 in_width=0.1 ip_width=0.08
++ beta_n=120e-6 beta_p=150e-6 vos={vos} vos_chop={vos_chop} smooth=10e-9
+.model span_gain_fit span_gain r_sum=5e9 c_sum=2.5e-12
+.include {root}/model/span_amp_model.spice
+vsupply VDD 0 3.3
+vmid mid 0 1.65
+rinp mid INP 10
+rinn mid INN 10
+rref mid REF 10
+{chop}
+vclk CLK 0 0
+xdut VDD 0 INP INN REF OUT CHOP CLK span_amp_model
+cload OUT 0 20p
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let out_ref = v(OUT) - v(REF)
+wrdata offset.dat out_ref
+.endc
+.end
+"""
+
+# (OUT - REF)/10 that the chop bench would read
+AMPLIFIER_OFFSET = -62e-6
+UNCHOPPED_OFFSET = 1.3e-3
+
+
+@pytest.mark.parametrize("chop, expected", [("vchop CHOP 0 3.3", AMPLIFIER_OFFSET), ("", UNCHOPPED_OFFSET),
+                                            ("vchop CHOP 0 0", UNCHOPPED_OFFSET)])
+def test_amplifier_gives_the_chopped_offset_at_its_output(tmp_path, osdi, chop, expected):
+    # an open CHOP pin reads low, as on span_amp
+    deck = AMPLIFIER_DECK.format(vos=extract.opamp_offset(UNCHOPPED_OFFSET, 10),
+                                 vos_chop=extract.opamp_offset(AMPLIFIER_OFFSET, 10),
+                                 root=ROOT, chop=chop, osdi=osdi)
+    (tmp_path / "amplifier.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "amplifier.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    out_ref = real_column(read_table(tmp_path / "offset.dat"), "out_ref")
+    assert out_ref[0] / 10 == pytest.approx(expected, rel=1e-3)
