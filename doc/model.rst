@@ -8,8 +8,21 @@ common mode, the 3:1 switching law and the pair law of both pairs. span_gain
 is the summing node with its finite DC gain and dominant pole, followed by an
 output that is held inside the rails. The subcircuit
 span_amp_model (model/span_amp_model.spice) joins them through the zero-volt
-probe vprobe_sum and adds the gain network of 2 and 20 units of 10 kOhm, so
-the model has the ports of span_amp.
+probe vprobe_sum and adds the gain network of 2 and 20 units of 10 kOhm.
+
+Its ports follow the order of span_amp, without IBIAS, TM1, TM0 and ATEST,
+which the model does not have.
+
+========== ================================================================
+port       in the model
+========== ================================================================
+VDD, VSS   supply, sensed only, so the model draws no supply current
+INP, INN   sense inputs, through the gain network as on span_amp
+REF, OUT   output reference and output, as on span_amp
+CHOP       above VDD/2 selects the chopped offset; a 1 MOhm pull-down
+           holds an open pin low, as the pull-downs of span_amp do
+CLK        no connection inside, because the model does not chop
+========== ================================================================
 
 Equations
 ---------
@@ -35,7 +48,8 @@ Its overdrive at a drain current and its transconductance are then
     Vov(ID) = 2 ID / (sqrt(theta^2 ID^2 + 2 beta ID) - theta ID)
     gm(ID)  = (beta/2) Vov (2 + theta Vov) / (1 + theta Vov)^2
 
-With v = v(ip) - v(im) - Vos, the n pair delivers into the summing node
+With v = v(ip) - v(im) - Vos, where Vos is vos while CHOP is below VDD/2
+and vos_chop above it, the n pair delivers into the summing node
 
     In = ID(c + v/2) - ID(c - v/2),    where ID(c + v/2) + ID(c - v/2) = IBn
 
@@ -75,6 +89,9 @@ beta_n, beta_p, theta_n,  drain current of the pair devices M1 and M3 against ga
 theta_p                   with the fingers, W and L read from the netlist and the drain,
                           source and bulk held at their mid-rail operating point
 vos                       v(ip) - v(im) at the mid-rail operating point
+vos_chop                  -(10/11) times the offset that the chop bench's transient gives
+                          in its mid-rail window, run at the corner on the same netlist
+                          (section Chopped mode)
 r_sum, c_sum              open-loop gain v(out)/(v(ip) - v(im)) from 1 Hz to 100 MHz at
                           mid-rail, DC gain and -3 dB frequency
 ========================= ==================================================================
@@ -114,6 +131,13 @@ vprobe_sum. gmt_error_pct is the largest absolute difference over those
 points, in percent of the transistors' GmT, and model_agreement holds it to
 the specification's 10 % at every corner. `make model-check` runs the bench at
 one corner and prints the comparison point by point.
+
+The bench also runs the model once with CHOP high at mid-rail, with INP, INN
+and REF on one level as in the chop bench, and reads its offset as
+(OUT - REF)/10 (offset_chop_model_uv) beside the transistors' figure from the
+chop bench's transient (offset_chop_transistors_uv). model_agreement is a row
+on GmT, so this point enters no row and is printed with the bench's other
+figures.
 
 The planted fault tests/faults/moderate_inversion.patch types the width of
 the p input pair (M3, M4) as 260u instead of 26u in the schematic, and the
@@ -157,3 +181,65 @@ netlists and layout rebuilt by `make -B netlist layout`, the bench gave
 (VCM = 1.25 V, beta_p 862 uA/V2), below mid-rail, where the wide pair
 carries about IB/2 a side. The other three corners were not run with the
 fault.
+
+Chopped mode
+------------
+
+With CHOP high the model keeps every equation above and takes vos_chop in
+place of vos. vos_chop is the residual input offset of the chopped amplifier
+averaged over whole chopping periods, and the model gives that average only.
+It leaves out the ripple at OUT at the chopping frequency (19.8 mV peak to
+peak at mid-rail at typical, chop bench at commit f01159e) and the charge
+injection of the choppers at each clock edge with the settling that follows
+it. The model's OUT therefore stands for OUT averaged over whole chopping
+periods. A system simulation with the model must read OUT averaged over
+whole chopping periods, as the sensor chip's decimation filter does, and a
+reading over part of a period must allow for the ripple.
+
+The model bench runs the chop bench's own deck (benches/chop.spice) at the
+corner with the corner's header and netlist, one transient of three windows
+of one chopping period each, at mid-rail, in the n-only region and in the
+p-only region, with CLK at 500 kHz and 40 % duty. It reads the transient
+with the chop bench's own measurement, which gives the period-averaged
+offset at the amplifier's inputs as (OUT - REF)/10. vos and vos_chop are
+instead the difference v(ip) - v(im) that the loop holds. With INP, INN and
+REF on one level, OUT - REF = -11 (v(ip) - v(im)) in the gain-10
+configuration, so vos_chop is -10/11 of the mid-rail figure. vos_chop holds
+for CLK at 500 kHz, the top of its range. The charge injection term of the
+residual scales with the clock (estuary-span architecture, section Chopped
+mode), and the model does not follow it.
+
+The mid-rail window is taken because the model carries one offset over the
+whole common-mode range, and vos is taken at mid-rail too, so CHOP changes
+one parameter at one operating point. The two single-pair windows of the
+same transient are printed beside it (offset_chop_n_uv and
+offset_chop_p_uv). They lie up to 57 uV from the mid-rail figure in the runs
+below, and that dependence on the common mode is left out of the model as
+well.
+
+The figures below come from `signoff sim signoff/span.toml model --corner NAME`
+at commit d7d862d, one corner a run, with the input stage extracted. Every
+column but vos_chop and the CPU time is (OUT - REF)/10 averaged over the
+window. The transistors' mid-rail column is the chop bench's vos_mid_uv, and
+the chop bench run on its own gave the same figure at typical and fast_hot.
+The model with CHOP high agrees with the transistors within 0.07 uV, 0.05 %
+of the figure, at every corner. The 10 Ohm source on INN, which both benches
+hold, lowers the noise gain from 11 by that much, and the conversion to
+vos_chop takes the ideal 11. gmt_error_pct in the same runs is 4.64, 4.62,
+6.38, 4.06 and 5.13 %, as before. CPU time is user and system time of the
+whole `signoff sim` command, on a machine that was running other jobs at a
+load of 13 to 20 on 8 cores. At typical the bench took 52.9 s before the
+chopped offset was added, on the same machine, and the chop transient alone
+took 40.5 s when it was run again by itself.
+
+============ ========== =========== =========== =========== =========== =========
+corner       vos_chop   mid-rail,   mid-rail,   n-only,     p-only,     CPU time
+             (uV)       transistors model       transistors transistors (s)
+                        (uV)        (uV)        (uV)        (uV)
+============ ========== =========== =========== =========== =========== =========
+typical      56.64      -62.30      -62.27      -42.97      -92.11      79.6
+slow_cold    -5.98      6.58        6.57        16.70       -21.75      86.4
+slow_hot     39.35      -43.28      -43.26      -31.00      -87.99      83.0
+fast_cold    5.20       -5.72       -5.72       24.51       -42.18      100.4
+fast_hot     121.21     -133.33     -133.27     -150.68     -190.11     92.3
+============ ========== =========== =========== =========== =========== =========
