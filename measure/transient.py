@@ -9,6 +9,10 @@ SETTLE_FRACTION = 0.1
 SUPPLY_LEVEL = 0.9
 OUTPUT_BAND = 0.01
 VD_TOLERANCE = 0.02
+CLOCK_TOLERANCE = 0.01
+# a settled level may move by this share of the window's nominal output between the last whole
+# chopping period and the one a CLK period before it
+DRIFT_SHARE = 1e-4
 
 
 def schedule(tstart, tend, vd, vcm):
@@ -26,9 +30,58 @@ def schedule(tstart, tend, vd, vcm):
     return tstart, tend, vd, vcm
 
 
-def settled(time, values, start, end):
-    mean, _ = window_mean(time, values, end - SETTLE_FRACTION * (end - start), end)
+def last_tenth(start, end):
+    return end - SETTLE_FRACTION * (end - start), end
+
+
+def settled(time, values, start, end, span=last_tenth):
+    mean, _ = window_mean(time, values, *span(start, end))
     return mean
+
+
+def rising_edges(time, clk, fclk):
+    time, clk = _waveforms(time=time, clk=clk)
+    if not (np.isfinite(fclk) and fclk > 0):
+        raise MeasurementError(f"clock frequency {fclk!r} is not a positive number")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    level = 0.5 * (np.min(clk) + np.max(clk))
+    below = clk < level
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    if index.size < 3:
+        raise MeasurementError(f"CLK has {index.size} rising edges, at least 3 needed")
+    fraction = (level - clk[index]) / (clk[index + 1] - clk[index])
+    edges = time[index] + fraction * (time[index + 1] - time[index])
+    spacing = np.diff(edges) * fclk
+    if np.any(np.abs(spacing - 1) > CLOCK_TOLERANCE):
+        raise MeasurementError(f"CLK's rising edges lie {np.min(spacing):.4g} to {np.max(spacing):.4g} periods "
+                               f"of {fclk:.6g} Hz apart")
+    return edges
+
+
+class ChoppingPeriods:
+    # a chopping period is two CLK periods from a rising edge, one in each phase
+    def __init__(self, edges, fclk):
+        self.edges = np.asarray(edges, dtype=float)
+        self.length = 2 / fclk
+
+    def _last_index(self, start, end):
+        fits = np.flatnonzero((self.edges >= start) & (self.edges + self.length <= end))
+        if fits.size == 0:
+            raise MeasurementError(f"the window {start:g} .. {end:g} s holds no whole chopping period")
+        return int(fits[-1])
+
+    def last(self, start, end):
+        edge = self.edges[self._last_index(start, end)]
+        return float(edge), float(edge + self.length)
+
+    def before_last(self, start, end):
+        index = self._last_index(start, end) - 1
+        if index < 0 or self.edges[index] < start:
+            raise MeasurementError(f"the window {start:g} .. {end:g} s holds no whole chopping period "
+                                   "a CLK period before its last one")
+        edge = self.edges[index]
+        return float(edge), float(edge + self.length)
 
 
 def _waveforms(**waveforms):
@@ -37,14 +90,14 @@ def _waveforms(**waveforms):
     return arrays.values()
 
 
-def gain_errors(time, out, vinp, vinn, tstart, tend, vd, vcm):
+def gain_errors(time, out, vinp, vinn, tstart, tend, vd, vcm, span=last_tenth):
     time, out, vinp, vinn = _waveforms(time=time, out=out, vinp=vinp, vinn=vinn)
     tstart, tend, vd, vcm = schedule(tstart, tend, vd, vcm)
     levels = {}
     for start, end, step, level in zip(tstart, tend, vd, vcm):
         if step == 0:
             continue
-        applied = settled(time, vinp, start, end) - settled(time, vinn, start, end)
+        applied = settled(time, vinp, start, end, span) - settled(time, vinn, start, end, span)
         if abs(applied - step) > VD_TOLERANCE * abs(step):
             raise MeasurementError(f"window at {start:g} s: INP-INN is {applied * 1e3:.3f} mV, "
                                    f"the schedule says {step * 1e3:.3f} mV")
@@ -52,7 +105,7 @@ def gain_errors(time, out, vinp, vinn, tstart, tend, vd, vcm):
         entry = levels.setdefault(round(float(level), 6), {})
         if sign in entry:
             raise MeasurementError(f"vcm = {level:g} V has two {sign}vd windows")
-        entry[sign] = (step, settled(time, out, start, end))
+        entry[sign] = (step, settled(time, out, start, end, span))
     if not levels:
         raise MeasurementError("no sense step windows in the schedule")
     errors = {}
@@ -76,11 +129,11 @@ def _rise_time(time, values, level, name):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def startup_time(time, vdd, ref, out, first_start, first_end):
+def startup_time(time, vdd, ref, out, first_start, first_end, span=last_tenth):
     time, vdd, ref, out = _waveforms(time=time, vdd=vdd, ref=ref, out=out)
-    vdd_final = settled(time, vdd, first_start, first_end)
-    ref_final = settled(time, ref, first_start, first_end)
-    out_final = settled(time, out, first_start, first_end)
+    vdd_final = settled(time, vdd, first_start, first_end, span)
+    ref_final = settled(time, ref, first_start, first_end, span)
+    out_final = settled(time, out, first_start, first_end, span)
     if vdd_final <= 0 or ref_final <= 0:
         raise MeasurementError("VDD or REF does not settle to a positive value in the first window")
     ready = max(_rise_time(time, vdd, SUPPLY_LEVEL * vdd_final, "VDD"),
@@ -105,21 +158,50 @@ def startup_time(time, vdd, ref, out, first_start, first_end):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - ready)
 
 
-def figures(time, vdd, ref, out, vinp, vinn, vgsmax, tstart, tend, vd, vcm):
+def chopped_figures(time, out, ref, periods, tstart, tend, vd):
+    ripple, drift = 0.0, 0.0
+    signal = out - ref
+    for start, end, step in zip(tstart, tend, vd):
+        level, spread = window_mean(time, signal, *periods.last(start, end))
+        moved = abs(level - window_mean(time, signal, *periods.before_last(start, end))[0])
+        if moved > DRIFT_SHARE * NOMINAL_GAIN * abs(step):
+            raise MeasurementError(f"window at {start:g} s: the level averaged over whole chopping periods "
+                                   f"moves by {moved * 1e6:.1f} uV in the last CLK period, "
+                                   "the loop has not settled")
+        ripple = max(ripple, spread)
+        drift = max(drift, moved)
+    return {"ripple_mv": ripple * 1e3, "drift_uv": drift * 1e6}
+
+
+def figures(time, vdd, ref, out, vinp, vinn, vgsmax, tstart, tend, vd, vcm, clk=None, fclk=None):
     time, vdd, ref, out, vinp, vinn, vgsmax = _waveforms(time=time, vdd=vdd, ref=ref, out=out, vinp=vinp,
                                                          vinn=vinn, vgsmax=vgsmax)
+    if (clk is None) != (fclk is None):
+        raise MeasurementError("a chopped record needs both CLK and its frequency")
+    starts, ends, steps, _ = schedule(tstart, tend, vd, vcm)
+    span, chopped = last_tenth, {}
+    if clk is not None:
+        periods = ChoppingPeriods(rising_edges(time, clk, fclk), fclk)
+        span = periods.last
+        chopped = chopped_figures(time, out, ref, periods, starts, ends, steps)
 
-    errors = gain_errors(time, out, vinp, vinn, tstart, tend, vd, vcm)
+    errors = gain_errors(time, out, vinp, vinn, tstart, tend, vd, vcm, span)
     worst = max(errors, key=lambda level: abs(errors[level]))
-    starts, ends, _, _ = schedule(tstart, tend, vd, vcm)
     return {
         "error_pct": abs(errors[worst]),
         "worst_vcm_v": worst,
-        "startup_us": startup_time(time, vdd, ref, out, starts[0], ends[0]) * 1e6,
+        "startup_us": startup_time(time, vdd, ref, out, starts[0], ends[0], span) * 1e6,
         "max_vgs_v": float(np.max(vgsmax)),
+        **chopped,
     }
 
 
-def table_figures(table, steps):
-    return figures(*(real_column(table, name) for name in ("time", "vdd", "ref", "out", "vinp", "vinn", "vgsmax")),
-                   *(real_column(steps, name) for name in ("tstart", "tend", "vd", "vcm")))
+def table_figures(table, steps, clock=None):
+    columns = [real_column(table, name) for name in ("time", "vdd", "ref", "out", "vinp", "vinn", "vgsmax")]
+    columns += [real_column(steps, name) for name in ("tstart", "tend", "vd", "vcm")]
+    if clock is None:
+        return figures(*columns)
+    fclk = real_array("fclk", real_column(clock, "fclk"))
+    if fclk.size != 1:
+        raise MeasurementError("the clock file must hold exactly one row")
+    return figures(*columns, clk=real_column(table, "clk"), fclk=float(fclk[0]))

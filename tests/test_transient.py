@@ -116,3 +116,130 @@ def test_post_script(tmp_path, run_post):
     assert figures["worst_vcm_v"] == 1.65
     assert figures["startup_us"] == pytest.approx(expected_startup(first_final), abs=0.03)
     assert set(figures) == {"error_pct", "worst_vcm_v", "startup_us", "max_vgs_v"}
+
+
+FCLK = 500e3
+FIRST_EDGE = 1e-6
+CLOCK_EDGE = 10e-9
+
+
+def clock(time, fclk=FCLK, first=FIRST_EDGE, duty=0.4, stop=None):
+    # 10 ns ramps, 40 % duty at the half-supply crossings
+    period = 1 / fclk
+    knots, levels = [0.0], [0.0]
+    start = first - CLOCK_EDGE / 2
+    while start < (time[-1] if stop is None else stop):
+        knots += [start, start + CLOCK_EDGE, start + duty * period, start + duty * period + CLOCK_EDGE]
+        levels += [0.0, VDD, VDD, 0.0]
+        start += period
+    return np.interp(time, knots, levels), np.array(knots[1::4]) + CLOCK_EDGE / 2
+
+
+def chopped_record(gains, ripple, fclk=FCLK):
+    # OUT carries a square wave of the chopping phase, with its amplitude set per window
+    columns, first_final = record(gains, dt=10e-9)
+    time = columns["time"]
+    columns["clk"], edges = clock(time, fclk)
+    knots, levels = [0.0], [0.0]
+    for index, edge in enumerate(edges):
+        knots += [edge - CLOCK_EDGE / 2, edge + CLOCK_EDGE / 2]
+        levels += [levels[-1], -1.0 if index % 2 else 1.0]
+    phase = np.interp(time, knots, levels)
+    amplitude = stepped(time, WINDOWS, [ripple[level] for _, _, _, level in WINDOWS])
+    columns["out"] = columns["out"] + amplitude * phase
+    return columns, first_final
+
+
+def chopped_figures(columns, windows=WINDOWS, fclk=FCLK):
+    return transient.figures(**columns, **dict(zip(("tstart", "tend", "vd", "vcm"), schedule(windows))), fclk=fclk)
+
+
+RIPPLE = {0.0: 4e-3, 1.65: 9e-3, 3.3: 14e-3}
+
+
+def test_rising_edges_of_the_clock():
+    time = np.round(np.arange(0, 20e-6, 1e-9), 12)
+    clk, expected = clock(time)
+    edges = transient.rising_edges(time, clk, FCLK)
+    assert edges == pytest.approx(expected[:len(edges)], abs=1e-12)
+    assert len(edges) == 10 and edges[0] == pytest.approx(FIRST_EDGE, abs=1e-12)
+    with pytest.raises(MeasurementError, match="periods of 600000 Hz apart"):
+        transient.rising_edges(time, clk, 600e3)
+    stopped, _ = clock(time, stop=12e-6)
+    stopped = np.where(time > 15e-6, clock(time)[0], stopped)
+    with pytest.raises(MeasurementError, match="apart"):
+        transient.rising_edges(time, stopped, FCLK)
+    with pytest.raises(MeasurementError, match="0 rising edges"):
+        transient.rising_edges(time, np.zeros_like(time), FCLK)
+
+
+def test_last_whole_chopping_period_of_a_window():
+    edges = FIRST_EDGE + np.arange(40) / FCLK
+    periods = transient.ChoppingPeriods(edges, FCLK)
+    assert periods.last(0.0, 30e-6) == pytest.approx((25e-6, 29e-6), abs=1e-15)
+    assert periods.before_last(0.0, 30e-6) == pytest.approx((23e-6, 27e-6), abs=1e-15)
+    assert periods.last(30e-6, 38.5e-6) == pytest.approx((33e-6, 37e-6), abs=1e-15)
+    assert periods.last(30e-6, 35.5e-6) == pytest.approx((31e-6, 35e-6), abs=1e-15)
+    with pytest.raises(MeasurementError, match="a CLK period before"):
+        periods.before_last(30e-6, 35.5e-6)
+    with pytest.raises(MeasurementError, match="holds no whole chopping period"):
+        periods.last(30e-6, 34.9e-6)
+
+
+@pytest.mark.parametrize("gains, error, where", [
+    ({0.0: 10.06, 1.65: 9.98, 3.3: 9.96}, 0.6, 0.0),
+    ({0.0: 9.96, 1.65: 10.02, 3.3: 10.05}, 0.5, 3.3),
+])
+def test_chopped_levels_are_averaged_over_whole_periods(gains, error, where):
+    columns, first_final = chopped_record(gains, RIPPLE)
+    figures = chopped_figures(columns)
+    assert figures["error_pct"] == pytest.approx(error, abs=1e-4)
+    assert figures["worst_vcm_v"] == where
+    assert figures["startup_us"] == pytest.approx(expected_startup(first_final), abs=0.01)
+    assert figures["ripple_mv"] == pytest.approx(28.0, abs=1e-6)
+    assert figures["drift_uv"] == pytest.approx(0.0, abs=0.05)
+
+    # the last tenth of each window holds one and a half CLK periods, which the ripple biases
+    unchopped = dict(columns)
+    del unchopped["clk"]
+    assert abs(transient.figures(**unchopped, **dict(zip(("tstart", "tend", "vd", "vcm"), schedule())))["error_pct"]
+               - error) > 0.1
+
+
+def test_chopped_level_still_moving():
+    columns, _ = chopped_record({0.0: 10, 1.65: 10, 3.3: 10}, RIPPLE)
+    time = columns["time"]
+    start = 60e-6
+    tail = (time >= start) & (time < 90e-6)
+    columns["out"] = columns["out"] + np.where(tail, 50e-3 * np.exp(-(time - start) / 8e-6), 0.0)
+    with pytest.raises(MeasurementError, match="window at 6e-05 s: .* has not settled"):
+        chopped_figures(columns)
+
+
+def test_chopped_record_failures():
+    columns, _ = chopped_record({0.0: 10, 1.65: 10, 3.3: 10}, RIPPLE)
+    short = WINDOWS[:5] + [(150e-6, 153e-6, -0.05, 3.3)]
+    with pytest.raises(MeasurementError, match="holds no whole chopping period"):
+        chopped_figures(columns, short)
+    with pytest.raises(MeasurementError, match="both CLK and its frequency"):
+        chopped_figures(columns, fclk=None)
+    with pytest.raises(MeasurementError, match="apart"):
+        chopped_figures(columns, fclk=250e3)
+
+
+def test_chopped_post_script(tmp_path, run_post):
+    columns, _ = chopped_record({0.0: 10.02, 1.65: 9.95, 3.3: 10.01}, RIPPLE)
+    write_table(tmp_path / "transient.dat", columns)
+    write_table(tmp_path / "steps.dat", dict(zip(("tstart", "tend", "vd", "vcm"), schedule())))
+    code, _, error = run_post("post_transient_chopped.py")
+    assert code != 0 and "clock.dat: file not found" in error
+    write_table(tmp_path / "clock.dat", {"fclk": [FCLK]})
+    code, figures, error = run_post("post_transient_chopped.py")
+    assert code == 0, error
+    assert figures["error_pct"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["worst_vcm_v"] == 1.65
+    assert set(figures) == {"error_pct", "worst_vcm_v", "startup_us", "max_vgs_v", "ripple_mv", "drift_uv"}
+    del columns["clk"]
+    write_table(tmp_path / "transient.dat", columns)
+    code, _, error = run_post("post_transient_chopped.py")
+    assert code != 0 and "clk" in error
