@@ -129,7 +129,20 @@ def _rise_time(time, values, level, name):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def startup_time(time, vdd, ref, out, first_start, first_end, span=last_tenth):
+def trailing_mean(time, values, length):
+    # mean over the preceding length at every sample from time[0] + length on, exact for the
+    # piecewise linear waveform
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    times = time[time >= time[0] + length]
+    if times.size == 0:
+        raise MeasurementError(f"the record is shorter than the averaging length of {length:g} s")
+    earlier = times - length
+    index = np.clip(np.searchsorted(time, earlier, side="right") - 1, 0, len(time) - 2)
+    earlier_area = area[index] + (earlier - time[index]) * (values[index] + np.interp(earlier, time, values)) / 2
+    return times, (area[time >= time[0] + length] - earlier_area) / length
+
+
+def startup_time(time, vdd, ref, out, first_start, first_end, span=last_tenth, average=None):
     time, vdd, ref, out = _waveforms(time=time, vdd=vdd, ref=ref, out=out)
     vdd_final = settled(time, vdd, first_start, first_end, span)
     ref_final = settled(time, ref, first_start, first_end, span)
@@ -141,13 +154,20 @@ def startup_time(time, vdd, ref, out, first_start, first_end, span=last_tenth):
     if ready >= first_end:
         raise MeasurementError("VDD and REF reach 90% only after the first window")
 
+    # a chopped output is judged by its mean over the last whole chopping period, which removes
+    # the ripple; the first mean ends one period into the record, so a start-up shorter than that
+    # reads as the period
+    watched_time, watched = (time, out) if average is None else trailing_mean(time, out, average)
+    first = max(ready, watched_time[0])
+    if first >= first_end:
+        raise MeasurementError("the first window ends before the output can be watched")
     band = OUTPUT_BAND * abs(out_final)
-    span = (time >= ready) & (time <= first_end)
-    times = np.concatenate(([ready], time[span]))
-    values = np.concatenate(([np.interp(ready, time, out)], out[span]))
+    after = (watched_time >= first) & (watched_time <= first_end)
+    times = np.concatenate(([first], watched_time[after]))
+    values = np.concatenate(([np.interp(first, watched_time, watched)], watched[after]))
     outside = np.flatnonzero(np.abs(values - out_final) > band)
     if outside.size == 0:
-        return 0.0
+        return first - ready
     last = int(outside[-1])
     if last == len(values) - 1:
         raise MeasurementError("output never enters the 1% band of its settled value")
@@ -179,10 +199,10 @@ def figures(time, vdd, ref, out, vinp, vinn, vgsmax, tstart, tend, vd, vcm, clk=
     if (clk is None) != (fclk is None):
         raise MeasurementError("a chopped record needs both CLK and its frequency")
     starts, ends, steps, _ = schedule(tstart, tend, vd, vcm)
-    span, chopped = last_tenth, {}
+    span, average, chopped = last_tenth, None, {}
     if clk is not None:
         periods = ChoppingPeriods(rising_edges(time, clk, fclk), fclk)
-        span = periods.last
+        span, average = periods.last, periods.length
         chopped = chopped_figures(time, out, ref, periods, starts, ends, steps)
 
     errors = gain_errors(time, out, vinp, vinn, tstart, tend, vd, vcm, span)
@@ -190,7 +210,7 @@ def figures(time, vdd, ref, out, vinp, vinn, vgsmax, tstart, tend, vd, vcm, clk=
     return {
         "error_pct": abs(errors[worst]),
         "worst_vcm_v": worst,
-        "startup_us": startup_time(time, vdd, ref, out, starts[0], ends[0], span) * 1e6,
+        "startup_us": startup_time(time, vdd, ref, out, starts[0], ends[0], span, average) * 1e6,
         "max_vgs_v": float(np.max(vgsmax)),
         **chopped,
     }

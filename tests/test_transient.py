@@ -157,6 +157,29 @@ def chopped_figures(columns, windows=WINDOWS, fclk=FCLK):
 RIPPLE = {0.0: 4e-3, 1.65: 9e-3, 3.3: 14e-3}
 
 
+def averaged_startup(columns, final, length=2 / FCLK, end=30e-6):
+    # the last time the mean over the preceding chopping period lies outside the band, by
+    # brute force on a 10 ns grid
+    time, out = columns["time"], columns["out"]
+    grid = np.arange(length, end, 10e-9)
+    means = np.array([np.trapezoid(np.interp(np.linspace(at - length, at, 2001), time, out), dx=length / 2000)
+                      for at in grid]) / length
+    outside = np.flatnonzero(np.abs(means - final) > 0.01 * final)
+    return (grid[outside[-1]] - 0.9 * RAMP) * 1e6
+
+
+def test_trailing_mean():
+    time = np.concatenate((np.linspace(0, 1e-6, 7), np.linspace(1.1e-6, 5e-6, 13)))
+    values = np.sin(2e6 * time) + 3e5 * time
+    times, means = transient.trailing_mean(time, values, 2e-6)
+    assert times[0] >= 2e-6 and times[-1] == 5e-6
+    for at, mean in zip(times, means):
+        fine = np.linspace(at - 2e-6, at, 20001)
+        assert mean == pytest.approx(np.trapezoid(np.interp(fine, time, values), fine) / 2e-6, abs=1e-8)
+    with pytest.raises(MeasurementError, match="shorter than the averaging length"):
+        transient.trailing_mean(time, values, 6e-6)
+
+
 def test_rising_edges_of_the_clock():
     time = np.round(np.arange(0, 20e-6, 1e-9), 12)
     clk, expected = clock(time)
@@ -195,7 +218,7 @@ def test_chopped_levels_are_averaged_over_whole_periods(gains, error, where):
     figures = chopped_figures(columns)
     assert figures["error_pct"] == pytest.approx(error, abs=1e-4)
     assert figures["worst_vcm_v"] == where
-    assert figures["startup_us"] == pytest.approx(expected_startup(first_final), abs=0.01)
+    assert figures["startup_us"] == pytest.approx(averaged_startup(columns, first_final), abs=0.015)
     assert figures["ripple_mv"] == pytest.approx(28.0, abs=1e-6)
     assert figures["drift_uv"] == pytest.approx(0.0, abs=0.05)
 
@@ -204,6 +227,14 @@ def test_chopped_levels_are_averaged_over_whole_periods(gains, error, where):
     del unchopped["clk"]
     assert abs(transient.figures(**unchopped, **dict(zip(("tstart", "tend", "vd", "vcm"), schedule())))["error_pct"]
                - error) > 0.1
+
+
+def test_chopped_startup_through_a_ripple_wider_than_the_band():
+    columns, first_final = chopped_record({0.0: 10, 1.65: 10, 3.3: 10}, {0.0: 30e-3, 1.65: 9e-3, 3.3: 14e-3})
+    with pytest.raises(MeasurementError, match="never enters"):
+        transient.startup_time(columns["time"], columns["vdd"], columns["ref"], columns["out"], 0, 30e-6)
+    startup = chopped_figures(columns)["startup_us"]
+    assert startup == pytest.approx(averaged_startup(columns, first_final), abs=0.015)
 
 
 def test_chopped_level_still_moving():
