@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -6,4 +7,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import bench, loop
 
-bench.run(lambda: loop.table_figures(bench.table("loop_gain10.dat")))
+parser = argparse.ArgumentParser()
+parser.add_argument("--phase", choices=loop.PHASES, default="straight")
+phase = parser.parse_args().phase
+
+
+def measurement():
+    loop.table_phase(bench.table("loop_phase.dat"), phase)
+    return loop.table_figures(bench.table("loop_gain10.dat"))
+
+
+bench.run(measurement)

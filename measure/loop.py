@@ -6,6 +6,11 @@ from measure.spicedata import complex_column, real_column
 
 MIN_LOW_FREQUENCY_GAIN = 10.0
 MAX_LOW_FREQUENCY_PHASE = 135.0
+PHASES = ("straight", "crossed")
+# a phase line is high above this share of the supply and low below the rest of it
+PHASE_HIGH = 0.9
+# a slave latch that keeps its level draws pA to nA from the hold, one that fights it about 0.2 mA
+HOLD_LIMIT = 1e-6
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -129,3 +134,34 @@ def table_figures(table, open_loop=True):
     if not open_loop:
         return figures(*probe)
     return figures(*probe, complex_column(table, "vout"), complex_column(table, "vid"))
+
+
+def check_phase(level, ph1, ph2, rail, hold, phase):
+    # PH1 high and PH2 low is the straight phase, the reverse the crossed one
+    if phase not in PHASES:
+        raise MeasurementError(f"unknown chopper phase '{phase}'")
+    level = real_array("level", level)
+    ph1 = real_array("ph1", ph1)
+    ph2 = real_array("ph2", ph2)
+    rail = real_array("rail", rail)
+    hold = real_array("hold", hold)
+    same_length(level=level, ph1=ph1, ph2=ph2, rail=rail, hold=hold)
+    if np.any(rail <= 0):
+        raise MeasurementError("the supply in the phase record is not positive")
+    high, low = (ph1, ph2) if phase == "straight" else (ph2, ph1)
+    wrong = np.flatnonzero((high < PHASE_HIGH * rail) | (low > (1 - PHASE_HIGH) * rail))
+    if wrong.size:
+        first = wrong[0]
+        raise MeasurementError(f"the bench wants the {phase} phase, but {wrong.size} of {level.size} levels are "
+                               f"not in it, the first at {level[first]:.4f} V with PH1 {ph1[first]:.3f} V and "
+                               f"PH2 {ph2[first]:.3f} V")
+    worst = int(np.argmax(np.abs(hold)))
+    if abs(hold[worst]) > HOLD_LIMIT:
+        raise MeasurementError(f"the hold on the divider carries {hold[worst] * 1e6:.3g} uA at {level[worst]:.4f} V, "
+                               "so the divider does not keep the phase by itself")
+    return int(level.size)
+
+
+def table_phase(table, phase):
+    names = ("level", "ph1", "ph2", "rail", "hold")
+    return check_phase(*(real_column(table, name) for name in names), phase)

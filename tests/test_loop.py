@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.linalg import eigvals
@@ -5,7 +7,10 @@ from scipy.optimize import brentq
 
 from measure import MeasurementError
 from measure import loop
+from measure.spicedata import read_table
 from wrdata import write_table
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 class Circuit:
@@ -319,9 +324,91 @@ def test_failures():
         loop.figures(**stacked(blocks))
 
 
+def phase_record(phase, levels=(0.05, 1.65, 3.25), vdd=3.3, hold=1e-12):
+    high = np.full(len(levels), vdd)
+    low = np.full(len(levels), 1e-9)
+    ph1, ph2 = (high, low) if phase == "straight" else (low, high)
+    return {"v-sweep": (11 * np.asarray(levels) - vdd / 2) / 10, "level": np.asarray(levels), "ph1": ph1,
+            "ph2": ph2, "rail": np.full(len(levels), vdd), "hold": np.full(len(levels), hold)}
+
+
+def checked(record, phase):
+    return loop.check_phase(*(record[name] for name in ("level", "ph1", "ph2", "rail", "hold")), phase)
+
+
+@pytest.mark.parametrize("phase", loop.PHASES)
+def test_a_record_in_the_wanted_phase_passes(phase):
+    assert checked(phase_record(phase), phase) == 3
+
+
+@pytest.mark.parametrize("phase, other", [("straight", "crossed"), ("crossed", "straight")])
+def test_a_record_in_the_other_phase_is_refused(phase, other):
+    with pytest.raises(MeasurementError, match=f"wants the {other} phase, but 3 of 3 levels"):
+        checked(phase_record(phase), other)
+
+
+def test_one_level_in_the_other_phase_is_refused():
+    record = phase_record("crossed")
+    record["ph1"][2], record["ph2"][2] = 3.3, 0.0
+    with pytest.raises(MeasurementError, match="1 of 3 levels are not in it, the first at 3.2500 V"):
+        checked(record, "crossed")
+
+
+@pytest.mark.parametrize("phase", loop.PHASES)
+def test_a_divider_between_states_is_in_neither_phase(phase):
+    record = phase_record(phase)
+    record["ph1"][1] = record["ph2"][1] = 1.65
+    with pytest.raises(MeasurementError, match="1 of 3 levels"):
+        checked(record, phase)
+
+
+def test_the_phase_lines_are_read_against_the_record_supply():
+    # 2.6 V is a high line at 2.7 V but not at 3.6 V
+    record = phase_record("crossed", vdd=2.7)
+    record["ph2"][:] = 2.6
+    assert checked(record, "crossed") == 3
+    record["rail"][:] = 3.6
+    with pytest.raises(MeasurementError, match="wants the crossed phase"):
+        checked(record, "crossed")
+
+
+def test_a_hold_that_carries_current_is_refused():
+    record = phase_record("crossed", hold=2e-9)
+    assert checked(record, "crossed") == 3
+    record["hold"][1] = -1.9e-4
+    with pytest.raises(MeasurementError, match="carries -190 uA at 1.6500 V"):
+        checked(record, "crossed")
+
+
+def test_a_broken_phase_record_is_refused():
+    record = phase_record("straight")
+    with pytest.raises(MeasurementError, match="unknown chopper phase"):
+        checked(record, "inverted")
+    record["hold"] = record["hold"][:2]
+    with pytest.raises(MeasurementError, match="differ in length"):
+        checked(record, "straight")
+    record = phase_record("straight")
+    record["rail"][0] = 0.0
+    with pytest.raises(MeasurementError, match="not positive"):
+        checked(record, "straight")
+    record = phase_record("straight")
+    record["ph1"][0] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        checked(record, "straight")
+
+
+def test_the_phase_record_as_ngspice_writes_it():
+    # two DC sweeps of loop_grid.ngs, each block with its own header
+    table = read_table(CASES / "loop_phase_crossed.dat")
+    assert loop.table_phase(table, "crossed") == 6
+    with pytest.raises(MeasurementError, match="wants the straight phase, but 6 of 6"):
+        loop.table_phase(table, "straight")
+
+
 @pytest.mark.parametrize("script, name", [("post_loop_gain10.py", "loop_gain10.dat"),
                                           ("post_loop_buffer.py", "loop_buffer.dat")])
 def test_post_scripts(tmp_path, run_post, script, name):
+    write_table(tmp_path / "loop_phase.dat", phase_record("straight"))
     write_table(tmp_path / name, *sweep_table(POINTS))
     code, figures, error = run_post(script)
     assert code == 0, error
@@ -336,6 +423,26 @@ def test_post_scripts(tmp_path, run_post, script, name):
     write_table(tmp_path / name, *blocks)
     code, _, error = run_post(script)
     assert code != 0 and "header differs" in error
+
+
+@pytest.mark.parametrize("script, name", [("post_loop_gain10.py", "loop_gain10.dat"),
+                                          ("post_loop_buffer.py", "loop_buffer.dat")])
+def test_post_scripts_check_the_phase(tmp_path, run_post, script, name):
+    write_table(tmp_path / name, *sweep_table(POINTS))
+    code, _, error = run_post(script, args=("--phase", "crossed"))
+    assert code != 0 and "loop_phase.dat: file not found" in error
+    write_table(tmp_path / "loop_phase.dat", phase_record("straight"))
+    code, figures, error = run_post(script, args=("--phase", "crossed"))
+    assert code != 0 and "wants the crossed phase" in error
+    write_table(tmp_path / "loop_phase.dat", phase_record("crossed"))
+    code, figures, error = run_post(script, args=("--phase", "crossed"))
+    assert code == 0, error
+    assert figures["pm_vcm_v"] == 1.65
+    # without --phase the bench is the straight one
+    code, _, error = run_post(script)
+    assert code != 0 and "wants the straight phase" in error
+    code, _, error = run_post(script, args=("--phase", "inverted"))
+    assert code != 0 and "invalid choice" in error
 
 
 def test_buffer_needs_no_open_loop_columns():
