@@ -64,8 +64,10 @@ rclk clk_raw CLK 100
 xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_amp
 cload OUT 0 20p
 
-* the divider holds either phase while CLK stands still; the operating point takes the straight one
-.nodeset v(xdut.xclock.slave)={vdd}
+* the divider holds either phase while CLK stands still, and a nodeset does not pick one in the whole
+* amplifier; the slave latch is tied high at the operating point through an inductor that opens in the run
+lhold xdut.xclock.slave slave_hold 1e12
+ehold slave_hold 0 VDD 0 1
 
 .control
 set num_threads=1

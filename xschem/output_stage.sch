@@ -16,9 +16,10 @@ T {230 uA idle, gate swings
 to VSS so 0.5 um} 820 -460 0 0 0.2 0.2 {}
 T {230 uA idle, gate swings
 to VDD so 0.6 um} 820 -160 0 0 0.2 0.2 {}
-T {Miller, 1.2 pF into
-the top cascode} 1060 -490 0 0 0.2 0.2 {}
-T {Miller, 1.2 pF into
+T {Miller, 1.3 pF into the top cascode;
+the last 7 % pays for the bottom
+cascode's length at fast_cold} 1060 -490 0 0 0.2 0.2 {}
+T {Miller, 1.3 pF into
 the bottom cascode} 1060 -150 0 0 0.2 0.2 {}
 N 740 -640 760 -640 {}
 N 740 0 760 0 {}

@@ -28,9 +28,9 @@ LT stays below TL} 500 -610 0 0 0.2 0.2 {}
 T {4 um long, up to 14 uA at the
 n rail, off at the p rail, where
 M5 carries the whole branch} -100 -610 0 1 0.2 0.2 {}
-T {bottom cascode, 1.5 um long, so the 0.2 V
-between LB and GN hardly moves its source;
-longer costs buffer margin at fast_cold} 240 -385 0 1 0.2 0.2 {}
+T {bottom cascode, 2.5 um long: it follows the
+bottom demodulator, so the 0.2 V between LB and
+GN that moves its source is never chopped} 240 -385 0 1 0.2 0.2 {}
 T {bottom cascode, drives
 the output nMOS gate} 960 -385 0 0 0.2 0.2 {}
 T {bottom mirror, 27 to 84 uA,
@@ -194,13 +194,14 @@ C {sg13g2_pr/rppd.sym} -200 220 0 0 {name=R6 w=1u l=190u model=rppd body=VSS spi
 C {devices/lab_pin.sym} -340 270 0 0 {name=l31 lab=SL}
 C {devices/lab_pin.sym} -200 270 0 1 {name=l33 lab=SR}
 T {top demodulator} 900 -1100 0 0 0.3 0.3 {}
-T {40 um, its drop at 56 uA still leaves
-M1 saturated at fast_hot, and a wider
-switch leaves more charge in the
-folding nodes at each edge} 900 -1050 0 0 0.2 0.2 {}
+T {32 um at the kit's shortest 0.4 um: the
+drop of a 40/0.5 um switch, which keeps M1
+saturated at fast_hot, with two thirds of
+the gate charge that each edge disturbs} 900 -1050 0 0 0.2 0.2 {}
 T {bottom demodulator} 900 -250 0 0 0.3 0.3 {}
-T {20 um, the same drop as the top
-switches with the higher electron mobility} 900 -200 0 0 0.2 0.2 {}
+T {15 um at the shortest 0.45 um, the same
+drop as the top switches with the higher
+electron mobility} 900 -200 0 0 0.2 0.2 {}
 T {demodulator drive} -420 -1180 0 0 0.3 0.3 {}
 T {weak inverters, edges of about 10 ns,
 so the switch turning on and the switch
