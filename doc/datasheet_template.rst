@@ -126,7 +126,7 @@ netlist that each figure was simulated on:
 
 - extracted core: the input stage as extracted from its layout by Magic (devices
   with their junction areas, and wire capacitance with no wire resistance), with
-  the other five blocks as schematic netlists with junction areas and estimated
+  the other seven blocks as schematic netlists with junction areas and estimated
   wire loads
 - model against extracted core: the Verilog-A model, compared point by point
   with the transistors of the extracted core
@@ -140,7 +140,7 @@ netlist that each figure was simulated on:
 
 signoff labels every row of signoff/span.toml "met on the schematic", because
 that configuration is of kind models and judges every block from its SPICE
-netlist. Its note on the run names the five blocks that had no layout:
+netlist. Its note on the run names the seven blocks that had no layout:
 
 .. insert netlist
 
@@ -300,12 +300,89 @@ that is not modulated.
 
 .. insert chop
 
-.. insert chop-frequency
+The residual against the clock frequency, without mismatch at typical, from
+a run outside CI at 3c5016e (doc/records/chop-clock-frequency.txt): the part
+that the edges leave grows with the chopping frequency, the part of the
+bottom cascodes does not, and the ripple, here the glitch at each edge, does
+not depend on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - CLK (kHz)
+     - chopping (kHz)
+     - mid-rail (uV)
+     - n-only (uV)
+     - p-only (uV)
+     - ripple at OUT (mV)
+   * - 200
+     - 100
+     - -11.0
+     - -1.8
+     - -33.1
+     - 26.7
+   * - 300
+     - 150
+     - -12.6
+     - -5.4
+     - -33.5
+     - 26.7
+   * - 400
+     - 200
+     - -14.0
+     - -9.1
+     - -33.9
+     - 26.7
+   * - 500
+     - 250
+     - -15.5
+     - -12.8
+     - -34.3
+     - 26.7
+
+With mismatch the ripple also carries the modulated offset, and the table
+above gives its spread over the samples.
 
 Noise
 ~~~~~
 
-.. insert noise
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figures are an estimate from .noise of the unchopped
+circuit. The amplifier is in its gain-10 configuration at typical, with both
+inputs and REF at VDD/2 through 10 Ohm and 20 pF on OUT, and the output noise
+is referred to the input by the gain of the same run (noise bench, run outside
+CI at 3c5016e, doc/records/noise-typical.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure at typical, unchopped
+     - value
+   * - input noise density at 10 Hz
+     - 1.39 uV/sqrt(Hz)
+   * - input noise density at 1 kHz
+     - 142 nV/sqrt(Hz)
+   * - white floor, 100 to 200 kHz
+     - 63.3 nV/sqrt(Hz)
+   * - flicker corner, fit of S_white + K/f^a, 10 Hz to 200 kHz
+     - 3.9 kHz (a = 1.03)
+   * - integrated input noise, 10 Hz to 100 kHz
+     - 23.3 uV rms
+
+At 1 kHz the summing stage gives 71 % of the noise power, the input pairs 25 %
+and the gain network 3.6 %. In the chopped mode the input chopper and the
+demodulators, which follow the top sources and the bottom mirror, move the
+flicker noise of the pairs and of those devices to the chopping frequency and
+its odd harmonics. At 100 to 250 kHz, 25 to 63 times the flicker corner, the
+density there is the white floor. The devices outside the choppers give
+28 nV/sqrt(Hz) at 10 Hz, white and flicker noise together, below the white
+floor, so the chopped mode's 1/f corner lies below 10 Hz, and above it the
+input noise density is about the white floor. The square-wave demodulation
+folds the noise at the odd harmonics into the baseband and raises the white
+floor by at most about 11 % (pi^2/8 in power), to about 70 nV/sqrt(Hz). The
+estimate leaves out the noise of the chopper switches themselves.
 
 Test modes
 ----------
@@ -374,7 +451,7 @@ its centroid with its copies. The comparison mirrors are three diffusions each,
 the diode in the middle and its two copies split about it. The script prints
 each reference's centroid offset against its copies and stops above 0.05 um.
 The p pair and its replica share one n-well, and every device has a tap ring.
-The other five blocks have no layout yet. The input_stage configuration
+The other seven blocks have no layout yet. The input_stage configuration
 measured the block as follows:
 
 .. insert layout

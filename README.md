@@ -45,7 +45,7 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 
 The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 1821230 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 376 s of wall time and 39.8 minutes of CPU time (2245 s user, 140 s system). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (24 of 24 items met, the three faults caught, the lock check passed). signoff/pending holds no row. doc/records/ci-1821230.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 1821230 change the datasheet generator's reading of the sampled offset rows (and its test), this README, the datasheet, its template and its figures, and the records; no circuit, bench or configuration.
 
-The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other five blocks as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the five blocks without a layout as simulated from the SPICE netlist with no layout extracted.
+The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other seven blocks (chopper_in and chop_clock among them) as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network and test_mux" is the tm_levels bench, which holds those two blocks alone as schematic netlists between devices of its own and has no input stage. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the seven blocks without a layout as simulated from the SPICE netlist with no layout extracted.
 
 | row | netlist | limit | unit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
