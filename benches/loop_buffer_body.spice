@@ -32,11 +32,19 @@ xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_probe
 cload OUT 0 20p
 
 * With CLK still the divider can rest in either phase, and a DC solution from scratch lands in
-* either of them, whatever a .nodeset on the slave latch asks for. The hold ties the slave to the
-* level of the phase that chop_level selects, at DC only like the pins, and the post script refuses
-* a run in which the hold carries current.
+* either of them, whatever a .nodeset on the slave latch asks for; where the supply detector
+* releases during source stepping the phase lines stall between the rails and the solution is
+* lost. The holds tie the slave and the three phase lines to the levels of the phase that
+* chop_level selects, at DC only like the pins, and the post script refuses a run in which
+* they carry current.
 lhold xdut.xclock.slave slave_hold 1e12
 ehold slave_hold 0 VDD 0 {1 - chop_level}
+lhold_ph1 xdut.PH1 ph1_hold 1e12
+ehold_ph1 ph1_hold 0 VDD 0 {1 - chop_level}
+lhold_ph1b xdut.PH1B ph1b_hold 1e12
+ehold_ph1b ph1b_hold 0 VDD 0 {chop_level}
+lhold_ph2 xdut.PH2 ph2_hold 1e12
+ehold_ph2 ph2_hold 0 VDD 0 {chop_level}
 
 .control
 set num_threads=1

@@ -64,7 +64,7 @@ wrdata operating.dat vcm vos n_drain n_source n_bulk p_drain p_source p_bulk
 
 * open-loop gain of the loaded op-amp, drive on INN
 alter @vinn_ac[acmag] = 1
-ac dec 10 1 100meg
+ac dec 10 10m 100meg
 let gain = v(xdut.OUT_OPAMP)/(v(xdut.IP) - v(xdut.IM))
 wrdata openloop.dat gain
 .endc

@@ -44,8 +44,11 @@ def lines_for(figures, run, rows):
             missed |= limits.binding_miss(entry, value)
         lines.append(f"  {TITLES[region]}: ripple at OUT {figures[f'ripple_{region}_mv']:.1f} mV peak to peak, "
                      "printed, no row")
-    lines.append(f"  settling check {figures['settle_uv']:.2f} uV of {chop.SETTLE_LIMIT_UV:g} uV, "
-                 f"straight share {figures['straight_share']:.3f}")
+    for entry in [row for row in limits.figure_rows(rows, "chop.settle_uv") if limits.judged_at(row, run["corner"])]:
+        lines.append(f"  window end against the level held before it {figures['settle_uv']:.2f} uV, limit "
+                     f"{limits.limit_text(entry)} ({entry['name']}): {limits.verdict(entry, figures['settle_uv'])}")
+        missed |= limits.binding_miss(entry, figures["settle_uv"])
+    lines.append(f"  straight share {figures['straight_share']:.3f}")
     return lines, missed
 
 

@@ -12,7 +12,8 @@ CELLS = ("bias", "input_stage", "summing_stage", "output_stage", "test_mux", "ga
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODELS = ("rppd",)
 # cap_cmim carries no DC current, so it moves no offset
-IDLE_MODELS = ("cap_cmim",)
+# the chopper's gate drivers swing rail to rail into switch gates, so their mismatch moves no offset either
+IDLE_MODELS = ("cap_cmim", "gate_driver")
 GROUND = ("0", "gnd")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)

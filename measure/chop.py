@@ -7,9 +7,6 @@ from measure.spicedata import real_column
 
 REGIONS = ("mid", "n", "p")
 SCHEDULE = ("fclk", "lead", "start1", "start2", "start3", "window")
-# the level held before a window and the level at its end differ by more than this when the
-# loop has not settled from the common-mode step before the window
-SETTLE_LIMIT_UV = 20.0
 # a window must be two CLK periods, one whole chopping period
 WINDOW_TOLERANCE = 1e-3
 # the levels before and at the end of a window are read over the lead, less its last tenth,
@@ -80,10 +77,9 @@ def figures(time, out, ref, ph1, vdd, schedule):
     fclk, lead, window, starts = _schedule(schedule)
     found = {name: window_figures(time, out, ref, ph1, vdd, start, window, lead)
              for name, start in zip(REGIONS, starts)}
+    # the level held before a window and the level at its end agree once the loop has settled
+    # from the common-mode step; the row chop_settle judges the difference
     worst_settle = max(entry["settle_uv"] for entry in found.values())
-    if worst_settle > SETTLE_LIMIT_UV:
-        raise MeasurementError(f"a window ends {worst_settle:.1f} uV away from the level held before it, "
-                               "the loop has not settled")
     result = {}
     for name in REGIONS:
         result[f"vos_{name}_uv"] = found[name]["vos_uv"]

@@ -9,7 +9,7 @@ MAX_LOW_FREQUENCY_PHASE = 135.0
 PHASES = ("straight", "crossed")
 # a phase line is high above this share of the supply and low below the rest of it
 PHASE_HIGH = 0.9
-# a slave latch that keeps its level draws pA to nA from the hold, one that fights it about 0.2 mA
+# a divider that keeps its phase draws pA to nA from the holds together, one that fights them about 0.2 mA
 HOLD_LIMIT = 1e-6
 
 
@@ -157,7 +157,7 @@ def check_phase(level, ph1, ph2, rail, hold, phase):
                                f"PH2 {ph2[first]:.3f} V")
     worst = int(np.argmax(np.abs(hold)))
     if abs(hold[worst]) > HOLD_LIMIT:
-        raise MeasurementError(f"the hold on the divider carries {hold[worst] * 1e6:.3g} uA at {level[worst]:.4f} V, "
+        raise MeasurementError(f"the holds on the divider carry {hold[worst] * 1e6:.3g} uA at {level[worst]:.4f} V, "
                                "so the divider does not keep the phase by itself")
     return int(level.size)
 

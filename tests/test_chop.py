@@ -65,10 +65,11 @@ def test_a_symmetric_wave_leaves_the_offset_of_each_region():
     assert found["vos_p_uv"] == pytest.approx(50, abs=3)
 
 
-def test_a_loop_still_moving_is_not_averaged():
-    # 0.5 mV of drift over the record leaves each window about 100 uV from where it started
-    with pytest.raises(MeasurementError, match="not settled"):
-        chop.figures(*record(drift=0.5e-3), SCHEDULE)
+def test_a_loop_still_moving_shows_in_the_settling_figure():
+    # 0.5 mV of drift over the 18.3 us record moves each 4 us window by about 109 uV
+    found = chop.figures(*record(drift=0.5e-3), SCHEDULE)
+    assert found["settle_uv"] == pytest.approx(0.5e3 * 4e-6 / (STARTS[2] + WINDOW), rel=0.05)
+    assert chop.figures(*record(), SCHEDULE)["settle_uv"] < 1
 
 
 def test_a_window_that_ends_in_the_other_phase_is_refused():

@@ -376,7 +376,7 @@ def test_a_hold_that_carries_current_is_refused():
     record = phase_record("crossed", hold=2e-9)
     assert checked(record, "crossed") == 3
     record["hold"][1] = -1.9e-4
-    with pytest.raises(MeasurementError, match="carries -190 uA at 1.6500 V"):
+    with pytest.raises(MeasurementError, match="carry -190 uA at 1.6500 V"):
         checked(record, "crossed")
 
 

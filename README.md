@@ -4,6 +4,8 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
 
 The tail unit IB is 14 uA, a copy of the 10 uA reference at IBIAS 1.4 times its width. It was 10 uA until both pairs were sized for at least 0.2 V of overdrive at IB/2 at every corner, so that the square law of the switching holds. Because GmT = (gm/ID) IB and gm/ID falls with the overdrive, a 10 uA unit would have lost about 30 % of GmT, and with it bandwidth and offset. ATEST reads 4 IB = 56 uA in a single-pair state and IB = 14 uA in the both-on readout.
 
+With CHOP high the amplifier chops its input stage for a residual offset in the tens of microvolts. chopper_in, one set of hv transmission gates, exchanges the op-amp inputs every CLK period and also selects the feedback (the tap of R1 and R2 in normal mode, OUT in a test state), so the loop passes one switch in either phase. Two demodulators in the summing stage exchange its paths with the inputs, after the top sources and the bottom mirror, so their mismatch is modulated with that of the pairs and the loop keeps its sign. chop_clock divides CLK by two, so each phase lasts one CLK period whatever the duty, and holds the straight phase while CHOP is low or the supply is coming up. The sensor chip's decimation filter must average OUT over whole chopping periods (two CLK periods), because OUT carries the modulated offset as a square wave at CLK/2.
+
 ```
  INP --R3--+-- sig --+                 +-------------+   +-----------+   +------------+
  REF --R4--+         |                 | input_stage |   | summing   |   | output     |
@@ -125,7 +127,7 @@ make test
 | `make drc`, `make lvs`, `make pex` | | signoff's DRC (error count), LVS (device, port and net match) and extraction (netlist build/extracted/input_stage.spice and its device count) of the drawn input stage, each keeping its record under build/checks |
 | `make layout-figure` | | redraws doc/figures/input_stage_layout.png (needs KLayout's Python module in `$PYTHON_EXE`) |
 | `make chop` | CORNER, VDD, T | the chop bench: the input offset averaged over one whole chopping period at mid-rail, n-only and p-only with CLK at 500 kHz and 40 % duty, and the ripple at OUT, each offset with its limit and verdict, and a plot of the three windows |
-| `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range, and the largest error against its limit |
+| `make model-check` | CORNER, VDD, T | the model bench: the Verilog-A model against the transistors, GmT point by point over the op-amp input range, and the largest error against its limit; signoff's line of figures before it also gives the chopped mode's residual offset, the model's against the chop bench's |
 | `make offset-budget` | CORNER, VDD, T | the input offset budget at mid-rail by matched pair: each device's sensitivity from single-source runs, its mismatch from the kit's models, one sigma of each pair and their root sum of squares, as a table |
 | `make logic-sim` | | the decoder's Icarus testbench and reset test |
 | `make logic-flow` | | the decoder through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count |
