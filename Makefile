@@ -116,7 +116,7 @@ CHOP_PLOT = build/chop-$(CORNER)-$(VDD)V-$(T)C.png
 chop: $(SETUP) netlist layout
 	$(SAY_CONDITIONS)
 	rm -rf $(SIM_FOLDER).chop $(CHOP_PLOT)
-	signoff sim $(CONFIG) chop $(AT); \
+	signoff sim $(CONFIG) chop $(AT) --samples 0; \
 	  $(call SHOW_THEN_EXIT,python3 benches/show_chop.py $(SIM_FOLDER).chop/spec/chop $(CHOP_PLOT))
 
 # signoff prints nothing until the last sample, so the sample count goes to stderr as they finish

@@ -704,17 +704,15 @@ def chop_data(run, samples):
         raise DatasheetError(f"{relative(run)}/spec/chop holds {len(folders)} typical samples, {samples} expected")
     folders.sort(key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
     names = [f"vos_{region}_uv" for region, _, _ in CHOP_REGIONS] + ["ripple_mv"]
-    nominal = printed(corner_folder(run, "chop", "typical"), names)
-    return nominal, [printed(folder, names) for folder in folders]
+    return [printed(folder, names) for folder in folders]
 
 
-def chop_figure(nominal, figures, limit, origin):
+def chop_figure(figures, limit, origin):
     figure, axes = plt.subplots(figsize=(5.6, 3.4))
     for index, (region, label, _) in enumerate(CHOP_REGIONS):
         values = [entry[f"vos_{region}_uv"] for entry in figures]
         axes.plot(np.full(len(values), index) + np.linspace(-0.15, 0.15, len(values)), values, ".",
                   color=f"C{index + 1}", markersize=4)
-        axes.plot([index - 0.25, index + 0.25], [nominal[f"vos_{region}_uv"]] * 2, color="black", linewidth=1)
     for bound in (-limit, limit):
         axes.axhline(bound, color="red", linestyle="--", linewidth=0.8)
     axes.set_xticks(range(len(CHOP_REGIONS)), [label for _, label, _ in CHOP_REGIONS])
@@ -722,23 +720,21 @@ def chop_figure(nominal, figures, limit, origin):
     axes.set_title(f"{len(figures)} mismatch samples at typical, CLK 500 kHz, 40 % duty", fontsize=9)
     axes.grid(True, alpha=0.4)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, origin, "spec/chop/typical*/post.log")
+    footer(figure, origin, "spec/chop/typical_sample_*/post.log")
     return save(figure, "datasheet_chop.png")
 
 
-def chop_table(nominal, figures, limit):
+def chop_table(figures, limit):
     body = []
     for region, label, _ in CHOP_REGIONS:
         samples = np.array([entry[f"vos_{region}_uv"] for entry in figures])
         inside = int(np.sum(np.abs(samples) <= limit))
-        body.append([label, show(nominal[f"vos_{region}_uv"], 3), show(float(np.mean(samples)), 3),
-                     show(float(np.std(samples, ddof=1)), 3), show(largest(samples), 3),
-                     f"{inside} of {len(samples)}"])
+        body.append([label, show(float(np.mean(samples)), 3), show(float(np.std(samples, ddof=1)), 3),
+                     show(largest(samples), 3), f"{inside} of {len(samples)}"])
     ripples = [entry["ripple_mv"] for entry in figures]
-    body.append(["ripple at OUT, largest region (mV)", show(nominal["ripple_mv"], 3), show(float(np.mean(ripples)), 3),
+    body.append(["ripple at OUT, largest region (mV)", show(float(np.mean(ripples)), 3),
                  show(float(np.std(ripples, ddof=1)), 3), show(max(ripples), 3), ""])
-    return rst_table(["region", "no mismatch (uV)", "mean (uV)", "one sigma (uV)", "largest (uV)",
-                      f"within +/-{limit:g} uV"], body)
+    return rst_table(["region", "mean (uV)", "one sigma (uV)", "largest (uV)", f"within +/-{limit:g} uV"], body)
 
 
 def budget_rows(folder):
@@ -964,8 +960,8 @@ def main():
     if not chop_rows or not all(row.get("samples") for row in chop_rows):
         raise DatasheetError("no row of the chop bench gives its sample count")
     chop_limit = max(abs(row["min"]) for row in chop_rows)
-    chop_nominal, chop_samples = chop_data(run, chop_rows[0]["samples"])
-    chop_png = chop_figure(chop_nominal, chop_samples, chop_limit, origin)
+    chop_samples = chop_data(run, chop_rows[0]["samples"])
+    chop_png = chop_figure(chop_samples, chop_limit, origin)
 
     notes = report.get("checks", {}).get("spec", {}).get("notes", [])
     schematic_note = next((note for note in notes if "simulated from the SPICE netlist" in note), None)
@@ -1010,9 +1006,8 @@ def main():
                   f"typical, run of {origin['date']} at {origin['commit']}.\n\n"
                   + offset_table(offsets, values),
         "chop": f".. figure:: {chop_png}\n   :width: 75%\n\n   Period-averaged input offset of each mismatch "
-                f"sample in the three regions, with the run without mismatch as a bar and the rows' limits "
-                f"dashed, chop bench, run of {origin['date']} at {origin['commit']}.\n\n"
-                + chop_table(chop_nominal, chop_samples, chop_limit),
+                f"sample in the three regions, with the rows' limits dashed, chop bench, run of {origin['date']} "
+                f"at {origin['commit']}.\n\n" + chop_table(chop_samples, chop_limit),
         "atest": f".. figure:: {atest_png}\n   :width: 85%\n\n   ATEST current and the main tail current in "
                  f"each test state at the five corners, testpin bench, run of {origin['date']} at "
                  f"{origin['commit']}.\n\n" + testpin_table(states, corners),

@@ -38,28 +38,32 @@ Features:
 - test states for the n pair alone, the p pair alone and both pairs, with the
   tail current at ATEST
 - input stage drawn in Magic with common-centroid pairs and replicas
+- chopped mode for a residual offset in the tens of microvolts, with the
+  chopping frequency at CLK/2 and each phase one whole CLK period
 
 Block diagram
 -------------
 
 ::
 
-   INP --R3--+-- ip ----------------+
-   REF --R4--+                      |
-                                +---v---------+   +-----------+   +------------+
-   INN --R1--+-- tap --+        | input_stage |   | summing   |   | output     |
-   OUT --R2--+         |        | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
-                   +---v----+   | replicas    |   | folded    |   | class AB,  |  |
-   TM1 TM0 ------->|test_mux|-->| 3:1 switch  |   | cascode   |   | Miller C   |  |
-   ATEST <-------->|        |   +-------------+   +-----------+   +------------+  |
-                   +---^----+ im      ^                 ^               ^         |
-                       +--------------|-----------------|---------------|---------+
+   INP --R3--+-- sig --+                 +-------------+   +-----------+   +------------+
+   REF --R4--+         |                 | input_stage |   | summing   |   | output     |
+                  +----v-----+  ip, im   | n, p pairs  |-->| stage     |-->| stage      |--+-- OUT
+   INN --R1--+--->|chopper_in|---------->| replicas    |   | folded    |   | class AB,  |  |
+   OUT --R2--+tap |          |<-- OUT    | 3:1 switch  |   | cascode,  |   | Miller C   |  |
+                  +----^-----+           +------^------+   | demodul.  |   +------------+  |
+                       | PH1 PH2                |          +-----^-----+         ^         |
+   CHOP, CLK ---->[chop_clock]------------------|----------------+ PH1 PH1B      |         |
+   TM1 TM0 ------>[test_mux]--- tail disables, NORMAL ---+---------------------------------+
+   ATEST <------->[        ]
    IBIAS -----> bias: tail, cascode and class-AB bias lines to every block
 
 R1 and R3 are 2 units of 10 kOhm, R2 and R4 are 20 units, each unit its own
-rppd instance. In normal mode test_mux connects the op-amp's inverting input im
-to the tap of R1 and R2. In a test state it connects im to OUT, so the
-op-amp buffers ip = (10 INP + REF)/11.
+rppd instance. chopper_in connects sig, the tap of R3 and R4, to one op-amp
+input, and the tap of R1 and R2 to the other in normal mode, or OUT in a test
+state, so the op-amp buffers sig = (10 INP + REF)/11 there. With CHOP low the
+connection is straight (sig to ip); with CHOP high it alternates every CLK
+period, and the demodulators in the summing stage swap its two paths with it.
 
 Pins
 ----
@@ -93,6 +97,14 @@ Pins
    * - ATEST
      - analog
      - copy of a tail current in a test state, open in normal mode
+   * - CHOP
+     - input
+     - static chopper enable at VDD levels, pulled down inside (about 2 uA
+       when driven high), so an open pin gives the unchopped amplifier
+   * - CLK
+     - input
+     - chopper clock, 200 to 500 kHz at VDD levels, any duty; pulled down
+       inside; the chopping frequency is CLK/2
 
 A source impedance Rs at INP or INN adds a gain error of about -Rs/20 kOhm,
 because it adds to the 20 kOhm of R1 or R3.
@@ -147,14 +159,14 @@ cap_cmim capacitors.
 Electrical characteristics
 --------------------------
 
-The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 1821230, finished 2026-12-26 03:54 UTC, with the verdict SIGNOFF PASS for span and SIGNOFF PASS for input_stage.
+The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 7900a7c, finished 2026-12-26 08:55 UTC, with the verdict SIGNOFF PASS for span and SIGNOFF PASS for input_stage.
 
 The limits are those of the specification. The column "netlist" names the
 netlist that each figure was simulated on:
 
 - extracted core: the input stage as extracted from its layout by Magic (devices
   with their junction areas, and wire capacitance with no wire resistance), with
-  the other five blocks as schematic netlists with junction areas and estimated
+  the other seven blocks as schematic netlists with junction areas and estimated
   wire loads
 - model against extracted core: the Verilog-A model, compared point by point
   with the transistors of the extracted core
@@ -168,9 +180,9 @@ netlist that each figure was simulated on:
 
 signoff labels every row of signoff/span.toml "met on the schematic", because
 that configuration is of kind models and judges every block from its SPICE
-netlist. Its note on the run names the five blocks that had no layout:
+netlist. Its note on the run names the seven blocks that had no layout:
 
-signoff's note on that run reads: "test_mux, gain_network, bias, summing_stage, output_stage: simulated from the SPICE netlist, with no layout extracted".
+signoff's note on that run reads: "test_mux, chopper_in, chop_clock, gain_network, bias and 2 more: simulated from the SPICE netlist, with no layout extracted".
 
 The input stage is not among them. signoff/span.toml gives it its layout, so
 every testbench of that configuration that contains the input stage simulated
@@ -210,28 +222,28 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at least -1, at most 1
      - %
-     - -0.06967
+     - -0.06265
      - fast_hot
      - met on the schematic
    * - phase margin, gain 10
      - extracted core
      - at least 55
      - deg
-     - 64.74
+     - 65.69
      - fast_cold
      - met on the schematic
    * - phase margin, test buffer
      - extracted core
      - at least 55
      - deg
-     - 56.83
+     - 55.26
      - fast_cold
      - met on the schematic
    * - gain-bandwidth
      - extracted core
      - at least 4
      - MHz
-     - 4.457
+     - 4.116
      - slow_hot
      - met on the schematic
    * - test-pin tail ratio
@@ -245,49 +257,49 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at most 600
      - uA
-     - 428.9
+     - 430.3
      - typical
      - met on the schematic
    * - offset shift (stretch)
      - extracted core
      - at most 3
      - mV
-     - 0.1529
+     - 0.04311
      - typical
      - met on the schematic (stretch)
    * - CMRR under mismatch (stretch)
      - extracted core
      - at least 70
      - dB
-     - 77
-     - typical sample 32
+     - 75.25
+     - typical sample 9
      - met on the schematic (stretch)
    * - transient error at typical
      - extracted core
      - at most 1
      - %
-     - 0.05606
+     - 0.05171
      - typical
      - met on the schematic
    * - transient error
      - extracted core
      - at most 1
      - %
-     - 0.07075
+     - 0.06163
      - fast_hot
      - met on the schematic
    * - start-up time
      - extracted core
      - at most 20
      - us
-     - 3.407
-     - slow_cold
+     - 3.921
+     - slow_hot
      - met on the schematic
    * - model against transistors
      - model against extracted core
      - at most 10
      - %
-     - 6.375
+     - 6.377
      - slow_hot
      - met on the schematic
    * - decoder bench failures
@@ -325,12 +337,75 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - 0
      - typical
      - met
+   * - function_chopped
+     - extracted core
+     - at most 1
+     - %
+     - 0.07594
+     - fast_hot
+     - met on the schematic
+   * - startup_chopped
+     - extracted core
+     - at most 20
+     - us
+     - 7.004
+     - slow_cold
+     - met on the schematic
    * - test_mux level mismatches
-     - schematic of gain_network and test_mux
+     - schematic of chop_clock, chopper_in, gain_network and test_mux
      - at most 0
      - count
      - 0
      - typical
+     - met on the schematic
+   * - chop_clock_phase_ratio
+     - schematic of chop_clock
+     - at least 0.99, at most 1.01
+     - ratio
+     - 1.001
+     - slow_hot
+     - met on the schematic
+   * - chop_clock_gap
+     - schematic of chop_clock
+     - at least 0.1
+     - ns
+     - 0.3304
+     - fast_cold
+     - met on the schematic
+   * - chop_clock_powerup
+     - schematic of chop_clock
+     - at least 4, at most 4
+     - count
+     - 4
+     - typical
+     - met on the schematic
+   * - chop_settle
+     - extracted core
+     - at most 20
+     - uV
+     - 4.768
+     - typical sample 27
+     - met on the schematic
+   * - chop_offset_mid
+     - extracted core
+     - at least -100, at most 100
+     - uV
+     - -61.12
+     - typical sample 20
+     - met on the schematic
+   * - chop_offset_n
+     - extracted core
+     - at least -100, at most 100
+     - uV
+     - -36.06
+     - typical sample 37
+     - met on the schematic
+   * - chop_offset_p
+     - extracted core
+     - at least -100, at most 100
+     - uV
+     - -83.5
+     - typical sample 20
      - met on the schematic
    * - test-pin tail ratio, p-only
      - extracted core
@@ -385,37 +460,58 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at least 0.05
      - V
-     - 0.05429
+     - 0.05092
      - fast_hot
      - met on the schematic
    * - input offset sigma, mid-rail (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.162
+     - 1.158
      - typical, sigma of 40 samples
      - met on the schematic (stretch)
    * - input offset sigma, n-only (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.227
+     - 1.235
      - typical, sigma of 40 samples
      - met on the schematic (stretch)
    * - input offset sigma, p-only (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.34
+     - 1.333
      - typical, sigma of 40 samples
      - met on the schematic (stretch)
    * - input offset budget, one sigma (stretch)
      - extracted core
      - at most 1.5
      - mV
-     - 1.526
+     - 1.524
      - fast_hot
      - missed on the schematic (stretch)
+   * - phase_margin_gain10_crossed
+     - extracted core
+     - at least 55
+     - deg
+     - 65.69
+     - fast_cold
+     - met on the schematic
+   * - phase_margin_buffer_crossed
+     - extracted core
+     - at least 55
+     - deg
+     - 55.05
+     - fast_cold
+     - met on the schematic
+   * - gbw_crossed
+     - extracted core
+     - at least 4
+     - MHz
+     - 4.119
+     - slow_hot
+     - met on the schematic
    * - GmT variation, input_stage alone
      - extracted core
      - at most 30
@@ -442,35 +538,35 @@ The rows with a figure at each of the five corners:
      - 18.26
      - 15.81
      - 19.55
-     - 16.97
+     - 16.96
    * - gain error
      - %
-     - -0.05659
-     - -0.05202
-     - -0.05951
-     - -0.06067
-     - -0.06967
+     - -0.05168
+     - -0.04759
+     - -0.05059
+     - -0.05617
+     - -0.06265
    * - phase margin, gain 10
      - deg
-     - 68.32
-     - 67.05
-     - 72.39
-     - 64.74
-     - 70.39
+     - 69.3
+     - 68
+     - 73.1
+     - 65.69
+     - 71.11
    * - phase margin, test buffer
      - deg
-     - 61.04
-     - 62.32
-     - 64.79
-     - 56.83
-     - 59.03
+     - 59.59
+     - 60.45
+     - 62.64
+     - 55.26
+     - 57.38
    * - gain-bandwidth
      - MHz
-     - 6.015
-     - 6.047
-     - 4.457
-     - 7.738
-     - 5.748
+     - 5.537
+     - 5.524
+     - 4.116
+     - 7.116
+     - 5.33
    * - test-pin tail ratio
      - A/A
      - 3.988
@@ -480,25 +576,39 @@ The rows with a figure at each of the five corners:
      - 3.851
    * - transient error
      - %
-     - 0.05606
-     - 0.05052
-     - 0.05528
-     - 0.06056
-     - 0.07075
+     - 0.05171
+     - 0.04716
+     - 0.04922
+     - 0.05637
+     - 0.06163
    * - start-up time
      - us
-     - 3.373
-     - 3.407
-     - 2.914
-     - 3.107
-     - 3.239
+     - 3.475
+     - 3.608
+     - 3.921
+     - 3.169
+     - 3.389
    * - model against transistors
      - %
-     - 4.643
-     - 4.621
-     - 6.375
+     - 4.644
+     - 4.622
+     - 6.377
      - 4.063
      - 5.134
+   * - function_chopped
+     - %
+     - 0.05467
+     - 0.0477
+     - 0.05161
+     - 0.05897
+     - 0.07594
+   * - startup_chopped
+     - us
+     - 6.82
+     - 7.004
+     - 6.971
+     - 6.738
+     - 6.587
    * - test_mux level mismatches
      - count
      - 0
@@ -506,12 +616,33 @@ The rows with a figure at each of the five corners:
      - 0
      - 0
      - 0
+   * - chop_clock_phase_ratio
+     - ratio
+     - 1
+     - 1
+     - 1.001
+     - 1
+     - 1
+   * - chop_clock_gap
+     - ns
+     - 0.4743
+     - 0.6028
+     - 0.8119
+     - 0.3304
+     - 0.4691
+   * - chop_clock_powerup
+     - count
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
    * - test-pin tail ratio, p-only
      - A/A
      - 3.914
      - 3.932
      - 3.859
-     - 3.907
+     - 3.908
      - 3.78
    * - ATEST current, n-only
      - uA
@@ -551,31 +682,52 @@ The rows with a figure at each of the five corners:
    * - pair_overdrive
      - V
      - 0.2418
-     - 0.2239
+     - 0.224
      - 0.285
      - 0.2146
      - 0.2744
    * - summing-stage saturation margin
      - V
-     - 0.09804
-     - 0.1228
-     - 0.07269
-     - 0.09909
-     - 0.05429
+     - 0.0885
+     - 0.1103
+     - 0.06787
+     - 0.0941
+     - 0.05092
    * - input offset budget, one sigma
      - mV
      - 1.355
      - 1.227
      - 1.453
-     - 1.308
-     - 1.526
+     - 1.307
+     - 1.524
+   * - phase_margin_gain10_crossed
+     - deg
+     - 69.3
+     - 68
+     - 73.11
+     - 65.69
+     - 71.11
+   * - phase_margin_buffer_crossed
+     - deg
+     - 59.41
+     - 60.31
+     - 62.48
+     - 55.05
+     - 57.18
+   * - gbw_crossed
+     - MHz
+     - 5.542
+     - 5.528
+     - 4.119
+     - 7.124
+     - 5.335
    * - GmT variation, input_stage alone
      - %
      - 18.66
      - 18.26
      - 15.81
      - 19.55
-     - 16.97
+     - 16.96
 
 Typical characteristics
 -----------------------
@@ -590,7 +742,7 @@ replica carries IB/3.
 .. figure:: figures/datasheet_gmt.png
    :width: 90%
 
-   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 03:54 UTC at 1821230.
+   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 The Verilog-A model, described in the document Behavioural model, takes
 its parameters from block simulations at each corner and is compared with the
@@ -603,7 +755,7 @@ that turns off stays above the transistors' tail.
 .. figure:: figures/datasheet_model.png
    :width: 90%
 
-   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 03:54 UTC at 1821230.
+   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 The loop gain T is taken by a Tian probe at the op-amp output with 20 pF, at
 every 25 mV of the op-amp input common mode and finer around the dips of the
@@ -615,12 +767,12 @@ the corner of least margin.
 .. figure:: figures/datasheet_loop_gain10.png
    :width: 90%
 
-   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.775 V: 64.7 deg at 0.838 MHz, loop_gain10 bench, run of 2026-12-26 03:54 UTC at 1821230.
+   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.750 V: 65.7 deg at 0.785 MHz, loop_gain10 bench, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 .. figure:: figures/datasheet_loop_buffer.png
    :width: 90%
 
-   Loop gain T of the test buffer at fast_cold, the corner of the least margin, at op-amp input common mode 2.400 V: 56.8 deg at 6.56 MHz, loop_buffer bench, run of 2026-12-26 03:54 UTC at 1821230.
+   Loop gain T of the test buffer at fast_cold, the corner of the least margin, at op-amp input common mode 0.850 V: 55.3 deg at 6.92 MHz, loop_buffer bench, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 The closed-loop gain against frequency comes from the loop_gain10 bench as
 well. In the run that measures the open-loop gain, INN alone carries an AC
@@ -633,7 +785,7 @@ gives the -3 dB frequency.
 .. figure:: figures/datasheet_closed_loop.png
    :width: 90%
 
-   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 03:54 UTC at 1821230. The -3 dB frequency ranges from 568 kHz to 1178 kHz.
+   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 08:55 UTC at 7900a7c. The -3 dB frequency ranges from 521 kHz to 1097 kHz.
 
 The transient bench ramps the supply, REF and IBIAS together from zero in
 100 ns, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
@@ -642,7 +794,7 @@ The transient bench ramps the supply, REF and IBIAS together from zero in
 .. figure:: figures/datasheet_step.png
    :width: 90%
 
-   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 03:54 UTC at 1821230.
+   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 Input offset
 ------------
@@ -657,7 +809,7 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
 .. figure:: figures/datasheet_offset.png
    :width: 95%
 
-   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 03:54 UTC at 1821230.
+   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 .. list-table::
    :header-rows: 1
@@ -667,17 +819,17 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
      - one sigma (mV)
      - largest (mV)
    * - mid-rail
-     - 0.377
+     - 0.409
      - 1.16
-     - -2.6
+     - -2.53
    * - n-only
-     - 0.306
+     - 0.318
      - 1.23
-     - -2.56
+     - 2.62
    * - p-only
-     - 0.334
-     - 1.34
-     - -2.97
+     - 0.409
+     - 1.33
+     - -2.81
 
 The offset_budget bench splits the input offset at mid-rail into the mismatch
 of each device, at the operating point of the gmt bench (gain-10
@@ -710,7 +862,7 @@ point, so its mismatch adds nothing to the offset there and sets the CMRR
 instead. The budget is linear about the nominal operating point, and a sigma
 over 40 samples has a standard error of about 11 %.
 
-Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC at 1821230:
+Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 08:55 UTC at 7900a7c:
 
 .. list-table::
    :header-rows: 1
@@ -726,7 +878,7 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC
      - x50 x60; x61 x63
      - 120
      - 0.544
-     - 0.864 / 0.865
+     - 0.865
      - 0.496
    * - p input pair
      - x23 x42; x25 x65
@@ -737,14 +889,14 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC
    * - top sources M1, M2
      - xm1; xm2
      - 7168
-     - 3.193 / 3.194
-     - 3.540 / 3.541
+     - 3.194
+     - 3.541
      - 0.306
    * - bottom mirror M9, M10
      - xm9; xm10
      - 627
-     - 2.732 / 2.733
-     - 1.886 / 1.887
+     - 2.732
+     - 1.886
      - 1.139
    * - top cascodes M3, M4
      - xm3; xm4
@@ -754,21 +906,21 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC
      - 0.003
    * - bottom cascodes M7, M8
      - xm7; xm8
-     - 72
+     - 1250
      - 0.022
-     - 0.011
-     - 0.027
+     - 0.012
+     - 0.006
    * - summing stage R3, R4
      - xr3; xr4
      - 3306
      - 
-     - 3.190 / 3.191
+     - 3.190
      - 0.119
    * - summing stage R1, R2
      - xr1; xr2
      - 2464
      - 
-     - 5.243 / 5.244
+     - 5.242
      - 0.227
    * - summing stage R5, R6
      - xr5; xr6
@@ -799,7 +951,7 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC
      - 
      - 
      - 
-     - 0.001
+     - 0.000
    * - floating source M5, M6
      - 2 devices, lumped
      - 
@@ -811,15 +963,27 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 03:54 UTC
      - 
      - 
      - 
-     - 0.001
+     - 0.000
    * - bias
      - 27 devices, lumped
      - 
      - 
      - 
-     - 0.002
+     - 0.000
    * - test_mux
-     - 58 devices, lumped
+     - 54 devices, lumped
+     - 
+     - 
+     - 
+     - 0.000
+   * - demodulators M12 to M19 and their drive
+     - 12 devices, lumped
+     - 
+     - 
+     - 
+     - 0.002
+   * - input chopper and chop_clock
+     - 83 devices, lumped
      - 
      - 
      - 
@@ -845,7 +1009,7 @@ The budget total beside the one-sigma spread of the cmrr bench's mismatch sample
    * - n-only (offset_spread_n)
      - 1.23
    * - p-only (offset_spread_p)
-     - 1.34
+     - 1.33
 
 The budget by group at every corner:
 
@@ -861,7 +1025,7 @@ The budget by group at every corner:
    * - n input pair
      - 0.496
      - 0.477
-     - 0.498
+     - 0.499
      - 0.487
      - 0.510
    * - p input pair
@@ -879,21 +1043,21 @@ The budget by group at every corner:
    * - bottom mirror M9, M10
      - 1.139
      - 1.001
-     - 1.229
+     - 1.228
      - 1.098
-     - 1.318
+     - 1.317
    * - top cascodes M3, M4
      - 0.003
      - 0.002
      - 0.004
      - 0.002
-     - 0.005
+     - 0.006
    * - bottom cascodes M7, M8
-     - 0.027
-     - 0.023
-     - 0.028
-     - 0.030
-     - 0.040
+     - 0.006
+     - 0.006
+     - 0.007
+     - 0.007
+     - 0.010
    * - summing stage R3, R4
      - 0.119
      - 0.120
@@ -931,11 +1095,11 @@ The budget by group at every corner:
      - 0.000
      - 0.000
    * - tails and switching control
-     - 0.001
      - 0.000
-     - 0.001
-     - 0.001
-     - 0.001
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - floating source M5, M6
      - 0.000
      - 0.000
@@ -943,18 +1107,30 @@ The budget by group at every corner:
      - 0.000
      - 0.000
    * - output stage
-     - 0.001
      - 0.000
-     - 0.001
+     - 0.000
+     - 0.000
      - 0.000
      - 0.001
    * - bias
-     - 0.002
-     - 0.002
-     - 0.002
+     - 0.000
+     - 0.000
      - 0.001
-     - 0.001
+     - 0.000
+     - 0.002
    * - test_mux
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - demodulators M12 to M19 and their drive
+     - 0.002
+     - 0.001
+     - 0.003
+     - 0.001
+     - 0.003
+   * - input chopper and chop_clock
      - 0.000
      - 0.000
      - 0.000
@@ -964,8 +1140,173 @@ The budget by group at every corner:
      - 1.355
      - 1.227
      - 1.453
-     - 1.308
-     - 1.526
+     - 1.307
+     - 1.524
+
+Chopped mode
+------------
+
+With CHOP high the amplifier chops its input stage. chopper_in exchanges the
+op-amp inputs at every phase edge, and two demodulators in the summing stage
+exchange its paths with them: one between the n-pair drains with the top
+sources and the top cascodes, one between the p-pair drains with the bottom
+mirror and the bottom cascodes. The offset of the pairs, the top sources and
+the bottom mirror, most of the unchopped offset, is therefore modulated to the
+chopping frequency, while the Miller capacitors see only demodulated signal
+and the loop keeps its sign in both phases. The floating source and the output
+stage follow the demodulators and are divided by the summing stage's gain.
+
+chop_clock divides CLK by two in a master-slave toggle flip-flop, and two
+cross-coupled NOR gates make the phases PH1 (straight) and PH2 (crossed) with
+a gap between them. Each phase lasts exactly one CLK period whatever the duty
+of CLK, so both phases weigh alike in the average. CHOP low forces the
+straight phase at once, with CLK running or stopped, and a supply detector
+holds the straight phase until VDD exceeds about two pMOS thresholds, so the
+amplifier always starts straight. Test states do not depend on CHOP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - value
+   * - CLK frequency
+     - 200 to 500 kHz, any duty, VDD levels
+   * - chopping frequency
+     - CLK/2, 100 to 250 kHz
+   * - CHOP
+     - static; low gives the unchopped amplifier
+   * - phase after power-up
+     - straight, for supply ramps from 100 ns to 1 ms with CLK stopped high
+       or low
+
+Below the closed-loop bandwidth the modulated offset appears at OUT as a
+square wave of about 20 times the unchopped offset, peak to peak, with a
+glitch at each phase edge. The sensor chip's decimation filter must
+therefore average OUT over whole chopping periods (two CLK periods), and the
+offset below is specified so. The residual comes from the phase edges: each
+edge leaves a dip at OUT of about 0.3 us with the same sign in both
+directions, so its area does not cancel and grows with the chopping
+frequency, and the bottom cascodes, which follow the demodulator, add a part
+that is not modulated.
+
+.. figure:: figures/datasheet_chop.png
+   :width: 75%
+
+   Period-averaged input offset of each mismatch sample in the three regions, with the rows' limits dashed, chop bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - mean (uV)
+     - one sigma (uV)
+     - largest (uV)
+     - within +/-100 uV
+   * - mid-rail
+     - -10.9
+     - 20.8
+     - -61.1
+     - 40 of 40
+   * - n-only
+     - -7.58
+     - 15.3
+     - -36.1
+     - 40 of 40
+   * - p-only
+     - -30.8
+     - 22.9
+     - -83.5
+     - 40 of 40
+   * - ripple at OUT, largest region (mV)
+     - 50
+     - 11.5
+     - 76.3
+     -
+
+The residual against the clock frequency, without mismatch at typical, from
+a run outside CI at 3c5016e (doc/records/chop-clock-frequency.txt): the part
+that the edges leave grows with the chopping frequency, the part of the
+bottom cascodes does not, and the ripple, here the glitch at each edge, does
+not depend on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - CLK (kHz)
+     - chopping (kHz)
+     - mid-rail (uV)
+     - n-only (uV)
+     - p-only (uV)
+     - ripple at OUT (mV)
+   * - 200
+     - 100
+     - -11.0
+     - -1.8
+     - -33.1
+     - 26.7
+   * - 300
+     - 150
+     - -12.6
+     - -5.4
+     - -33.5
+     - 26.7
+   * - 400
+     - 200
+     - -14.0
+     - -9.1
+     - -33.9
+     - 26.7
+   * - 500
+     - 250
+     - -15.5
+     - -12.8
+     - -34.3
+     - 26.7
+
+With mismatch the ripple also carries the modulated offset, and the table
+above gives its spread over the samples.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figures are an estimate from .noise of the unchopped
+circuit. The amplifier is in its gain-10 configuration at typical, with both
+inputs and REF at VDD/2 through 10 Ohm and 20 pF on OUT, and the output noise
+is referred to the input by the gain of the same run (noise bench, run outside
+CI at 3c5016e, doc/records/noise-typical.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure at typical, unchopped
+     - value
+   * - input noise density at 10 Hz
+     - 1.39 uV/sqrt(Hz)
+   * - input noise density at 1 kHz
+     - 142 nV/sqrt(Hz)
+   * - white floor, 100 to 200 kHz
+     - 63.3 nV/sqrt(Hz)
+   * - flicker corner, fit of S_white + K/f^a, 10 Hz to 200 kHz
+     - 3.9 kHz (a = 1.03)
+   * - integrated input noise, 10 Hz to 100 kHz
+     - 23.3 uV rms
+
+At 1 kHz the summing stage gives 71 % of the noise power, the input pairs 25 %
+and the gain network 3.6 %. In the chopped mode the input chopper and the
+demodulators, which follow the top sources and the bottom mirror, move the
+flicker noise of the pairs and of those devices to the chopping frequency and
+its odd harmonics. At 100 to 250 kHz, 25 to 63 times the flicker corner, the
+density there is the white floor. The devices outside the choppers give
+28 nV/sqrt(Hz) at 10 Hz, white and flicker noise together, below the white
+floor, so the chopped mode's 1/f corner lies below 10 Hz, and above it the
+input noise density is about the white floor. The square-wave demodulation
+folds the noise at the odd harmonics into the baseband and raises the white
+floor by at most about 11 % (pi^2/8 in power), to about 70 nV/sqrt(Hz). The
+estimate leaves out the noise of the chopper switches themselves.
 
 Test modes
 ----------
@@ -1016,7 +1357,7 @@ normal mode ATEST is open and the testpin bench does not read it.
 .. figure:: figures/datasheet_atest.png
    :width: 85%
 
-   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 03:54 UTC at 1821230.
+   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 08:55 UTC at 7900a7c.
 
 .. list-table::
    :header-rows: 1
@@ -1048,7 +1389,7 @@ normal mode ATEST is open and the testpin bench does not read it.
      - 1.385
      - 1.345
      - 1.427
-     - 1.26
+     - 1.259
    * - n-only (0 1)
      - ATEST
      - -58.1
@@ -1090,7 +1431,7 @@ normal mode ATEST is open and the testpin bench does not read it.
      - 0.675
      - 0.675
      - 0.9
-     - 0.9
+     - 0.9001
 
 Layout
 ------
@@ -1111,7 +1452,7 @@ its centroid with its copies. The comparison mirrors are three diffusions each,
 the diode in the middle and its two copies split about it. The script prints
 each reference's centroid offset against its copies and stops above 0.05 um.
 The p pair and its replica share one n-well, and every device has a tap ring.
-The other five blocks have no layout yet. The input_stage configuration
+The other seven blocks have no layout yet. The input_stage configuration
 measured the block as follows:
 
 .. list-table::
@@ -1161,7 +1502,7 @@ because it would open a gap in the rail-to-rail transmission gate at 2.7 V.
    * - fast_cold
      - 3.6
      - 3.5998
-     - 3.5999
+     - 3.6
      - 3.5998
      - 3.5998
    * - fast_hot
@@ -1171,7 +1512,7 @@ because it would open a gap in the rail-to-rail transmission gate at 2.7 V.
      - 3.5998
      - 3.5998
 
-The shortest devices in the cells of that run's testpin bench at fast_cold have L = 0.6 um (sg13_hv_nmos) and 0.5 um (sg13_hv_pmos).
+The shortest devices in the cells of that run's testpin bench at fast_cold have L = 0.45 um (sg13_hv_nmos) and 0.4 um (sg13_hv_pmos).
 
 max_vgs_v is the largest of VDD, VDD - v(GP) and v(GN), the gate drives of the
 output devices, in the operating points of the test states (testpin) and over
@@ -1213,7 +1554,22 @@ whether the run above had it open. Rows that the run had open but the list no
 longer holds were taken off the list after that run, and their figures will
 appear in the next run.
 
-signoff/pending holds no row, and the run had no open item.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 52 20
+
+   * - item
+     - reason
+     - state in the run
+   * - ``ci:cpu_minutes``
+     - make test took 227.1 CPU minutes at 7900a7c against 150; the chopped mode doubled every bench's time and added the chop bench, its fault, the crossed loops and transient_chopped (doc/failures.rst, CPU time of make test after the chopped mode)
+     - not in this run
+   * - ``ci:wall_minutes``
+     - make test took 38.7 minutes on 8 cores at 7900a7c against 30, for the same reason
+     - not in this run
+   * - ``chop:sample_seconds``
+     - a chop sample takes about 38 s of CPU in CI against 30 s (29 to 33 s on an idle machine); most of it is the roughly 230 timepoints at each rising CLK edge
+     - not in this run
 
 Four points stand outside the specification's rows. The decoder's slack
 comes from the flow's own parasitics at nominal RC, not from the resistor and
@@ -1221,7 +1577,7 @@ capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
 hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
 errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
 which are rules of a whole chip and are not counted in logic_route. At the
-crossings of the fast MOS corner with the high resistor corner, run outside CI
+crossings of the fast MOS corner with the high resistor corner, run outside CI at dfc8366, before the chopped mode and not again
 (doc/records/crossings.txt), the output-side bottom cascode M8 leaves
 saturation at the p rail by about 40 mV, because the drops of R1, R2 and of the
 cascode bias resistors grow with the sheet resistance while the output nMOS

@@ -522,7 +522,7 @@ capacitor corners of the analog rows. The kit's minimal KLayout deck, run by
 hand on the decoder's routed 95 um by 95 um die, reports 15 density and fill
 errors (Metal1 to Metal5, TopMetal1 and TopMetal2, active and gate poly fill),
 which are rules of a whole chip and are not counted in logic_route. At the
-crossings of the fast MOS corner with the high resistor corner, run outside CI
+crossings of the fast MOS corner with the high resistor corner, run outside CI at dfc8366, before the chopped mode and not again
 (doc/records/crossings.txt), the output-side bottom cascode M8 leaves
 saturation at the p rail by about 40 mV, because the drops of R1, R2 and of the
 cascode bias resistors grow with the sheet resistance while the output nMOS
