@@ -1224,6 +1224,13 @@ that is not modulated.
      - 76.3
      -
 
+The rows judge the mismatch samples at typical. Without mismatch the same
+transient, run by the model bench of the same CI run at each corner, gives
+-15.5, -1.9, -12.2, +30.1 and -24.8 uV at mid-rail, -12.8, +1.1, -2.9, +29.4
+and -71.3 uV n-only and -34.3, -18.2, -45.4, +8.3 and -49.3 uV p-only at
+typical, slow_cold, slow_hot, fast_cold and fast_hot (doc/model.rst, Chopped
+mode).
+
 The residual against the clock frequency, without mismatch at typical, from
 a run outside CI at 3c5016e (doc/records/chop-clock-frequency.txt): the part
 that the edges leave grows with the chopping frequency, the part of the

@@ -213,33 +213,30 @@ The mid-rail window is taken because the model carries one offset over the
 whole common-mode range, and vos is taken at mid-rail too, so CHOP changes
 one parameter at one operating point. The two single-pair windows of the
 same transient are printed beside it (offset_chop_n_uv and
-offset_chop_p_uv). They lie up to 57 uV from the mid-rail figure in the runs
+offset_chop_p_uv). They lie up to 47 uV from the mid-rail figure in the runs
 below, and that dependence on the common mode is left out of the model as
 well.
 
-The figures below come from `signoff sim signoff/span.toml model --corner NAME`
-at commit d7d862d, one corner a run, with the input stage extracted. Every
-column but vos_chop and the CPU time is (OUT - REF)/10 averaged over the
-window. The transistors' mid-rail column is the chop bench's vos_mid_uv, and
-the chop bench run on its own gave the same figure at typical and fast_hot.
-The model with CHOP high agrees with the transistors within 0.07 uV, 0.05 %
-of the figure, at every corner. The 10 Ohm source on INN, which both benches
-hold, lowers the noise gain from 11 by that much, and the conversion to
-vos_chop takes the ideal 11. gmt_error_pct in the same runs is 4.64, 4.62,
-6.38, 4.06 and 5.13 %, as before. CPU time is user and system time of the
-whole `signoff sim` command, on a machine that was running other jobs at a
-load of 13 to 20 on 8 cores. At typical the bench took 52.9 s before the
-chopped offset was added, on the same machine, and the chop transient alone
-took 40.5 s when it was run again by itself.
+The figures below come from the model bench in the `.ci/run` of commit
+7900a7c (README, Results), one corner a run, with the input stage extracted.
+Every column but vos_chop is (OUT - REF)/10 averaged over the window. The
+transistors' mid-rail column is the chop bench's vos_mid_uv for the same
+netlist. The model with CHOP high agrees with the transistors within 0.02 uV,
+0.05 % of the figure, at every corner. The 10 Ohm source on INN, which both
+benches hold, lowers the noise gain from 11 by that much, and the conversion
+to vos_chop takes the ideal 11. gmt_error_pct in the same runs is 4.64, 4.62,
+6.38, 4.06 and 5.13 %. The bench took 74 s a corner on average in that run,
+against 53 s at typical before the chopped offset was added (single-bench run
+at d7d862d on a loaded machine).
 
-============ ========== =========== =========== =========== =========== =========
-corner       vos_chop   mid-rail,   mid-rail,   n-only,     p-only,     CPU time
-             (uV)       transistors model       transistors transistors (s)
+============ ========== =========== =========== =========== ===========
+corner       vos_chop   mid-rail,   mid-rail,   n-only,     p-only,
+             (uV)       transistors model       transistors transistors
                         (uV)        (uV)        (uV)        (uV)
-============ ========== =========== =========== =========== =========== =========
-typical      56.64      -62.30      -62.27      -42.97      -92.11      79.6
-slow_cold    -5.98      6.58        6.57        16.70       -21.75      86.4
-slow_hot     39.35      -43.28      -43.26      -31.00      -87.99      83.0
-fast_cold    5.20       -5.72       -5.72       24.51       -42.18      100.4
-fast_hot     121.21     -133.33     -133.27     -150.68     -190.11     92.3
-============ ========== =========== =========== =========== =========== =========
+============ ========== =========== =========== =========== ===========
+typical      14.09      -15.50      -15.50      -12.80      -34.30
+slow_cold    1.76       -1.93       -1.93       1.11        -18.19
+slow_hot     11.09      -12.20      -12.20      -2.92       -45.39
+fast_cold    -27.36     30.09       30.08       29.40       8.33
+fast_hot     22.51      -24.76      -24.75      -71.33      -49.29
+============ ========== =========== =========== =========== ===========
