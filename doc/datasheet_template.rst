@@ -298,6 +298,13 @@ directions, so its area does not cancel and grows with the chopping
 frequency, and the bottom cascodes, which follow the demodulator, add a part
 that is not modulated.
 
+The input chopper's gates hardly enter. With the six gates at a quarter of
+their width the averaged offset at typical moved by 0.7 uV (-62.3 to
+-63.0 uV, single runs at f01159e), so the charge that an edge leaves on ip
+and im differs by far less than the 4 fC that would give 36 uV at 250 kHz
+through the 18 kOhm that drives each input. The gates keep the width of the
+feedback select they replaced, which sets the buffer loop's margin.
+
 .. insert chop
 
 The rows judge the mismatch samples at typical. Without mismatch the same
