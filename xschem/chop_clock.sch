@@ -6,8 +6,8 @@ S {}
 E {}
 T {pull-downs} -20 720 0 0 0.3 0.3 {}
 T {input buffers} 760 -180 0 0 0.3 0.3 {}
-T {eight 0.3 um by 10 um in series limit
-the pin current to about 2 uA} 0 1660 0 0 0.2 0.2 {}
+T {eight 0.3 um by 10 um in series limit the
+pin current to 0.6 to 2.3 uA over the corners} 0 1660 0 0 0.2 0.2 {}
 T {2 um puts the trip
 point near mid-rail} 1310 -25 0 0 0.2 0.2 {}
 T {1 um, length set by
@@ -661,7 +661,7 @@ C {devices/lab_pin.sym} 4560 1700 0 0 {name=lr_58 lab=VDD}
 N 4620 1700 4640 1700 {}
 C {devices/lab_pin.sym} 4640 1700 0 1 {name=lr_60 lab=VSS}
 T {0.3 um by 10 um, eight in series
-sink about 2 uA} 4710 1675 0 0 0.2 0.2 {}
+sink 0.6 to 2.3 uA} 4710 1675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 1900 0 0 {name=M61 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4620 1870 4620 1850 {}
 C {devices/lab_pin.sym} 4620 1850 0 1 {name=lr_64 lab=sense_pull1}
@@ -742,7 +742,7 @@ C {devices/lab_pin.sym} 5260 1500 0 0 {name=lr_138 lab=supply_sense}
 N 5320 1500 5340 1500 {}
 C {devices/lab_pin.sym} 5340 1500 0 1 {name=lr_140 lab=VDD}
 T {0.5 um by 10 um: with its gate one
-threshold below VDD it passes tens of nA} 5410 1475 0 0 0.2 0.2 {}
+threshold below VDD it passes 6 to 27 nA} 5410 1475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5300 1700 0 0 {name=M69 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 5320 1670 5320 1650 {}
 C {devices/lab_pin.sym} 5320 1650 0 1 {name=lr_144 lab=ready_b}
