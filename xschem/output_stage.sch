@@ -8,13 +8,15 @@ T {class-AB control} -60 -680 0 0 0.3 0.3 {}
 T {output devices} 660 -680 0 0 0.3 0.3 {}
 T {Miller capacitors} 1000 -680 0 0 0.3 0.3 {}
 T {wire loads} 860 60 0 0 0.3 0.3 {}
-T {class-AB p device,
-half the branch current} 110 -360 0 0 0.2 0.2 {}
-T {class-AB n device,
-half the branch current} 470 -360 0 0 0.2 0.2 {}
-T {230 uA idle, gate swings
+T {class-AB p device, 26 uA of
+the branch at the density
+of its 10 uA bias diode} 110 -360 0 0 0.2 0.2 {}
+T {class-AB n device, 24 uA of
+the branch at the density
+of its 10 uA bias diode} 470 -360 0 0 0.2 0.2 {}
+T {240 uA idle, gate swings
 to VSS so 0.5 um} 820 -460 0 0 0.2 0.2 {}
-T {230 uA idle, gate swings
+T {240 uA idle, gate swings
 to VDD so 0.6 um} 820 -160 0 0 0.2 0.2 {}
 T {Miller, 1.3 pF into the top cascode;
 the last 7 % pays for the bottom
@@ -71,9 +73,9 @@ C {devices/iopin.sym} -300 -80 0 1 {name=p6 lab=BR}
 C {devices/iopin.sym} 1400 -300 0 0 {name=p7 lab=OUT}
 C {devices/iopin.sym} -300 -300 0 1 {name=p8 lab=VABP}
 C {devices/iopin.sym} -300 -500 0 1 {name=p9 lab=VABN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M1 l=1u w=17u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M1 l=1u w=26u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 -300 0 1 {name=l1 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=M2 l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=M2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l2 lab=VABN}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l3 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -400 0 0 {name=M3 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
