@@ -68,6 +68,9 @@ TITLES = {
     "offset_spread_n": "input offset sigma, n-only",
     "offset_spread_p": "input offset sigma, p-only",
     "offset_budget": "input offset budget, one sigma",
+    "phase_margin_buffer_fast_low_supply": "phase margin, test buffer, fast at 2.7 V and -40 C",
+    "phase_margin_buffer_crossed_fast_low_supply": "phase margin, test buffer, crossed, fast at 2.7 V and -40 C",
+    "phase_margin_gain10_fast_low_supply": "phase margin, gain 10, fast at 2.7 V and -40 C",
 }
 
 # command benches carry no netlist of cells in their run folders

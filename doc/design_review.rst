@@ -453,3 +453,23 @@ those of the README's section Results unless another is named.
      - The feedback select and the input chopper are one set of gates in
        chopper_in, so the loop passes one switch in either phase.
      - loop_buffer (straight phase) and loop_buffer_crossed at every corner
+
+Crossings of the corners
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Fast transistors, bcs passives, 2.7 V, -40 C: buffer margin 54.7
+       degrees (crossed 54.5) at 0.85 V, output idle 122 uA.
+     - medium
+     - Class-AB control devices sized for their branch current, idle back to
+       240 uA.
+     - the three fast_low_supply rows
