@@ -22,8 +22,9 @@ T {wide top cascode, weak to moderate
 inversion, low Vdsat} 240 -725 0 1 0.2 0.2 {}
 T {top cascode, drives
 the output pMOS gate} 960 -725 0 0 0.2 0.2 {}
-T {twice the class-AB p device,
-carries what M6 leaves,
+T {twice the class-AB p device, so
+LT follows GP, a gap that is never
+chopped; carries what M6 leaves,
 LT stays below TL} 500 -610 0 0 0.2 0.2 {}
 T {4 um long, up to 14 uA at the
 n rail, off at the p rail, where
@@ -138,7 +139,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M4 l=0.8u w=160u ng=16 m=1 mod
 C {devices/lab_wire.sym} 600 -700 0 0 {name=l2 lab=VBPC}
 C {devices/lab_pin.sym} 300 -700 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 900 -700 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -560 0 1 {name=M5 l=1u w=34u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -560 0 1 {name=M5 l=1u w=52u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -560 0 1 {name=l6 lab=VABP}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l7 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -560 0 0 {name=M6 l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
