@@ -471,5 +471,5 @@ Crossings of the corners
        degrees (crossed 54.5) at 0.85 V, output idle 122 uA.
      - medium
      - Class-AB control devices sized for their branch current, idle back to
-       240 uA.
+       240 uA, M5 kept at twice M1.
      - the three fast_low_supply rows
