@@ -10,13 +10,15 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import pins
-from measure import MeasurementError, bench, budget
+from measure import MeasurementError, bench, budget, loop
+from measure.spicedata import read_table
 
 DECK = "offset_budget"
 NETLIST = "budget_cells.spice"
 HOLD = "budget_hold.ngs"
 OPERATING_SCRIPT = "budget_op.ngs"
 RUNS_SCRIPT = "budget_runs.ngs"
+PHASE = "budget_phase.dat"
 TABLE = "offset_budget.txt"
 CSV = "offset_budget.csv"
 LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|no convergence", re.IGNORECASE)
@@ -54,7 +56,7 @@ def deck(values):
 
 
 def simulate(folder, text):
-    for name in (budget.OPERATING, budget.RUNS):
+    for name in (budget.OPERATING, budget.RUNS, PHASE):
         (folder / name).unlink(missing_ok=True)
     (folder / f"{DECK}.sp").write_text(text)
     log = folder / f"{DECK}.log"
@@ -90,7 +92,9 @@ def measure():
     (folder / OPERATING_SCRIPT).write_text(budget.operating_script(found, places))
     (folder / RUNS_SCRIPT).write_text(budget.runs_script(found, places))
     simulate(folder, deck({"header": header, "netlist": folder / NETLIST, "root": ROOT, "hold": folder / HOLD,
-                           "operating": folder / OPERATING_SCRIPT, "runs": folder / RUNS_SCRIPT}))
+                           "operating": folder / OPERATING_SCRIPT, "runs": folder / RUNS_SCRIPT,
+                           "phase": folder / PHASE}))
+    loop.table_phase(read_table(folder / PHASE), "straight")
 
     operating = budget.read_operating(folder / budget.OPERATING)
     runs = budget.read_runs(folder / budget.RUNS)

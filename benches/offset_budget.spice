@@ -27,12 +27,32 @@ rclk CLK 0 1k
 xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_probe
 cload OUT 0 20p
 
+* The first operating point, from scratch, was lost at fast_cold where the supply detector releases
+* the divider during source stepping, as in the loop benches. The holds tie the slave latch and the
+* three phase lines to the straight phase, and the script refuses a sweep in which they carry current.
+lhold xdut.xclock.slave slave_hold 1e12
+ehold slave_hold 0 VDD 0 1
+lhold_ph1 xdut.PH1 ph1_hold 1e12
+ehold_ph1 ph1_hold 0 VDD 0 1
+lhold_ph1b xdut.PH1B ph1b_hold 1e12
+ehold_ph1b ph1b_hold 0 VDD 0 0
+lhold_ph2 xdut.PH2 ph2_hold 1e12
+ehold_ph2 ph2_hold 0 VDD 0 0
+
 .control
 set num_threads=1
 option klu
 source @root@/benches/supply.ngs
 let step = half/40
 dc vcm_src 0 $&half $&step
+let level = v(cm)
+let ph1 = v(xdut.PH1)
+let ph2 = v(xdut.PH2)
+let rail = v(VDD)
+let hold = abs(i(lhold)) + abs(i(lhold_ph1)) + abs(i(lhold_ph1b)) + abs(i(lhold_ph2))
+set wr_singlescale
+set wr_vecnames
+wrdata @phase@ level ph1 ph2 rail hold
 
 * every single-source run starts from the sweep's mid-rail point, held by the pins
 alter vcm_src dc = $&half
