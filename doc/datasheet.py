@@ -989,11 +989,11 @@ def main():
                  f"against the specification's 10 %, model bench, run of {origin['date']} at "
                  f"{origin['commit']}.",
         "loop": f".. figure:: {gain10_png}\n   :width: 90%\n\n   Loop gain T of the gain-10 configuration at "
-                f"{worst['phase_margin_gain10']['where']}, the corner of the least margin, at op-amp input "
+                f"{worst['phase_margin_gain10']['where']}, of the five corners the one of least margin, at op-amp input "
                 f"common mode {gain10[2]:.3f} V: {gain10[0]:.1f} deg at {gain10[1] / 1e6:.3g} MHz, "
                 f"loop_gain10 bench, run of {origin['date']} at {origin['commit']}.\n\n"
                 f".. figure:: {buffer_png}\n   :width: 90%\n\n   Loop gain T of the test buffer at "
-                f"{worst['phase_margin_buffer']['where']}, the corner of the least margin, at op-amp input "
+                f"{worst['phase_margin_buffer']['where']}, of the five corners the one of least margin, at op-amp input "
                 f"common mode {buffer[2]:.3f} V: {buffer[0]:.1f} deg at {buffer[1] / 1e6:.3g} MHz, "
                 f"loop_buffer bench, run of {origin['date']} at {origin['commit']}.",
         "closed-loop": f".. figure:: {closed_png}\n   :width: 90%\n\n   Closed-loop gain against frequency at the "

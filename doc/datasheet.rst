@@ -159,7 +159,7 @@ cap_cmim capacitors.
 Electrical characteristics
 --------------------------
 
-The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 7900a7c, finished 2026-12-26 08:55 UTC, with the verdict SIGNOFF PASS for span and SIGNOFF PASS for input_stage.
+The tables and figures of this datasheet were made by ``make datasheet`` (doc/datasheet.py) from the signoff run in build/signoff/span and build/signoff/input_stage, at commit 9facb32, finished 2026-12-26 21:45 UTC, with the verdict SIGNOFF PASS for span and SIGNOFF PASS for input_stage.
 
 The limits are those of the specification. The column "netlist" names the
 netlist that each figure was simulated on:
@@ -222,28 +222,28 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at least -1, at most 1
      - %
-     - -0.06265
+     - -0.05973
      - fast_hot
      - met on the schematic
    * - phase margin, gain 10
      - extracted core
      - at least 55
      - deg
-     - 65.69
+     - 65.77
      - fast_cold
      - met on the schematic
    * - phase margin, test buffer
      - extracted core
      - at least 55
      - deg
-     - 55.26
+     - 57
      - fast_cold
      - met on the schematic
    * - gain-bandwidth
      - extracted core
      - at least 4
      - MHz
-     - 4.116
+     - 4.112
      - slow_hot
      - met on the schematic
    * - test-pin tail ratio
@@ -257,42 +257,42 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at most 600
      - uA
-     - 430.3
+     - 511.3
      - typical
      - met on the schematic
    * - offset shift (stretch)
      - extracted core
      - at most 3
      - mV
-     - 0.04311
+     - 0.03592
      - typical
      - met on the schematic (stretch)
    * - CMRR under mismatch (stretch)
      - extracted core
      - at least 70
      - dB
-     - 75.25
+     - 75.22
      - typical sample 9
      - met on the schematic (stretch)
    * - transient error at typical
      - extracted core
      - at most 1
      - %
-     - 0.05171
+     - 0.0515
      - typical
      - met on the schematic
    * - transient error
      - extracted core
      - at most 1
      - %
-     - 0.06163
+     - 0.05707
      - fast_hot
      - met on the schematic
    * - start-up time
      - extracted core
      - at most 20
      - us
-     - 3.921
+     - 3.925
      - slow_hot
      - met on the schematic
    * - model against transistors
@@ -341,14 +341,14 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at most 1
      - %
-     - 0.07594
+     - 0.06606
      - fast_hot
      - met on the schematic
    * - startup_chopped
      - extracted core
      - at most 20
      - us
-     - 7.004
+     - 7.006
      - slow_cold
      - met on the schematic
    * - test_mux level mismatches
@@ -383,28 +383,28 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at most 20
      - uV
-     - 4.768
+     - 4.795
      - typical sample 27
      - met on the schematic
    * - chop_offset_mid
      - extracted core
      - at least -100, at most 100
      - uV
-     - -61.12
+     - -62.48
      - typical sample 20
      - met on the schematic
    * - chop_offset_n
      - extracted core
      - at least -100, at most 100
      - uV
-     - -36.06
+     - -38.1
      - typical sample 37
      - met on the schematic
    * - chop_offset_p
      - extracted core
      - at least -100, at most 100
      - uV
-     - -83.5
+     - -80.75
      - typical sample 20
      - met on the schematic
    * - test-pin tail ratio, p-only
@@ -460,7 +460,7 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at least 0.05
      - V
-     - 0.05092
+     - 0.05169
      - fast_hot
      - met on the schematic
    * - input offset sigma, mid-rail (stretch)
@@ -495,22 +495,43 @@ on the same netlists. Stretch rows are printed and gate nothing.
      - extracted core
      - at least 55
      - deg
-     - 65.69
+     - 65.77
      - fast_cold
      - met on the schematic
    * - phase_margin_buffer_crossed
      - extracted core
      - at least 55
      - deg
-     - 55.05
+     - 56.8
      - fast_cold
      - met on the schematic
    * - gbw_crossed
      - extracted core
      - at least 4
      - MHz
-     - 4.119
+     - 4.115
      - slow_hot
+     - met on the schematic
+   * - phase margin, test buffer, fast at 2.7 V and -40 C
+     - extracted core
+     - at least 55
+     - deg
+     - 56.57
+     - fast_cold vdd=2.7
+     - met on the schematic
+   * - phase margin, test buffer, crossed, fast at 2.7 V and -40 C
+     - extracted core
+     - at least 55
+     - deg
+     - 56.38
+     - fast_cold vdd=2.7
+     - met on the schematic
+   * - phase margin, gain 10, fast at 2.7 V and -40 C
+     - extracted core
+     - at least 55
+     - deg
+     - 65.87
+     - fast_cold vdd=2.7
      - met on the schematic
    * - GmT variation, input_stage alone
      - extracted core
@@ -541,32 +562,32 @@ The rows with a figure at each of the five corners:
      - 16.96
    * - gain error
      - %
-     - -0.05168
-     - -0.04759
-     - -0.05059
-     - -0.05617
-     - -0.06265
+     - -0.05154
+     - -0.04769
+     - -0.04947
+     - -0.05621
+     - -0.05973
    * - phase margin, gain 10
      - deg
-     - 69.3
-     - 68
-     - 73.1
-     - 65.69
-     - 71.11
+     - 69.36
+     - 68.06
+     - 73.15
+     - 65.77
+     - 71.18
    * - phase margin, test buffer
      - deg
-     - 59.59
-     - 60.45
-     - 62.64
-     - 55.26
-     - 57.38
+     - 60.79
+     - 61.61
+     - 63.61
+     - 57
+     - 58.95
    * - gain-bandwidth
      - MHz
-     - 5.537
-     - 5.524
-     - 4.116
-     - 7.116
-     - 5.33
+     - 5.53
+     - 5.517
+     - 4.112
+     - 7.107
+     - 5.326
    * - test-pin tail ratio
      - A/A
      - 3.988
@@ -576,39 +597,39 @@ The rows with a figure at each of the five corners:
      - 3.851
    * - transient error
      - %
-     - 0.05171
-     - 0.04716
-     - 0.04922
-     - 0.05637
-     - 0.06163
+     - 0.0515
+     - 0.04712
+     - 0.04764
+     - 0.05618
+     - 0.05707
    * - start-up time
      - us
-     - 3.475
-     - 3.608
-     - 3.921
-     - 3.169
-     - 3.389
+     - 3.479
+     - 3.611
+     - 3.925
+     - 3.171
+     - 3.392
    * - model against transistors
      - %
-     - 4.644
-     - 4.622
+     - 4.643
+     - 4.623
      - 6.377
      - 4.063
      - 5.134
    * - function_chopped
      - %
-     - 0.05467
-     - 0.0477
-     - 0.05161
-     - 0.05897
-     - 0.07594
+     - 0.05427
+     - 0.04747
+     - 0.04916
+     - 0.05853
+     - 0.06606
    * - startup_chopped
      - us
-     - 6.82
-     - 7.004
-     - 6.971
+     - 6.822
+     - 7.006
+     - 6.973
      - 6.738
-     - 6.587
+     - 6.589
    * - test_mux level mismatches
      - count
      - 0
@@ -688,11 +709,11 @@ The rows with a figure at each of the five corners:
      - 0.2744
    * - summing-stage saturation margin
      - V
-     - 0.0885
-     - 0.1103
-     - 0.06787
-     - 0.0941
-     - 0.05092
+     - 0.08861
+     - 0.1104
+     - 0.07319
+     - 0.09418
+     - 0.05169
    * - input offset budget, one sigma
      - mV
      - 1.355
@@ -702,25 +723,25 @@ The rows with a figure at each of the five corners:
      - 1.524
    * - phase_margin_gain10_crossed
      - deg
-     - 69.3
-     - 68
-     - 73.11
-     - 65.69
-     - 71.11
+     - 69.36
+     - 68.07
+     - 73.15
+     - 65.77
+     - 71.18
    * - phase_margin_buffer_crossed
      - deg
-     - 59.41
-     - 60.31
-     - 62.48
-     - 55.05
-     - 57.18
+     - 60.71
+     - 61.55
+     - 63.54
+     - 56.8
+     - 58.76
    * - gbw_crossed
      - MHz
-     - 5.542
-     - 5.528
-     - 4.119
-     - 7.124
-     - 5.335
+     - 5.535
+     - 5.521
+     - 4.115
+     - 7.115
+     - 5.331
    * - GmT variation, input_stage alone
      - %
      - 18.66
@@ -742,7 +763,7 @@ replica carries IB/3.
 .. figure:: figures/datasheet_gmt.png
    :width: 90%
 
-   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   GmT and the two tail currents against the op-amp input common mode at the five corners, gmt bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 The Verilog-A model, described in the document Behavioural model, takes
 its parameters from block simulations at each corner and is compared with the
@@ -755,24 +776,26 @@ that turns off stays above the transistors' tail.
 .. figure:: figures/datasheet_model.png
    :width: 90%
 
-   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   GmT of the Verilog-A model against the transistors (extracted input stage) at the five corners, with the error point by point against the specification's 10 %, model bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 The loop gain T is taken by a Tian probe at the op-amp output with 20 pF, at
 every 25 mV of the op-amp input common mode and finer around the dips of the
 margin. The gain-10 loop is measured with OUT at REF. The test buffer is
 measured in the both-on readout over the whole range and in the n-only and
 p-only states inside their windows. Each plot shows the sweep of least margin at
-the corner of least margin.
+the one of the five corners with the least margin. Fast transistors at 2.7 V
+and -40 C leave the buffer a little less (the rows of that crossing in the
+table above).
 
 .. figure:: figures/datasheet_loop_gain10.png
    :width: 90%
 
-   Loop gain T of the gain-10 configuration at fast_cold, the corner of the least margin, at op-amp input common mode 2.750 V: 65.7 deg at 0.785 MHz, loop_gain10 bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   Loop gain T of the gain-10 configuration at fast_cold, of the five corners the one of least margin, at op-amp input common mode 2.750 V: 65.8 deg at 0.785 MHz, loop_gain10 bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 .. figure:: figures/datasheet_loop_buffer.png
    :width: 90%
 
-   Loop gain T of the test buffer at fast_cold, the corner of the least margin, at op-amp input common mode 0.850 V: 55.3 deg at 6.92 MHz, loop_buffer bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   Loop gain T of the test buffer at fast_cold, of the five corners the one of least margin, at op-amp input common mode 0.875 V: 57.0 deg at 6.85 MHz, loop_buffer bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 The closed-loop gain against frequency comes from the loop_gain10 bench as
 well. In the run that measures the open-loop gain, INN alone carries an AC
@@ -785,7 +808,7 @@ gives the -3 dB frequency.
 .. figure:: figures/datasheet_closed_loop.png
    :width: 90%
 
-   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 08:55 UTC at 7900a7c. The -3 dB frequency ranges from 521 kHz to 1097 kHz.
+   Closed-loop gain against frequency at the five corners, vout of the loop_gain10 bench, run of 2026-12-26 21:45 UTC at 9facb32. The -3 dB frequency ranges from 520 kHz to 1092 kHz.
 
 The transient bench ramps the supply, REF and IBIAS together from zero in
 100 ns, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
@@ -794,7 +817,7 @@ The transient bench ramps the supply, REF and IBIAS together from zero in
 .. figure:: figures/datasheet_step.png
    :width: 90%
 
-   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   Power-up and sense steps at typical, and the falling 100 mV sense step at VDD/2 at the five corners, transient bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 Input offset
 ------------
@@ -809,7 +832,7 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
 .. figure:: figures/datasheet_offset.png
    :width: 95%
 
-   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 08:55 UTC at 7900a7c.
+   Input offset against input common mode, and vos_mid_mv, vos_n_mv and vos_p_mv of each sample, cmrr bench, 40 samples at typical, run of 2026-12-26 21:45 UTC at 9facb32.
 
 .. list-table::
    :header-rows: 1
@@ -819,17 +842,17 @@ offset_spread_mid, offset_spread_n and offset_spread_p. No trim is provided.
      - one sigma (mV)
      - largest (mV)
    * - mid-rail
-     - 0.409
+     - 0.413
      - 1.16
      - -2.53
    * - n-only
-     - 0.318
+     - 0.319
      - 1.23
      - 2.62
    * - p-only
-     - 0.409
+     - 0.417
      - 1.33
-     - -2.81
+     - -2.8
 
 The offset_budget bench splits the input offset at mid-rail into the mismatch
 of each device, at the operating point of the gmt bench (gain-10
@@ -862,7 +885,7 @@ point, so its mismatch adds nothing to the offset there and sets the CMRR
 instead. The budget is linear about the nominal operating point, and a sigma
 over 40 samples has a standard error of about 11 %.
 
-Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 08:55 UTC at 7900a7c:
+Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 21:45 UTC at 9facb32:
 
 .. list-table::
    :header-rows: 1
@@ -890,7 +913,7 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 08:55 UTC
      - xm1; xm2
      - 7168
      - 3.194
-     - 3.541
+     - 3.540 / 3.541
      - 0.306
    * - bottom mirror M9, M10
      - xm9; xm10
@@ -914,7 +937,7 @@ Budget at typical, 3.3 V, 27 C, offset_budget bench, run of 2026-12-26 08:55 UTC
      - xr3; xr4
      - 3306
      - 
-     - 3.190
+     - 3.190 / 3.191
      - 0.119
    * - summing stage R1, R2
      - xr1; xr2
@@ -1111,13 +1134,13 @@ The budget by group at every corner:
      - 0.000
      - 0.000
      - 0.000
-     - 0.001
+     - 0.000
    * - bias
      - 0.000
      - 0.000
-     - 0.001
      - 0.000
-     - 0.002
+     - 0.000
+     - 0.001
    * - test_mux
      - 0.000
      - 0.000
@@ -1200,7 +1223,7 @@ feedback select they replaced, which sets the buffer loop's margin.
 .. figure:: figures/datasheet_chop.png
    :width: 75%
 
-   Period-averaged input offset of each mismatch sample in the three regions, with the rows' limits dashed, chop bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   Period-averaged input offset of each mismatch sample in the three regions, with the rows' limits dashed, chop bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 .. list-table::
    :header-rows: 1
@@ -1211,35 +1234,35 @@ feedback select they replaced, which sets the buffer loop's margin.
      - largest (uV)
      - within +/-100 uV
    * - mid-rail
-     - -10.9
-     - 20.8
-     - -61.1
+     - -12.1
+     - 20.9
+     - -62.5
      - 40 of 40
    * - n-only
-     - -7.58
-     - 15.3
-     - -36.1
+     - -9.69
+     - 15.4
+     - -38.1
      - 40 of 40
    * - p-only
-     - -30.8
-     - 22.9
-     - -83.5
+     - -27.4
+     - 23
+     - -80.7
      - 40 of 40
    * - ripple at OUT, largest region (mV)
-     - 50
-     - 11.5
-     - 76.3
+     - 51.3
+     - 11.6
+     - 76.5
      -
 
 The rows judge the mismatch samples at typical. Without mismatch the same
 transient, run by the model bench of the same CI run at each corner, gives
--15.5, -1.9, -12.2, +30.1 and -24.8 uV at mid-rail, -12.8, +1.1, -2.9, +29.4
-and -71.3 uV n-only and -34.3, -18.2, -45.4, +8.3 and -49.3 uV p-only at
+-16.6, +0.9, -7.1, +26.9 and -46.5 uV at mid-rail, -14.9, +1.9, -2.4, +28.4
+and -80.2 uV n-only and -31.0, -13.1, -30.0, +6.9 and -59.5 uV p-only at
 typical, slow_cold, slow_hot, fast_cold and fast_hot (doc/model.rst, Chopped
 mode).
 
 The residual against the clock frequency, without mismatch at typical, from
-a run outside CI at 3c5016e (doc/records/chop-clock-frequency.txt): the part
+a run outside CI at daada67 (doc/records/chop-clock-frequency.txt): the part
 that the edges leave grows with the chopping frequency, the part of the
 bottom cascodes does not, and the ripple, here the glitch at each edge, does
 not depend on it.
@@ -1256,28 +1279,28 @@ not depend on it.
      - ripple at OUT (mV)
    * - 200
      - 100
-     - -11.0
-     - -1.8
-     - -33.1
-     - 26.7
+     - -8.8
+     - -1.9
+     - -26.9
+     - 27.2
    * - 300
      - 150
-     - -12.6
-     - -5.4
-     - -33.5
-     - 26.7
+     - -11.4
+     - -6.2
+     - -28.2
+     - 27.2
    * - 400
      - 200
-     - -14.0
-     - -9.1
-     - -33.9
-     - 26.7
+     - -14.1
+     - -10.6
+     - -29.6
+     - 27.2
    * - 500
      - 250
-     - -15.5
-     - -12.8
-     - -34.3
-     - 26.7
+     - -16.6
+     - -14.9
+     - -31.0
+     - 27.2
 
 With mismatch the ripple also carries the modulated offset, and the table
 above gives its spread over the samples.
@@ -1290,7 +1313,7 @@ transient, so the noise figures are an estimate from .noise of the unchopped
 circuit. The amplifier is in its gain-10 configuration at typical, with both
 inputs and REF at VDD/2 through 10 Ohm and 20 pF on OUT, and the output noise
 is referred to the input by the gain of the same run (noise bench, run outside
-CI at 3c5016e, doc/records/noise-typical.txt).
+CI at daada67, doc/records/noise-typical.txt).
 
 .. list-table::
    :header-rows: 1
@@ -1371,7 +1394,7 @@ normal mode ATEST is open and the testpin bench does not read it.
 .. figure:: figures/datasheet_atest.png
    :width: 85%
 
-   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 08:55 UTC at 7900a7c.
+   ATEST current and the main tail current in each test state at the five corners, testpin bench, run of 2026-12-26 21:45 UTC at 9facb32.
 
 .. list-table::
    :header-rows: 1
@@ -1515,16 +1538,16 @@ because it would open a gap in the rail-to-rail transmission gate at 2.7 V.
      - testpin max_drain_v (V)
    * - fast_cold
      - 3.6
-     - 3.5998
+     - 3.5997
      - 3.6
-     - 3.5998
-     - 3.5998
+     - 3.5997
+     - 3.5997
    * - fast_hot
      - 3.6
-     - 3.5998
+     - 3.5997
      - 3.6
-     - 3.5998
-     - 3.5998
+     - 3.5997
+     - 3.5997
 
 The shortest devices in the cells of that run's testpin bench at fast_cold have L = 0.45 um (sg13_hv_nmos) and 0.4 um (sg13_hv_pmos).
 
@@ -1576,13 +1599,13 @@ appear in the next run.
      - reason
      - state in the run
    * - ``ci:cpu_minutes``
-     - make test took 227.1 CPU minutes at 7900a7c against 150; the chopped mode doubled every bench's time and added the chop bench, its fault, the crossed loops and transient_chopped (doc/failures.rst, CPU time of make test after the chopped mode)
+     - make test took 185.8 CPU minutes at 9facb32 against 150; the chopped mode doubled every bench's time and added the chop bench, its fault, the crossed loops and transient_chopped (doc/failures.rst, CPU time of make test after the chopped mode)
      - not in this run
    * - ``ci:wall_minutes``
-     - make test took 38.7 minutes on 8 cores at 7900a7c against 30, for the same reason
+     - make test took 33.4 minutes on 8 cores at 9facb32 against 30, for the same reason
      - not in this run
    * - ``chop:sample_seconds``
-     - a chop sample takes about 38 s of CPU in CI against 30 s (29 to 33 s on an idle machine); most of it is the roughly 230 timepoints at each rising CLK edge
+     - a chop sample took 21 to 38 s, 27.3 s on average, in the CI run at 9facb32 (times of its run folders), against 30 s a sample; most of it is the roughly 230 timepoints at each rising CLK edge
      - not in this run
 
 Four points stand outside the specification's rows. The decoder's slack

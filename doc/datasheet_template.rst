@@ -186,7 +186,9 @@ every 25 mV of the op-amp input common mode and finer around the dips of the
 margin. The gain-10 loop is measured with OUT at REF. The test buffer is
 measured in the both-on readout over the whole range and in the n-only and
 p-only states inside their windows. Each plot shows the sweep of least margin at
-the corner of least margin.
+the one of the five corners with the least margin. Fast transistors at 2.7 V
+and -40 C leave the buffer a little less (the rows of that crossing in the
+table above).
 
 .. insert loop
 
@@ -309,13 +311,13 @@ feedback select they replaced, which sets the buffer loop's margin.
 
 The rows judge the mismatch samples at typical. Without mismatch the same
 transient, run by the model bench of the same CI run at each corner, gives
--15.5, -1.9, -12.2, +30.1 and -24.8 uV at mid-rail, -12.8, +1.1, -2.9, +29.4
-and -71.3 uV n-only and -34.3, -18.2, -45.4, +8.3 and -49.3 uV p-only at
+-16.6, +0.9, -7.1, +26.9 and -46.5 uV at mid-rail, -14.9, +1.9, -2.4, +28.4
+and -80.2 uV n-only and -31.0, -13.1, -30.0, +6.9 and -59.5 uV p-only at
 typical, slow_cold, slow_hot, fast_cold and fast_hot (doc/model.rst, Chopped
 mode).
 
 The residual against the clock frequency, without mismatch at typical, from
-a run outside CI at 3c5016e (doc/records/chop-clock-frequency.txt): the part
+a run outside CI at daada67 (doc/records/chop-clock-frequency.txt): the part
 that the edges leave grows with the chopping frequency, the part of the
 bottom cascodes does not, and the ripple, here the glitch at each edge, does
 not depend on it.
@@ -332,28 +334,28 @@ not depend on it.
      - ripple at OUT (mV)
    * - 200
      - 100
-     - -11.0
-     - -1.8
-     - -33.1
-     - 26.7
+     - -8.8
+     - -1.9
+     - -26.9
+     - 27.2
    * - 300
      - 150
-     - -12.6
-     - -5.4
-     - -33.5
-     - 26.7
+     - -11.4
+     - -6.2
+     - -28.2
+     - 27.2
    * - 400
      - 200
-     - -14.0
-     - -9.1
-     - -33.9
-     - 26.7
+     - -14.1
+     - -10.6
+     - -29.6
+     - 27.2
    * - 500
      - 250
-     - -15.5
-     - -12.8
-     - -34.3
-     - 26.7
+     - -16.6
+     - -14.9
+     - -31.0
+     - 27.2
 
 With mismatch the ripple also carries the modulated offset, and the table
 above gives its spread over the samples.
@@ -366,7 +368,7 @@ transient, so the noise figures are an estimate from .noise of the unchopped
 circuit. The amplifier is in its gain-10 configuration at typical, with both
 inputs and REF at VDD/2 through 10 Ohm and 20 pF on OUT, and the output noise
 is referred to the input by the gain of the same run (noise bench, run outside
-CI at 3c5016e, doc/records/noise-typical.txt).
+CI at daada67, doc/records/noise-typical.txt).
 
 .. list-table::
    :header-rows: 1

@@ -213,30 +213,30 @@ The mid-rail window is taken because the model carries one offset over the
 whole common-mode range, and vos is taken at mid-rail too, so CHOP changes
 one parameter at one operating point. The two single-pair windows of the
 same transient are printed beside it (offset_chop_n_uv and
-offset_chop_p_uv). They lie up to 47 uV from the mid-rail figure in the runs
+offset_chop_p_uv). They lie up to 34 uV from the mid-rail figure in the runs
 below, and that dependence on the common mode is left out of the model as
 well.
 
 The figures below come from the model bench in the `.ci/run` of commit
-7900a7c (README, Results), one corner a run, with the input stage extracted.
+9facb32 (README, Results), one corner a run, with the input stage extracted.
 Every column but vos_chop is (OUT - REF)/10 averaged over the window. The
 transistors' mid-rail column is the chop bench's vos_mid_uv for the same
-netlist. The model with CHOP high agrees with the transistors within 0.02 uV,
-0.05 % of the figure, at every corner. The 10 Ohm source on INN, which both
-benches hold, lowers the noise gain from 11 by that much, and the conversion
-to vos_chop takes the ideal 11. gmt_error_pct in the same runs is 4.64, 4.62,
-6.38, 4.06 and 5.13 %. The bench took 74 s a corner on average in that run,
-against 53 s at typical before the chopped offset was added (single-bench run
-at d7d862d on a loaded machine).
+netlist. The model with CHOP high agrees with the transistors within 0.03
+uV, 0.05 % of the figure, at every corner. The 10 Ohm source on INN, which
+both benches hold, lowers the noise gain from 11 by that much, and the
+conversion to vos_chop takes the ideal 11. gmt_error_pct in the same runs is
+4.64, 4.62, 6.38, 4.06 and 5.13 %. The bench took about 60 s a corner in
+that run (times of its run folders), against 53 s at typical before the
+chopped offset was added (single-bench run at d7d862d on a loaded machine).
 
 ============ ========== =========== =========== =========== ===========
 corner       vos_chop   mid-rail,   mid-rail,   n-only,     p-only,
              (uV)       transistors model       transistors transistors
                         (uV)        (uV)        (uV)        (uV)
 ============ ========== =========== =========== =========== ===========
-typical      14.09      -15.50      -15.50      -12.80      -34.30
-slow_cold    1.76       -1.93       -1.93       1.11        -18.19
-slow_hot     11.09      -12.20      -12.20      -2.92       -45.39
-fast_cold    -27.36     30.09       30.08       29.40       8.33
-fast_hot     22.51      -24.76      -24.75      -71.33      -49.29
+typical      15.11      -16.62      -16.62      -14.89      -31.03
+slow_cold    -0.77      0.85        0.85        1.91        -13.13
+slow_hot     6.49       -7.14       -7.14       -2.42       -29.98
+fast_cold    -24.45     26.90       26.88       28.35       6.90
+fast_hot     42.26      -46.49      -46.47      -80.19      -59.46
 ============ ========== =========== =========== =========== ===========

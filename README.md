@@ -45,7 +45,7 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 7900a7c on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 2324 s of wall time and 227.1 minutes of CPU time (13381 s user, 246 s system), against the limits of 30 minutes and 150 CPU minutes; both are missed (below). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (36 of 36 items met, the four faults caught, the lock check passed). doc/records/ci-7900a7c.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 7900a7c change the datasheet generator's reading of the chop samples, this README, the datasheet and its figures, doc/failures.rst, the records and signoff/pending, which now holds the three time limits that were missed as rows of the project's own; no circuit, bench or row.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 9facb32 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 2005 s of wall time and 185.8 minutes of CPU time (10848 s user, 300 s system), against the limits of 30 minutes and 150 CPU minutes; both are missed (below). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (39 of 39 items met, the four faults caught, the lock check passed). doc/records/ci-9facb32.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 9facb32 change this README, the datasheet and its figures, doc/model.rst, doc/failures.rst, the records and signoff/pending, which holds the three time limits that were missed as rows of the project's own; no circuit, bench or row.
 
 The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other seven blocks (chopper_in and chop_clock among them) as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network, test_mux, chopper_in and chop_clock" is the tm_levels bench, which holds those blocks alone as schematic netlists between devices of its own and has no input stage; "schematic of chop_clock" is the chop_clock bench, which holds the divider alone with the loads of span_amp. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the seven blocks without a layout as simulated from the SPICE netlist with no layout extracted. "crossed" is the chopper's crossed phase, CHOP high and CLK held, with the divider held there at DC; every other loop and DC row is taken with CHOP low, the straight phase.
 
@@ -53,18 +53,18 @@ The column "netlist" names the netlist that each figure was simulated on, with t
 |---|---|---|---|---|---|---|---|---|
 | GmT variation | extracted core | at most 30 | % | 18.66 | 18.26 | 15.81 | 19.55 | 16.96 |
 | model against transistors | model against extracted core | at most 10 | % | 4.64 | 4.62 | 6.38 | 4.06 | 5.13 |
-| phase margin, gain 10 | extracted core | at least 55 | deg | 69.3 | 68.0 | 73.1 | 65.7 | 71.1 |
-| phase margin, buffer | extracted core | at least 55 | deg | 59.6 | 60.5 | 62.6 | 55.3 | 57.4 |
-| GBW | extracted core | at least 4 | MHz | 5.54 | 5.52 | 4.12 | 7.12 | 5.33 |
-| phase margin, gain 10, crossed (project's row) | extracted core | at least 55 | deg | 69.3 | 68.0 | 73.1 | 65.7 | 71.1 |
-| phase margin, buffer, crossed (project's row) | extracted core | at least 55 | deg | 59.4 | 60.3 | 62.5 | 55.1 | 57.2 |
-| GBW, crossed (project's row) | extracted core | at least 4 | MHz | 5.54 | 5.53 | 4.12 | 7.12 | 5.34 |
-| gain error | extracted core | -1 to 1 | % | -0.052 | -0.048 | -0.051 | -0.056 | -0.063 |
+| phase margin, gain 10 | extracted core | at least 55 | deg | 69.4 | 68.1 | 73.2 | 65.8 | 71.2 |
+| phase margin, buffer | extracted core | at least 55 | deg | 60.8 | 61.6 | 63.6 | 57.0 | 59.0 |
+| GBW | extracted core | at least 4 | MHz | 5.53 | 5.52 | 4.11 | 7.11 | 5.33 |
+| phase margin, gain 10, crossed (project's row) | extracted core | at least 55 | deg | 69.4 | 68.1 | 73.2 | 65.8 | 71.2 |
+| phase margin, buffer, crossed (project's row) | extracted core | at least 55 | deg | 60.7 | 61.6 | 63.5 | 56.8 | 58.8 |
+| GBW, crossed (project's row) | extracted core | at least 4 | MHz | 5.54 | 5.52 | 4.12 | 7.12 | 5.33 |
+| gain error | extracted core | -1 to 1 | % | -0.052 | -0.048 | -0.049 | -0.056 | -0.060 |
 | test-pin tail ratio | extracted core | 3.6 to 4.4 | A/A | 3.988 | 3.986 | 3.903 | 4.006 | 3.851 |
-| whole-circuit transient error | extracted core | at most 1 | % | 0.052 | 0.047 | 0.049 | 0.056 | 0.062 |
-| start-up | extracted core | at most 20 | us | 3.47 | 3.61 | 3.92 | 3.17 | 3.39 |
-| whole-circuit transient error, chopped (project's row) | extracted core | at most 1 | % | 0.055 | 0.048 | 0.052 | 0.059 | 0.076 |
-| start-up, chopped, on OUT averaged over a chopping period (project's row) | extracted core | at most 20 | us | 6.82 | 7.00 | 6.97 | 6.74 | 6.59 |
+| whole-circuit transient error | extracted core | at most 1 | % | 0.052 | 0.047 | 0.048 | 0.056 | 0.057 |
+| start-up | extracted core | at most 20 | us | 3.48 | 3.61 | 3.93 | 3.17 | 3.39 |
+| whole-circuit transient error, chopped (project's row) | extracted core | at most 1 | % | 0.054 | 0.047 | 0.049 | 0.059 | 0.066 |
+| start-up, chopped, on OUT averaged over a chopping period (project's row) | extracted core | at most 20 | us | 6.82 | 7.01 | 6.97 | 6.74 | 6.59 |
 | test_mux levels against the decoder's table (project's row) | schematic of gain_network, test_mux, chopper_in and chop_clock | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
 | divider phase ratio at 40 % duty (project's row) | schematic of chop_clock | 0.99 to 1.01 | ratio | 1.0003 | 1.0004 | 1.0005 | 1.0002 | 1.0003 |
 | gap between the phases (project's row) | schematic of chop_clock | at least 0.1 | ns | 0.47 | 0.60 | 0.81 | 0.33 | 0.47 |
@@ -74,14 +74,14 @@ The column "netlist" names the netlist that each figure was simulated on, with t
 | ATEST current, p-only (project's row) | extracted core | 50.4 to 61.6 | uA | 57.0 | 56.4 | 56.6 | 57.3 | 57.5 |
 | ATEST current, both-on readout (project's row) | extracted core | 12.6 to 15.4 | uA | 14.57 | 14.34 | 14.67 | 14.65 | 15.21 |
 | pair overdrive at mid-rail (project's row) | extracted core | at least 0.2 | V | 0.242 | 0.224 | 0.285 | 0.215 | 0.274 |
-| summing stage saturation margin (project's row) | extracted core | at least 0.05 | V | 0.089 | 0.110 | 0.068 | 0.094 | 0.051 |
+| summing stage saturation margin (project's row) | extracted core | at least 0.05 | V | 0.089 | 0.110 | 0.073 | 0.094 | 0.052 |
 | offset budget at mid-rail (project's stretch row) | extracted core | at most 1.5 | mV | 1.35 | 1.23 | 1.45 | 1.31 | 1.52 |
 | largest gate voltage of any MOS (project's stretch row) | extracted core | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
 | largest drain voltage of any MOS (project's stretch row) | extracted core | at most 3.3 | V | 3.30 | 2.70 | 2.70 | 3.60 | 3.60 |
 
 | row | limit | result | where |
 |---|---|---|---|
-| supply current | at most 600 uA | 430.3 uA | typical |
+| supply current | at most 600 uA | 511.3 uA | typical |
 | main function at typical | at most 1 % | 0.052 % | typical |
 | mismatch yield | at least 0.9 | 1.0 and 1.0 | slow_cold and slow_hot, 40 samples each |
 | decoder testbench failures | at most 0 | 0 | Icarus, once |
@@ -89,27 +89,29 @@ The column "netlist" names the netlist that each figure was simulated on, with t
 | decoder slack, slow corner | at least 0 ns | 0.814 ns (hold) | stock OpenROAD flow, 5 % derate |
 | decoder slack, fast corner | at least 0 ns | 0.312 ns (hold) | stock OpenROAD flow, 5 % derate |
 | decoder routing and antenna violations | at most 0 | 0 | stock OpenROAD flow |
-| chopped offset, mid-rail (project's row) | every sample within -100 to 100 uV | -61.1 to 21.7 uV (mean -10.9, one sigma 20.8) | 40 samples at typical, CLK 500 kHz, 40 % duty |
-| chopped offset, n-only (project's row) | every sample within -100 to 100 uV | -36.1 to 16.3 uV (mean -7.6, one sigma 15.3) | 40 samples at typical |
-| chopped offset, p-only (project's row) | every sample within -100 to 100 uV | -83.5 to 12.1 uV (mean -30.8, one sigma 22.9) | 40 samples at typical |
-| chop window settled (project's row) | at most 20 uV | 3.9 to 4.8 uV | 40 samples at typical |
-| ripple at OUT, chopped (printed, no row) | | 27.4 to 76.3 mV peak to peak | 40 samples at typical, largest region |
-| offset shift (stretch) | at most 3 mV | 0.043 mV | typical |
-| CMRR under mismatch (stretch) | at least 70 dB | 75.3 dB | worst of 40 samples at typical |
+| chopped offset, mid-rail (project's row) | every sample within -100 to 100 uV | -62.5 to 20.5 uV (mean -12.1, one sigma 20.9) | 40 samples at typical, CLK 500 kHz, 40 % duty |
+| chopped offset, n-only (project's row) | every sample within -100 to 100 uV | -38.1 to 14.2 uV (mean -9.7, one sigma 15.4) | 40 samples at typical |
+| chopped offset, p-only (project's row) | every sample within -100 to 100 uV | -80.8 to 15.5 uV (mean -27.4, one sigma 23.0) | 40 samples at typical |
+| chop window settled (project's row) | at most 20 uV | 3.8 to 4.8 uV | 40 samples at typical |
+| ripple at OUT, chopped (printed, no row) | | 27.7 to 76.5 mV peak to peak | 40 samples at typical, largest region |
+| offset shift (stretch) | at most 3 mV | 0.036 mV | typical |
+| CMRR under mismatch (stretch) | at least 70 dB | 75.2 dB | worst of 40 samples at typical |
 | input offset, one sigma (project's stretch rows) | at most 1.5 mV | 1.16 mV mid-rail, 1.23 mV n-only, 1.33 mV p-only | 40 samples at typical, unchopped |
+| phase margin, buffer, fast transistors at 2.7 V (project's row) | at least 55 deg | 56.57 deg straight, 56.38 deg crossed | MOS ff, bcs passives, 2.7 V, -40 C, extracted core |
+| phase margin, gain 10, fast transistors at 2.7 V (project's row) | at least 55 deg | 65.87 deg | same |
 | input_stage area | | 19,229 um2 | signoff's input_stage run |
 
-Every binding row and every row of the project's own is met at the five corners. The chopped rows hold every one of the 40 mismatch samples within 100 uV in all three regions; doc/failures.rst records the four attempts that got there and what each cost. The closest margins are the buffer's at fast_cold (55.3 degrees straight, 55.1 crossed) and GBW at slow_hot (4.12 MHz), where the Miller capacitors were sized to pay for the longer bottom cascodes that the chopped offset needed, and the summing stage's saturation margin at fast_hot (0.051 V). Three stretch rows are missed, as before: gate_voltage and drain_voltage at the two 3.6 V corners, where gates and drains that reach a rail see the whole supply, 0.3 V above the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5), and offset_budget at fast_hot (1.52 mV against 1.5 mV), whose largest share is still the bottom mirror (doc/failures.rst, Input offset budget after the resize). The 40-sample offset rows, which are the check, are met. signoff prints stretch rows as notes that gate nothing.
+Every binding row and every row of the project's own is met at the five corners, and the loop rows also with fast transistors at 2.7 V and -40 C, a crossing of the corners that the project runs as rows of its own. The chopped rows hold every one of the 40 mismatch samples within 100 uV in all three regions; doc/failures.rst records the four attempts that got there and what each cost. The closest margins are GBW at slow_hot (4.11 MHz), where the Miller capacitors were sized to pay for the longer bottom cascodes that the chopped offset needed, the summing stage's saturation margin at fast_hot (0.052 V), and the buffer's with fast transistors at 2.7 V and -40 C (56.57 degrees straight, 56.38 crossed). The output devices idle at about 240 uA at typical, with the class-AB control devices sized for the branch current that they carry (doc/failures.rst, Buffer margin with fast transistors at the lowest supply). Three stretch rows are missed, as before: gate_voltage and drain_voltage at the two 3.6 V corners, where gates and drains that reach a rail see the whole supply, 0.3 V above the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5), and offset_budget at fast_hot (1.52 mV against 1.5 mV), whose largest share is still the bottom mirror (doc/failures.rst, Input offset budget after the resize). The 40-sample offset rows, which are the check, are met. signoff prints stretch rows as notes that gate nothing.
 
-The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion by model_agreement (23.2 to 24.2 %), swapped_codes by logic_bench (84 failures), chop_clock_divider (the NOR that makes the phase state fed from the buffered clock, so the phases follow CLK) by chop_offset_mid (27 of 40 samples outside, -533 to 452 uV), and mistyped_mirror_gate by the LVS of input_stage. The rppd resistors have no body voltage limit in the kit's documents, and their bodies stay on the rails (doc/datasheet.rst, Gate voltage and the hv rating).
+The planted faults were caught in the same run: comparison_diode by tail_ratio (1.96 to 2.01 at the five corners), moderate_inversion by model_agreement (23.2 to 24.2 %), swapped_codes by logic_bench (84 failures), chop_clock_divider (the NOR that makes the phase state fed from the buffered clock, so the phases follow CLK) by chop_offset_mid (28 of 40 samples outside, -539 to 445 uV), and mistyped_mirror_gate by the LVS of input_stage. The rppd resistors have no body voltage limit in the kit's documents, and their bodies stay on the rails (doc/datasheet.rst, Gate voltage and the hv rating).
 
 ![GmT and tail currents over the op-amp input common mode at the five corners](doc/figures/datasheet_gmt.png)
 
 ![Chopped offset of the 40 mismatch samples in the three regions](doc/figures/datasheet_chop.png)
 
-The GmT and chopped-offset plots are the datasheet's, drawn by `make datasheet` from the same run. The noise estimate and the chopped offset against the clock frequency come from single runs outside CI at 3c5016e, whose circuit 7900a7c carries unchanged (doc/records/noise-typical.txt, doc/records/chop-clock-frequency.txt). The crossings of MOS against the opposite passive corner (doc/records/crossings.txt) were run at dfc8366, before the chopped mode, and were not run again.
+The GmT and chopped-offset plots are the datasheet's, drawn by `make datasheet` from the same run. The noise estimate and the chopped offset against the clock frequency come from single runs outside CI at daada67, whose circuit 9facb32 carries unchanged (doc/records/noise-typical.txt, doc/records/chop-clock-frequency.txt). The crossings of MOS against the opposite passive corner (doc/records/crossings.txt) were run at dfc8366, before the chopped mode, and were not run again; fast transistors at 2.7 V and -40 C are rows of signoff/span.toml (doc/records/fast-low-supply.txt holds the runs before and after the mend).
 
-The CI run took 2324 s on 8 cores against the aim of 30 minutes, and 227.1 CPU minutes against the limit of 150, so a machine with 2 cores needs about 115 minutes; that was not run. Both limits, and the chop bench's 30 s a sample, are missed and stand in signoff/pending. The chopped mode roughly doubled the time of every bench that was there before: an mc sample takes 43 s against 16.5 s, a loop bench 127 to 153 s a corner against 55 s, because every Newton step now evaluates the chopper's and the divider's devices too (about 450 devices against 316), and it added the chop bench and its fault (40 samples each at about 38 s, against the issue's 30 s a sample), the crossed loop benches and transient_chopped (about 200 s a corner). doc/failures.rst (CPU time of make test after the chopped mode) gives the split and what was tried.
+The CI run took 2005 s on 8 cores against the aim of 30 minutes, and 185.8 CPU minutes against the limit of 150, so a machine with 2 cores needs about 95 minutes; that was not run. Both limits, and the chop bench's 30 s a sample, are missed and stand in signoff/pending. The chopped mode roughly doubled the time of every bench that was there before: in that run an mc sample took 37 s on average against 16.5 s, a loop bench 77 to 102 s a corner against 55 s, because every Newton step now evaluates the chopper's and the divider's devices too (about 450 devices against 316), and it added the chop bench and its fault (40 samples each, 21 to 38 s and 27 s on average for the chop bench, against 30 s a sample), the crossed loop benches and transient_chopped (168 s a corner on average), all read from the times of the run folders. doc/failures.rst (CPU time of make test after the chopped mode) gives the split and what was tried.
 
 ## Layout
 
