@@ -27,9 +27,10 @@ rclk CLK 0 1k
 xdut VDD 0 INP INN REF OUT IBIAS TM1 TM0 ATEST CHOP CLK span_probe
 cload OUT 0 20p
 
-* The first operating point, from scratch, was lost at fast_cold where the supply detector releases
-* the divider during source stepping, as in the loop benches. The holds tie the slave latch and the
-* three phase lines to the straight phase, and the script refuses a sweep in which they carry current.
+* The first operating point, solved from scratch, was lost at fast_cold: gmin and source stepping
+* failed with singular-matrix warnings in test_mux and chop_clock. The holds tie the slave latch and
+* the three phase lines to the straight phase at DC, as in the loop benches, and the script refuses a
+* sweep in which they carry over 1 uA, so the divider still has to keep its phase by itself.
 lhold xdut.xclock.slave slave_hold 1e12
 ehold slave_hold 0 VDD 0 1
 lhold_ph1 xdut.PH1 ph1_hold 1e12
