@@ -32,12 +32,14 @@ Features:
 
 - fixed gain of 10 V/V, untrimmed
 - sense inputs from VSS to VDD, with GmT held flat by tail-current switching
-- stable with 20 pF in normal mode and in the test buffer
+- stable in normal mode and in the test buffer with a 20 pF load, which the
+  test buffer needs: with no load capacitance it oscillates
 - test states for the n pair alone, the p pair alone and both pairs, with the
   tail current at ATEST
 - input stage drawn in Magic with common-centroid pairs and replicas
-- chopped mode for a residual offset in the tens of microvolts, with the
-  chopping frequency at CLK/2 and each phase one whole CLK period
+- chopped mode for a residual offset in the tens of microvolts with REF at the
+  sense level, with the chopping frequency at CLK/2 and each phase one whole
+  CLK period
 
 Block diagram
 -------------
@@ -84,7 +86,8 @@ Pins
      - output reference, driven from a low impedance
    * - OUT
      - output
-     - REF + 10 (INP - INN), 20 pF load
+     - REF + 10 (INP - INN), 20 pF load, which the test buffer needs: with no
+       load capacitance it oscillates
    * - IBIAS
      - input
      - 10 uA reference current, sunk to VSS by a diode-connected nMOS
@@ -188,7 +191,10 @@ measured in the both-on readout over the whole range and in the n-only and
 p-only states inside their windows. Each plot shows the sweep of least margin at
 the one of the five corners with the least margin. Fast transistors at 2.7 V
 and -40 C leave the buffer a little less (the rows of that crossing in the
-table above).
+table above). The test buffer needs the 20 pF: with 1 fF on OUT the buffer in
+the both-on readout at ip = 2.75 V oscillates at typical, at 141.96 MHz and
+0.62 V peak to peak, and with 20 pF it settles (runs outside CI on the circuit
+of 9facb32, doc/records/buffer-load.txt).
 
 .. insert loop
 
@@ -204,7 +210,8 @@ gives the -3 dB frequency.
 
 The transient bench ramps the supply, REF and IBIAS together from zero in
 100 ns, then applies ±50 mV sense steps at input common mode VDD/2, 0 and VDD,
-10 us each, through 10 Ohm sources.
+10 us each, through 10 Ohm sources. The start-up time runs from VDD and REF at
+90 % until OUT stays within 1 % of its final value.
 
 .. insert step
 
@@ -306,6 +313,13 @@ their width the averaged offset at typical moved by 0.7 uV (-62.3 to
 and im differs by far less than the 4 fC that would give 36 uV at 250 kHz
 through the 18 kOhm that drives each input. The gates keep the width of the
 feedback select they replaced, which sets the buffer loop's margin.
+
+The chop bench holds INP, INN and REF at one level. The gain network lies
+outside the chopper, so its mismatch still adds the common-mode error of the
+unchopped amplifier, in proportion to REF minus the sense level. With the sense
+pins at 0 V and REF at VDD/2 the averaged error of some samples is beyond
+100 uV: 13 of the 40 samples at typical, in a run outside CI at 459455b with
+the chop bench's sources changed so (doc/records/chop-ref-level.txt).
 
 .. insert chop
 

@@ -473,3 +473,22 @@ Crossings of the corners
      - Class-AB control devices sized for their branch current, idle back to
        240 uA, M5 kept at twice M1.
      - the three fast_low_supply rows
+
+Conditions of the figures
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Chopped residual given without its REF condition, the 20 pF load
+       without the test buffer's need of it, start-up time undefined.
+     - low
+     - Conditions stated in README and datasheet, backed by two records.
+     - chop-ref-level and buffer-load records

@@ -4,7 +4,7 @@ estuary-span is a rail-to-rail input difference amplifier for SG13G2 sensor chip
 
 The tail unit IB is 14 uA, a copy of the 10 uA reference at IBIAS 1.4 times its width. It was 10 uA until both pairs were sized for at least 0.2 V of overdrive at IB/2 at every corner, so that the square law of the switching holds. Because GmT = (gm/ID) IB and gm/ID falls with the overdrive, a 10 uA unit would have lost about 30 % of GmT, and with it bandwidth and offset. ATEST reads 4 IB = 56 uA in a single-pair state and IB = 14 uA in the both-on readout.
 
-With CHOP high the amplifier chops its input stage for a residual offset in the tens of microvolts. chopper_in, one set of hv transmission gates, exchanges the op-amp inputs every CLK period and also selects the feedback (the tap of R1 and R2 in normal mode, OUT in a test state), so the loop passes one switch in either phase. Two demodulators in the summing stage exchange its paths with the inputs, after the top sources and the bottom mirror, so their mismatch is modulated with that of the pairs and the loop keeps its sign. chop_clock divides CLK by two, so each phase lasts one CLK period whatever the duty, and holds the straight phase while CHOP is low or the supply is coming up. The sensor chip's decimation filter must average OUT over whole chopping periods (two CLK periods), because OUT carries the modulated offset as a square wave at CLK/2.
+With CHOP high the amplifier chops its input stage for a residual offset in the tens of microvolts with REF at the sense level. chopper_in, one set of hv transmission gates, exchanges the op-amp inputs every CLK period and also selects the feedback (the tap of R1 and R2 in normal mode, OUT in a test state), so the loop passes one switch in either phase. Two demodulators in the summing stage exchange its paths with the inputs, after the top sources and the bottom mirror, so their mismatch is modulated with that of the pairs and the loop keeps its sign. chop_clock divides CLK by two, so each phase lasts one CLK period whatever the duty, and holds the straight phase while CHOP is low or the supply is coming up. The sensor chip's decimation filter must average OUT over whole chopping periods (two CLK periods), because OUT carries the modulated offset as a square wave at CLK/2.
 
 ```
  INP --R3--+-- sig --+                 +-------------+   +-----------+   +------------+
@@ -29,7 +29,7 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 | VDD, VSS | supply | 2.7 to 3.6 V |
 | INP, INN | input | sense inputs, 0 V to VDD |
 | REF | input | output reference, from a low impedance |
-| OUT | output | REF + 10 (INP - INN), 20 pF load |
+| OUT | output | REF + 10 (INP - INN), 20 pF load, which the test buffer needs: with no load capacitance it oscillates |
 | IBIAS | input | 10 uA reference current, sunk by a diode-connected nMOS |
 | TM1, TM0 | input | static test-mode code, pulled down inside (open pins give normal mode) |
 | ATEST | analog | tail-copy current in a test state, open in normal mode |
@@ -45,7 +45,7 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 9facb32 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 2005 s of wall time and 185.8 minutes of CPU time (10848 s user, 300 s system), against the limits of 30 minutes and 150 CPU minutes; both are missed (below). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (39 of 39 items met, the four faults caught, the lock check passed). doc/records/ci-9facb32.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 9facb32 change this README, the datasheet and its figures, the captions of the loop plots in doc/datasheet.py, doc/model.rst, doc/failures.rst, the records, a comment in benches/offset_budget.spice and signoff/pending, which holds the three time limits that were missed as rows of the project's own; no circuit, no simulated line of a bench and no row.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 9facb32 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 2005 s of wall time and 185.8 minutes of CPU time (10848 s user, 300 s system), against the limits of 30 minutes and 150 CPU minutes; both are missed (below). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (39 of 39 items met, the four faults caught, the lock check passed). doc/records/ci-9facb32.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 9facb32 change this README, the datasheet and its figures, the captions of the loop plots in doc/datasheet.py, doc/model.rst, doc/failures.rst, the records, a comment in benches/offset_budget.spice, the deck and configuration of a record run by hand outside CI (benches/buffer_load.spice, signoff/records/buffer_load.toml) and signoff/pending, which holds the three time limits that were missed as rows of the project's own; no circuit, no simulated line of a bench and no row.
 
 The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other seven blocks (chopper_in and chop_clock among them) as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network, test_mux, chopper_in and chop_clock" is the tm_levels bench, which holds those blocks alone as schematic netlists between devices of its own and has no input stage; "schematic of chop_clock" is the chop_clock bench, which holds the divider alone with the loads of span_amp. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the seven blocks without a layout as simulated from the SPICE netlist with no layout extracted. "crossed" is the chopper's crossed phase, CHOP high and CLK held, with the divider held there at DC; every other loop and DC row is taken with CHOP low, the straight phase.
 
@@ -109,7 +109,7 @@ The planted faults were caught in the same run: comparison_diode by tail_ratio (
 
 ![Chopped offset of the 40 mismatch samples in the three regions](doc/figures/datasheet_chop.png)
 
-The GmT and chopped-offset plots are the datasheet's, drawn by `make datasheet` from the same run. The noise estimate and the chopped offset against the clock frequency come from single runs outside CI at daada67, whose circuit 9facb32 carries unchanged (doc/records/noise-typical.txt, doc/records/chop-clock-frequency.txt). The crossings of MOS against the opposite passive corner (doc/records/crossings.txt) were run at dfc8366, before the chopped mode, and were not run again; fast transistors at 2.7 V and -40 C are rows of signoff/span.toml (doc/records/fast-low-supply.txt holds the runs before and after the mend).
+The GmT and chopped-offset plots are the datasheet's, drawn by `make datasheet` from the same run. The noise estimate and the chopped offset against the clock frequency come from single runs outside CI at daada67, whose circuit 9facb32 carries unchanged (doc/records/noise-typical.txt, doc/records/chop-clock-frequency.txt). The crossings of MOS against the opposite passive corner (doc/records/crossings.txt) were run at dfc8366, before the chopped mode, and were not run again; fast transistors at 2.7 V and -40 C are rows of signoff/span.toml (doc/records/fast-low-supply.txt holds the runs before and after the mend). The chopped residual with REF away from the sense level (doc/records/chop-ref-level.txt, the chop bench with its sources changed in a clone) and the test buffer with and without its 20 pF (doc/records/buffer-load.txt) come from runs outside CI at 459455b, on the circuit of 9facb32.
 
 The CI run took 2005 s on 8 cores against the aim of 30 minutes, and 185.8 CPU minutes against the limit of 150, so a machine with 2 cores needs about 95 minutes; that was not run. Both limits, and the chop bench's 30 s a sample, are missed and stand in signoff/pending. The chopped mode roughly doubled the time of every bench that was there before: in that run an mc sample took 37 s on average against 16.5 s, a loop bench 77 to 102 s a corner against 55 s, because every Newton step now evaluates the chopper's and the divider's devices too (about 450 devices against 316), and it added the chop bench and its fault (40 samples each, 21 to 38 s and 27 s on average for the chop bench, against 30 s a sample), the crossed loop benches and transient_chopped (168 s a corner on average), all read from the times of the run folders. doc/failures.rst (CPU time of make test after the chopped mode) gives the split and what was tried.
 
