@@ -1613,13 +1613,13 @@ appear in the next run.
      - reason
      - state in the run
    * - ``ci:cpu_minutes``
-     - make test took 185.8 CPU minutes at 9facb32 and 156.4 at 5866be6 (a fresh clone in /tmp, machine otherwise idle) against 150; the chopped mode doubled every bench's time and added the chop bench, its fault, the crossed loops and transient_chopped (doc/failures.rst, CPU time of make test after the chopped mode)
+     - make test took 185.8 CPU minutes at 9facb32, 156.4 at 5866be6 (a fresh clone in /tmp, machine otherwise idle) and 214.9 at 35dc21f (same circuit and figures) against 150; the chopped mode doubled every bench's time and added the chop bench, its fault, the crossed loops and transient_chopped (doc/failures.rst, CPU time of make test after the chopped mode)
      - not in this run
    * - ``ci:wall_minutes``
-     - make test took 33.4 minutes on 8 cores at 9facb32 and 27.9 at 5866be6 on an otherwise idle machine, against 30, so it holds only without other load, for the same reason
+     - make test took 33.4 minutes on 8 cores at 9facb32, 27.9 at 5866be6 on an otherwise idle machine and 39.3 at 35dc21f with nothing else running but a text scan of a few seconds, against 30; runs of one circuit on this machine differ by up to 41 %, and the time that the chopped mode added leaves no margin
      - not in this run
    * - ``chop:sample_seconds``
-     - a chop sample took 21 to 38 s, 27.3 s on average, in the CI run at 9facb32 and 19 to 33 s, 24 s on average, at 5866be6 (times of the run folders), against 30 s a sample; most of it is the roughly 230 timepoints at each rising CLK edge
+     - a chop sample took 21 to 38 s, 27.3 s on average, in the CI run at 9facb32, 19 to 33 s, 24 s on average, at 5866be6 and 23 to 41 s, 32.1 s on average, at 35dc21f (times of the run folders), against 30 s a sample; most of it is the roughly 230 timepoints at each rising CLK edge
      - not in this run
 
 Four points stand outside the specification's rows. The decoder's slack

@@ -111,7 +111,7 @@ The planted faults were caught in the same run: comparison_diode by tail_ratio (
 
 The GmT and chopped-offset plots are the datasheet's, drawn by `make datasheet` from the same run. The noise estimate and the chopped offset against the clock frequency come from single runs outside CI at daada67, whose circuit 9facb32 carries unchanged (doc/records/noise-typical.txt, doc/records/chop-clock-frequency.txt). The crossings of MOS against the opposite passive corner (doc/records/crossings.txt) were run at dfc8366, before the chopped mode, and were not run again; fast transistors at 2.7 V and -40 C are rows of signoff/span.toml (doc/records/fast-low-supply.txt holds the runs before and after the mend). The chopped residual with REF away from the sense level (doc/records/chop-ref-level.txt, the chop bench with its sources changed in a clone) and the test buffer with and without its 20 pF (doc/records/buffer-load.txt) come from runs outside CI at 459455b, on the circuit of 9facb32.
 
-The CI run took 2005 s on 8 cores against the aim of 30 minutes, and 185.8 CPU minutes against the limit of 150, so a machine with 2 cores needs about 95 minutes; that was not run. Both limits, and the chop bench's 30 s a sample, are missed and stand in signoff/pending. The chopped mode roughly doubled the time of every bench that was there before: in that run an mc sample took 37 s on average against 16.5 s, a loop bench 77 to 102 s a corner against 55 s, because every Newton step now evaluates the chopper's and the divider's devices too (about 450 devices against 316), and it added the chop bench and its fault (40 samples each, 21 to 38 s and 27 s on average for the chop bench, against 30 s a sample), the crossed loop benches and transient_chopped (168 s a corner on average), all read from the times of the run folders. doc/failures.rst (CPU time of make test after the chopped mode) gives the split and what was tried.
+The CI run took 2005 s on 8 cores against the aim of 30 minutes, and 185.8 CPU minutes against the limit of 150, so a machine with 2 cores needs about 95 minutes; that was not run. Both limits, and the chop bench's 30 s a sample, are missed and stand in signoff/pending. The chopped mode roughly doubled the time of every bench that was there before: in that run an mc sample took 37 s on average against 16.5 s, a loop bench 77 to 102 s a corner against 55 s, because every Newton step now evaluates the chopper's and the divider's devices too (about 450 devices against 316), and it added the chop bench and its fault (40 samples each, 21 to 38 s and 27 s on average for the chop bench, against 30 s a sample), the crossed loop benches and transient_chopped (168 s a corner on average), all read from the times of the run folders. doc/failures.rst (CPU time of make test after the chopped mode) gives the split and what was tried. The last run of `.ci/run`, in a fresh clone at 35dc21f (HOME empty, CI=true, 8 cores), whose circuit and CI benches are those of 9facb32, gave every figure of values.csv as at 9facb32, both configurations SIGNOFF PASS; it took 2355 s and 214.9 CPU minutes (doc/records/ci-35dc21f.txt, written by the same script), about 110 minutes on 2 cores by the same reckoning (not run), and a chop sample took 23 to 41 s by the times of its run folders.
 
 ## Layout
 
