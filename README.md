@@ -45,7 +45,7 @@ The drawn input stage, the core of the block diagram above (143.95 um by 133.58 
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 9facb32 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 2005 s of wall time and 185.8 minutes of CPU time (10848 s user, 300 s system), against the limits of 30 minutes and 150 CPU minutes; both are missed (below). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (39 of 39 items met, the four faults caught, the lock check passed). doc/records/ci-9facb32.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 9facb32 change this README, the datasheet and its figures, the captions of the loop plots in doc/datasheet.py, doc/model.rst, doc/failures.rst, the records, a comment in benches/offset_budget.spice, the deck and configuration of a record run by hand outside CI (benches/buffer_load.spice, signoff/records/buffer_load.toml) and signoff/pending, which holds the three time limits that were missed as rows of the project's own; no circuit, no simulated line of a bench and no row.
+The figures below come from one run of `.ci/run` (which calls `make test`) in a fresh clone at commit 9facb32 on 2026-12-26, beside the locked limits, with an empty HOME and CI=true, on 8 cores. `make test` took 2005 s of wall time and 185.8 minutes of CPU time (10848 s user, 300 s system), against the limits of 30 minutes and 150 CPU minutes; both are missed (below). `signoff run signoff/input_stage.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the GmT and overdrive rows at the five corners and the fault mistyped_mirror_gate), and so did `signoff run signoff/span.toml` (39 of 39 items met, the four faults caught, the lock check passed). doc/records/ci-9facb32.txt keeps the summary lines of that run, written from its log by `python3 doc/records/ci_record.py LOG --commit COMMIT --date YYYY-MM-DD`, which keeps each configuration's stage lines and verdict as signoff prints them and the wall and CPU time lines of `.ci/run`, and stops with a message when the log lacks a verdict or a time line. The datasheet (doc/datasheet.rst) was made from the same run by `make datasheet`. The commits after 9facb32 change this README, the datasheet, its template and its figures, the captions of the loop plots in doc/datasheet.py, doc/model.rst, doc/failures.rst, doc/design_review.rst, the records and the script that writes doc/records/chop-ref-level.txt, a comment in benches/offset_budget.spice, the deck and configuration of a record run by hand outside CI (benches/buffer_load.spice, signoff/records/buffer_load.toml) and signoff/pending, which holds the three time limits that were missed as rows of the project's own; no circuit, no simulated line of a bench and no row.
 
 The column "netlist" names the netlist that each figure was simulated on, with the labels of the datasheet. "extracted core" is the input stage as extracted by Magic (devices with their junction areas, and wire capacitance with no wire resistance), with the other seven blocks (chopper_in and chop_clock among them) as schematic netlists with junction areas and estimated wire loads. Every bench of span.toml that contains the input stage simulates it so, because span.toml gives input_stage its layout. "model against extracted core" is the Verilog-A model compared point by point with those transistors. "schematic of gain_network, test_mux, chopper_in and chop_clock" is the tm_levels bench, which holds those blocks alone as schematic netlists between devices of its own and has no input stage; "schematic of chop_clock" is the chop_clock bench, which holds the divider alone with the loads of span_amp. Where the specification sets a row on the schematic (gain error, mismatch yield) or on transistors (test-pin ratio, supply current, whole-circuit rows), the figure is still that of the extracted core. signoff labels each row "met on the schematic", and its note names the seven blocks without a layout as simulated from the SPICE netlist with no layout extracted. "crossed" is the chopper's crossed phase, CHOP high and CLK held, with the divider held there at DC; every other loop and DC row is taken with CHOP low, the straight phase.
 
